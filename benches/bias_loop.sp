@@ -1,11 +1,13 @@
 Alotone bias loop gain in the complete amplifier
 
-.include ../cells/alotone.sp
+.include ../cells/alotone_core.sp
+.include ../cells/alotone_networks.sp
 .include harness.sp
 
 * supplies at their final values, amplifier between 50 ohm terminations
 xsup VCC IREFA IREFB EN 0 supplies ramp=0
-xdut RFIN RFOUT VCC 0 IREFA IREFB EN alotone
+xcore IN COL TRAP VCC 0 IREFA IREFB EN alotone_core
+xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 rsource RFIN 0 50
 rload RFOUT 0 50
 
@@ -17,8 +19,8 @@ itestb 0 IREFB dc 0 ac 0
 * A large capacitor from each cell's reference bases to ground holds them at AC
 * ground, which sets the mirror's transconductance to zero without moving the
 * operating point. It is switched in by alter for the second pair of runs.
-cnulla xdut.xcore.xbiasa.br 0 1e-18
-cnullb xdut.xcore.xbiasb.br 0 1e-18
+cnulla xcore.xbiasa.br 0 1e-18
+cnullb xcore.xbiasb.br 0 1e-18
 
 .control
 set num_threads=1

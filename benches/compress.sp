@@ -1,9 +1,11 @@
 Alotone output compression at 2.0 GHz
-.include ../cells/alotone.sp
+.include ../cells/alotone_core.sp
+.include ../cells/alotone_networks.sp
 .include harness.sp
 
 xsup VCC IREFA IREFB EN 0 supplies ramp=0
-xdut RFIN RFOUT VCC 0 IREFA IREFB EN alotone
+xcore IN COL TRAP VCC 0 IREFA IREFB EN alotone_core
+xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 rload RFOUT 0 50
 
 * 2.0 GHz source stepped every 50 ns
@@ -23,15 +25,15 @@ rsource emf RFIN 50
 
 .control
 set num_threads=1
-save RFOUT amp v.xsup.vmvcc#branch xdut.xcore.e xdut.xcore.xbra.e1 xdut.xcore.xbrb.eb xdut.col xdut.xcore.vb
+save RFOUT amp v.xsup.vmvcc#branch xcore.e xcore.xbra.e1 xcore.xbrb.eb col xcore.vb
 tran 10p 1050n 0 10p
 
 * in-phase and quadrature parts of the output at 2.0 GHz
 let vcos = v(RFOUT)*cos(12.566370614359172e9*time)
 let vsin = v(RFOUT)*sin(12.566370614359172e9*time)
-let vce_a = v(xdut.xcore.e) - v(xdut.xcore.xbra.e1)
-let vce_b = v(xdut.xcore.e) - v(xdut.xcore.xbrb.eb)
-let vcb = v(xdut.col) - v(xdut.xcore.vb)
+let vce_a = v(xcore.e) - v(xcore.xbra.e1)
+let vce_b = v(xcore.e) - v(xcore.xbrb.eb)
+let vcb = v(col) - v(xcore.vb)
 
 * one table row a step, read over the last 20 ns of each 50 ns step
 echo "pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v" > compress.table
@@ -49,7 +51,7 @@ while step < 21
   meas tran cp_amax max vce_a from=$from to=$to
   meas tran cp_bmax max vce_b from=$from to=$to
   meas tran cp_vcb max vcb from=$from to=$to
-  meas tran cp_vb avg xdut.xcore.vb from=$from to=$to
+  meas tran cp_vb avg xcore.vb from=$from to=$to
   meas tran cp_icc avg v.xsup.vmvcc#branch from=$from to=$to
   let amplitude = sqrt(cp_ci^2 + cp_si^2)*2/20n
   let pout = 10*log10(amplitude^2/100/1m)

@@ -1,9 +1,11 @@
 Alotone transient gain from power-up
-.include ../cells/alotone.sp
+.include ../cells/alotone_core.sp
+.include ../cells/alotone_networks.sp
 .include harness.sp
 
 xsup VCC IREFA IREFB EN 0 supplies
-xdut RFIN RFOUT VCC 0 IREFA IREFB EN alotone
+xcore IN COL TRAP VCC 0 IREFA IREFB EN alotone_core
+xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 
 * -25 dBm available from 50 ohm at 2.0 GHz
 vsource emf 0 dc 0 sin(0 35.5656m 2g)

@@ -4,7 +4,7 @@
 * rising together with 10 ns edges after a 1 ns delay. With ramp=0 they start
 * at their final values, for operating points. The zero-volt sources measure
 * the current into each pin.
-.subckt supplies VCC IREFA IREFB EN GND enable=1 ramp=1
+.subckt supplies VCC IREFA IREFB EN GND enable=1 ramp=1 irefb=1
 
 * supply and bond wire
 vdd vsrc GND pwl(0 {vdd*(1-ramp)} 1n {vdd*(1-ramp)} 11n {vdd})
@@ -19,11 +19,12 @@ vramp ramp GND pwl(0 {1-ramp} 1n {1-ramp} 11n 1)
 * PTAT references
 * 1.185 mA and 0.1325 mA at 27 C, scaled by absolute temperature. With the
 * generator's 100 k to its rail the pins receive 1.2 mA and 0.15 mA at tt.
+* irefb scales the branch B reference alone, for the bias-ratio sweep.
 birefa rail refa i = 1.185m*(temper+273.15)/300.15*v(ramp)
 rrefa rail refa 100k
 crefa rail refa 0.5p
 vmrefa refa IREFA 0
-birefb rail refb i = 0.1325m*(temper+273.15)/300.15*v(ramp)
+birefb rail refb i = {0.1325m*irefb}*(temper+273.15)/300.15*v(ramp)
 rrefb rail refb 100k
 crefb rail refb 0.5p
 vmrefb refb IREFB 0

@@ -1,11 +1,13 @@
 Alotone IM3 against the reference build without branch B
-.include ../cells/alotone.sp
-.include ../cells/alotone_ref.sp
+.include ../cells/alotone_core.sp
+.include ../cells/alotone_networks.sp
+.include ../cells/alotone_ref_core.sp
 .include harness.sp
 
 * amplifier
 xsup VCC IREFA IREFB EN 0 supplies ramp=0
-xdut RFIN RFOUT VCC 0 IREFA IREFB EN alotone
+xcore IN COL TRAP VCC 0 IREFA IREFB EN alotone_core
+xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 rload RFOUT 0 50
 .param ain=0.05
 vtone1 s1 0 dc 0 sin(0 {ain} 1.99g)
@@ -15,7 +17,8 @@ rsource emf RFIN 50
 * reference build on its own supplies
 * It has no IREFB pin, so that source only loads a resistor.
 xsupref VCCR IREFAR IREFBR ENR 0 supplies ramp=0
-xref RFINR RFOUTR VCCR 0 IREFAR ENR alotone_ref
+xrefcore INR COLR TRAPR VCCR 0 IREFAR ENR alotone_ref_core
+xrefnet RFINR RFOUTR VCCR 0 INR COLR TRAPR alotone_networks
 rdump IREFBR 0 10k
 rloadr RFOUTR 0 50
 .param ainr=0.05

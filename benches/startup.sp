@@ -1,9 +1,11 @@
 Alotone start-up of the supply current
-.include ../cells/alotone.sp
+.include ../cells/alotone_core.sp
+.include ../cells/alotone_networks.sp
 .include harness.sp
 
 xsup VCC IREFA IREFB EN 0 supplies
-xdut RFIN RFOUT VCC 0 IREFA IREFB EN alotone
+xcore IN COL TRAP VCC 0 IREFA IREFB EN alotone_core
+xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 rsource RFIN 0 50
 rload RFOUT 0 50
 

@@ -1,9 +1,19 @@
 Alotone two-tone intermodulation at -3 dBm per tone out
-.include ../cells/alotone.sp
+.include ../cells/alotone_core.sp
+.include ../cells/alotone_networks.sp
 .include harness.sp
 
-xsup VCC IREFA IREFB EN 0 supplies ramp=0
-xdut RFIN RFOUT VCC 0 IREFA IREFB EN alotone
+* irefb_scale moves IREFB alone, for make bias-ratio
+.param irefb_scale=1
+xsup VCC IREFA IREFB EN 0 supplies ramp=0 irefb={irefb_scale}
+xcore IN COL TRAP VCC GC IREFA IREFB EN alotone_core
+xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
+
+* core ground return
+* lgnd stands for the inductance that extraction leaves out, and is swept by
+* make ground-sweep. It is zero in every signed-off run.
+.param lgnd=0
+lgnd GC 0 {lgnd}
 rload RFOUT 0 50
 
 * tones at 1.99 and 2.01 GHz behind 50 ohm

@@ -7,17 +7,17 @@
 .include cascode.sp
 .include cascode_bias.sp
 
-.subckt alotone_core IN COL TRAP VCC GND IREFA IREFB EN
+.subckt alotone_core IN COL TRAP VCC VSS IREFA IREFB EN
 
 * common-emitter pair
-xbra IN BA E GND ds_branch_a
-xbrb IN BB E GND ds_branch_b
-xbiasa IREFA BA ENB VCC GND bias_a
-xbiasb IREFB BB ENB VCC GND bias_b
+xbra IN BA E VSS ds_branch_a
+xbrb IN BB E VSS ds_branch_b
+xbiasa IREFA BA ENB VCC VSS bias_a
+xbiasb IREFB BB ENB VCC VSS bias_b
 
 * cascode
-xcas E COL VB GND cascode
-xcasbias VB ENB EN VCC GND cascode_bias
+xcas E COL VB VSS cascode
+xcasbias VB ENB EN VCC VSS cascode_bias
 
 * second-harmonic trap capacitor
 * 2.26 pF with LT of 0.7 nH outside resonates at 4.0 GHz
@@ -25,11 +25,11 @@ xct1 IN TRAP cap_cmim w=30u l=30u
 xct2 IN TRAP cap_cmim w=24.5u l=24.5u
 
 * estimated wire loads
-xwin IN GND cparasitic c=40f
-xwba BA GND cparasitic c=25f
-xwbb BB GND cparasitic c=15f
-xwe E GND cparasitic c=60f
-xwcol COL GND cparasitic c=80f
-xwtrap TRAP GND cparasitic c=20f
+xwin IN VSS cparasitic c=40f
+xwba BA VSS cparasitic c=25f
+xwbb BB VSS cparasitic c=15f
+xwe E VSS cparasitic c=60f
+xwcol COL VSS cparasitic c=80f
+xwtrap TRAP VSS cparasitic c=20f
 
 .ends alotone_core

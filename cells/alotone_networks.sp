@@ -1,6 +1,6 @@
 * Alotone external networks
 
-.subckt alotone_networks RFIN RFOUT VCC GND IN COL TRAP
+.subckt alotone_networks RFIN RFOUT VCC VSS IN COL TRAP
 
 * input network
 * Lsh and the trap resonate at 2 GHz, Rstab sets IN near 100 ohm for stability,
@@ -9,12 +9,12 @@ xcinb RFIN INS cap_cmim w=60u l=60u
 lser INS lsera 3.2n
 rlser lsera IN 3.35
 lsh IN lsha 2.1n
-rlsh lsha GND 2.2
-xrstab IN GND GND rppd w=2u l=1.2u
+rlsh lsha VSS 2.2
+xrstab IN VSS VSS rppd w=2u l=1.2u
 
 * trap inductor
 lt TRAP lta 0.7n
-rlt lta GND 0.733
+rlt lta VSS 0.733
 
 * collector choke
 lch VCC lcha 3n
@@ -24,15 +24,15 @@ rlch lcha COL 3.14
 * Cp cancels the choke at 2 GHz and shorts the collector's harmonics, which
 * otherwise ring up to several volts at the 1 dB point. Lo and Com then step
 * 50 ohm down to 22 ohm at COL.
-xcp COL GND cap_cmim w=40u l=40u
+xcp COL VSS cap_cmim w=40u l=40u
 lo COL loa 2.4n
 rlo loa OM 2.51
-xcom OM GND cap_cmim w=34u l=34u
+xcom OM VSS cap_cmim w=34u l=34u
 xcob OM RFOUT cap_cmim w=80u l=80u
 
 * supply decoupling
-xcdec1 VCC GND cap_cmim w=100u l=100u
-xcdec2 VCC GND cap_cmim w=100u l=100u
-xcdec3 VCC GND cap_cmim w=100u l=100u
+xcdec1 VCC VSS cap_cmim w=100u l=100u
+xcdec2 VCC VSS cap_cmim w=100u l=100u
+xcdec3 VCC VSS cap_cmim w=100u l=100u
 
 .ends alotone_networks

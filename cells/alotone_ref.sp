@@ -3,7 +3,7 @@
 .include alotone_ref_core.sp
 .include alotone_networks.sp
 
-.subckt alotone_ref RFIN RFOUT VCC GND IREFA EN
-xcore IN COL TRAP VCC GND IREFA EN alotone_ref_core
-xnet RFIN RFOUT VCC GND IN COL TRAP alotone_networks
+.subckt alotone_ref RFIN RFOUT VCC VSS IREFA EN
+xcore IN COL TRAP VCC VSS IREFA EN alotone_ref_core
+xnet RFIN RFOUT VCC VSS IN COL TRAP alotone_networks
 .ends alotone_ref

@@ -5,25 +5,25 @@
 .include cascode.sp
 .include cascode_bias.sp
 
-.subckt alotone_ref_core IN COL TRAP VCC GND IREFA EN
+.subckt alotone_ref_core IN COL TRAP VCC VSS IREFA EN
 
 * common-emitter branch A alone
-xbra IN BA E GND ds_branch_a
-xbiasa IREFA BA ENB VCC GND bias_a
+xbra IN BA E VSS ds_branch_a
+xbiasa IREFA BA ENB VCC VSS bias_a
 
 * cascode
-xcas E COL VB GND cascode
-xcasbias VB ENB EN VCC GND cascode_bias
+xcas E COL VB VSS cascode
+xcasbias VB ENB EN VCC VSS cascode_bias
 
 * second-harmonic trap capacitor
 xct1 IN TRAP cap_cmim w=30u l=30u
 xct2 IN TRAP cap_cmim w=24.5u l=24.5u
 
 * estimated wire loads
-xwin IN GND cparasitic c=40f
-xwba BA GND cparasitic c=25f
-xwe E GND cparasitic c=60f
-xwcol COL GND cparasitic c=80f
-xwtrap TRAP GND cparasitic c=20f
+xwin IN VSS cparasitic c=40f
+xwba BA VSS cparasitic c=25f
+xwe E VSS cparasitic c=60f
+xwcol COL VSS cparasitic c=80f
+xwtrap TRAP VSS cparasitic c=20f
 
 .ends alotone_ref_core

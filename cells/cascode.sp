@@ -1,27 +1,27 @@
 * Common-base cascode
 
-.subckt cascode E COL VB GND
+.subckt cascode E COL VB VSS
 
 * 20 units keep each near 0.8 mA, so the class-AB peaks stay under ikf
-xq1 COL VB E GND npn13G2 Nx=1
-xq2 COL VB E GND npn13G2 Nx=1
-xq3 COL VB E GND npn13G2 Nx=1
-xq4 COL VB E GND npn13G2 Nx=1
-xq5 COL VB E GND npn13G2 Nx=1
-xq6 COL VB E GND npn13G2 Nx=1
-xq7 COL VB E GND npn13G2 Nx=1
-xq8 COL VB E GND npn13G2 Nx=1
-xq9 COL VB E GND npn13G2 Nx=1
-xq10 COL VB E GND npn13G2 Nx=1
-xq11 COL VB E GND npn13G2 Nx=1
-xq12 COL VB E GND npn13G2 Nx=1
-xq13 COL VB E GND npn13G2 Nx=1
-xq14 COL VB E GND npn13G2 Nx=1
-xq15 COL VB E GND npn13G2 Nx=1
-xq16 COL VB E GND npn13G2 Nx=1
-xq17 COL VB E GND npn13G2 Nx=1
-xq18 COL VB E GND npn13G2 Nx=1
-xq19 COL VB E GND npn13G2 Nx=1
-xq20 COL VB E GND npn13G2 Nx=1
+xq1 COL VB E VSS npn13G2 Nx=1
+xq2 COL VB E VSS npn13G2 Nx=1
+xq3 COL VB E VSS npn13G2 Nx=1
+xq4 COL VB E VSS npn13G2 Nx=1
+xq5 COL VB E VSS npn13G2 Nx=1
+xq6 COL VB E VSS npn13G2 Nx=1
+xq7 COL VB E VSS npn13G2 Nx=1
+xq8 COL VB E VSS npn13G2 Nx=1
+xq9 COL VB E VSS npn13G2 Nx=1
+xq10 COL VB E VSS npn13G2 Nx=1
+xq11 COL VB E VSS npn13G2 Nx=1
+xq12 COL VB E VSS npn13G2 Nx=1
+xq13 COL VB E VSS npn13G2 Nx=1
+xq14 COL VB E VSS npn13G2 Nx=1
+xq15 COL VB E VSS npn13G2 Nx=1
+xq16 COL VB E VSS npn13G2 Nx=1
+xq17 COL VB E VSS npn13G2 Nx=1
+xq18 COL VB E VSS npn13G2 Nx=1
+xq19 COL VB E VSS npn13G2 Nx=1
+xq20 COL VB E VSS npn13G2 Nx=1
 
 .ends cascode

@@ -1,6 +1,6 @@
 * Derivative-superposition branch B
 
-.subckt ds_branch_b IN B C GND
+.subckt ds_branch_b IN B C VSS
 
 * input coupling
 * 5.4 pF, equal to CinA. At half this value the bias cell's RF impedance moved
@@ -13,35 +13,35 @@ xcin4 IN B cap_cmim w=30u l=30u
 * cancelling devices at 75 uA each
 * 14 units give branch B the same share of re in its emitter as branch A has.
 * 15 units at the same share left branch B's g3 about 10 % too large.
-xq1 C B EB GND npn13G2 Nx=1
-xq2 C B EB GND npn13G2 Nx=1
-xq3 C B EB GND npn13G2 Nx=1
-xq4 C B EB GND npn13G2 Nx=1
-xq5 C B EB GND npn13G2 Nx=1
-xq6 C B EB GND npn13G2 Nx=1
-xq7 C B EB GND npn13G2 Nx=1
-xq8 C B EB GND npn13G2 Nx=1
-xq9 C B EB GND npn13G2 Nx=1
-xq10 C B EB GND npn13G2 Nx=1
-xq11 C B EB GND npn13G2 Nx=1
-xq12 C B EB GND npn13G2 Nx=1
-xq13 C B EB GND npn13G2 Nx=1
-xq14 C B EB GND npn13G2 Nx=1
+xq1 C B EB VSS npn13G2 Nx=1
+xq2 C B EB VSS npn13G2 Nx=1
+xq3 C B EB VSS npn13G2 Nx=1
+xq4 C B EB VSS npn13G2 Nx=1
+xq5 C B EB VSS npn13G2 Nx=1
+xq6 C B EB VSS npn13G2 Nx=1
+xq7 C B EB VSS npn13G2 Nx=1
+xq8 C B EB VSS npn13G2 Nx=1
+xq9 C B EB VSS npn13G2 Nx=1
+xq10 C B EB VSS npn13G2 Nx=1
+xq11 C B EB VSS npn13G2 Nx=1
+xq12 C B EB VSS npn13G2 Nx=1
+xq13 C B EB VSS npn13G2 Nx=1
+xq14 C B EB VSS npn13G2 Nx=1
 
 * shared degeneration
 * RB of 1.63 ohm is branch A's ballast over 14, so F_A/F_B holds over corners.
-xrb EB GND GND rsil w=20u l=3.37u
+xrb EB VSS VSS rsil w=20u l=3.37u
 
 * phase trim
 * CB of 10.8 pF sits within 0.4 dB of the best IM3 at tt and gains 1.9 dB at ss_cold.
 * The thesis's phase condition gives only 0.1 pF, which changes nothing at 2 GHz.
-xcb1 EB GND cap_cmim w=30u l=30u
-xcb2 EB GND cap_cmim w=30u l=30u
-xcb3 EB GND cap_cmim w=30u l=30u
-xcb4 EB GND cap_cmim w=30u l=30u
-xcb5 EB GND cap_cmim w=30u l=30u
-xcb6 EB GND cap_cmim w=30u l=30u
-xcb7 EB GND cap_cmim w=30u l=30u
-xcb8 EB GND cap_cmim w=30u l=30u
+xcb1 EB VSS cap_cmim w=30u l=30u
+xcb2 EB VSS cap_cmim w=30u l=30u
+xcb3 EB VSS cap_cmim w=30u l=30u
+xcb4 EB VSS cap_cmim w=30u l=30u
+xcb5 EB VSS cap_cmim w=30u l=30u
+xcb6 EB VSS cap_cmim w=30u l=30u
+xcb7 EB VSS cap_cmim w=30u l=30u
+xcb8 EB VSS cap_cmim w=30u l=30u
 
 .ends ds_branch_b
