@@ -2,9 +2,10 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/alotone.toml
+CORE_CONFIG := signoff/alotone_core.toml
 BENCHES := function startup sparam stability compress twotone reference quiescent disable bias_z bias_loop
 
-.PHONY: tt test check table clean
+.PHONY: tt test check table ground-sweep bias-ratio clean
 
 # every bench at the typical corner
 tt:
@@ -17,13 +18,30 @@ tt:
 test:
 	tclsh tests/all.tcl
 
-# tests, then the whole sign-off
+# tests, then the whole sign-off of the drawn core and of the amplifier
+# Both configurations run even when the first fails, so that one log holds both verdicts.
 check: test
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
-# README results table from the last sign-off run
+# README results tables from the last sign-off runs, with schematic figures at tt beside them
 table:
-	tclsh scripts/results_table.tcl build/signoff/alotone README.md
+	@mkdir -p build/table
+	@for bench in sparam twotone compress; do \
+	  echo "== $$bench at tt on the schematic"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --schematic > build/table/$$bench.txt || exit 1; \
+	done
+	tclsh scripts/results_table.tcl build/signoff/alotone build/signoff/alotone_core build/table README.md
+
+# IM3 and S21 against inductance in the core's ground return, on the extracted core
+ground-sweep:
+	tclsh scripts/sweep.tcl ground
+
+# IM3 against IREFB from -20 % to +20 %, IREFA fixed
+bias-ratio:
+	tclsh scripts/sweep.tcl bias-ratio
 
 clean:
 	rm -rf build

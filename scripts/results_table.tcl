@@ -1,8 +1,10 @@
 # README results table
 #
-# Usage: tclsh scripts/results_table.tcl RUN_FOLDER [README]
-# Reads report.json and spec/values.csv of a finished signoff run and writes the
-# table between the results markers of the README (or prints it without one).
+# Usage: tclsh scripts/results_table.tcl RUN CORE_RUN SCHEMATIC_RUNS ?README?
+# RUN and CORE_RUN are the folders of finished signoff runs of signoff/alotone.toml
+# and signoff/alotone_core.toml. SCHEMATIC_RUNS holds what `signoff sim --schematic`
+# printed for the benches sparam, twotone and compress at tt, one BENCH.txt each.
+# The tables are written between the results markers of the README, or printed.
 
 package require json
 
@@ -44,14 +46,87 @@ proc read_pending {path} {
     return $keys
 }
 
-proc main {argv} {
-    if {[llength $argv] < 1 || [llength $argv] > 2} {
-        error "usage: tclsh scripts/results_table.tcl RUN_FOLDER ?README?"
+# Read the [[spec]], [[bench]] and [[cell]] tables of a configuration.
+# Only flat string keys are taken, which is all that the table needs.
+proc read_config {path} {
+    set tables {}
+    set current {}
+    foreach line [split [read_file $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> kind]} {
+            if {$current ne ""} {
+                lappend tables $current
+            }
+            set current [dict create kind $kind]
+        } elseif {[regexp {^\[} $line]} {
+            if {$current ne ""} {
+                lappend tables $current
+            }
+            set current {}
+        } elseif {$current ne "" && [regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
+            dict set current $key $value
+        }
     }
-    set folder [lindex $argv 0]
+    if {$current ne ""} {
+        lappend tables $current
+    }
+    return $tables
+}
+
+# Name the netlist that a row simulated.
+# signoff marks every row of kind models that is not on the schematic as
+# "configured", so the configuration tells an extraction from a bench that
+# includes the cells' schematics itself.
+proc row_netlist {name marked tables} {
+    if {$marked eq "schematic"} {
+        return schematic
+    }
+    if {$name eq "im3_vs_reference"} {
+        return "extracted amplifier, schematic reference build"
+    }
+    set figure ""
+    foreach table $tables {
+        if {[dict get $table kind] eq "spec" && [dict get $table name] eq $name} {
+            set figure [dict get $table figure]
+        }
+    }
+    set bench [lindex [split $figure .] 0]
+    set cell ""
+    foreach table $tables {
+        if {[dict get $table kind] eq "bench" && [dict get $table name] eq $bench && [dict exists $table cell]} {
+            set cell [dict get $table cell]
+        }
+    }
+    foreach table $tables {
+        if {[dict get $table kind] eq "cell" && [dict get $table name] eq $cell && [dict exists $table layout]} {
+            return extracted
+        }
+    }
+    return schematic
+}
+
+# Read the figures that one `signoff sim` printed at tt.
+proc read_sim {path bench} {
+    set figures [dict create]
+    foreach line [split [read_file $path] \n] {
+        if {[regexp "^$bench tt: (.*)\$" $line -> pairs]} {
+            foreach pair [split $pairs ,] {
+                if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name number]} {
+                    error "$path: unparsed figure \"$pair\""
+                }
+                dict set figures $name $number
+            }
+        }
+    }
+    if {[dict size $figures] == 0} {
+        error "$path: no figures of $bench at tt"
+    }
+    return $figures
+}
+
+proc results_table {folder tables pending} {
     set report [json::json2dict [read_file [file join $folder report.json]]]
     set values [read_values [file join $folder spec values.csv]]
-    set pending [read_pending signoff/pending]
 
     set table [list "| Row | Limit | At tt | Worst (corner) | Corners run | Status | Netlist |" \
         "|---|---|---|---|---|---|---|"]
@@ -74,7 +149,7 @@ proc main {argv} {
         set netlist "-"
         if {[dict exists $values $name]} {
             foreach entry [dict get $values $name] {
-                lassign $entry where value unit netlist
+                lassign $entry where value unit marked
                 if {$where eq "tt"} {
                     set at_tt "$value $unit"
                 }
@@ -82,6 +157,7 @@ proc main {argv} {
                     lappend corners $where
                 }
             }
+            set netlist [row_netlist $name $marked $tables]
             regexp {^(\S+ ?\S*) \(at} $text -> worst
             regexp {\) at ([^;]+)} $text -> where
             if {[info exists where]} {
@@ -95,23 +171,81 @@ proc main {argv} {
         set status [dict get $item status]
         if {$status eq "fail" && "alotone:spec:$name" in $pending} {
             set status "pending"
+        } elseif {[string match "stretch, missed" $status] && "alotone:spec:$name" in $pending} {
+            set status "stretch, missed, pending"
         } elseif {$status eq "pass"} {
             set status "met"
         }
         lappend table "| $name | $limit | $at_tt | $worst | [join $corners {, }] | $status | $netlist |"
     }
+    return [list [dict get $report verdict] $table $values $report]
+}
+
+proc main {argv} {
+    if {[llength $argv] < 3 || [llength $argv] > 4} {
+        error "usage: tclsh scripts/results_table.tcl RUN CORE_RUN SCHEMATIC_RUNS ?README?"
+    }
+    lassign $argv folder core_folder schematic_folder readme
+    set pending [read_pending signoff/pending]
+
+    # rows of the amplifier
+    set tables [read_config signoff/alotone.toml]
+    lassign [results_table $folder $tables $pending] verdict table values report
+
+    # drawn core: checks and figures
+    set core [json::json2dict [read_file [file join $core_folder report.json]]]
+    set core_verdict [dict get $core verdict]
+    set figures [dict get $core figures]
+    foreach key {alotone_core.area_um2 alotone_core.wiring_fF} {
+        if {![dict exists $figures $key]} {
+            error "$core_folder: no figure $key"
+        }
+    }
+    set core_table [list "| Check | Result |" "|---|---|"]
+    foreach check {drc lvs pex spec} {
+        if {![dict exists $core checks $check status]} {
+            error "$core_folder: no check $check"
+        }
+        lappend core_table "| $check | [dict get $core checks $check status] |"
+    }
+    lappend core_table "| area | [format %.0f [dict get $figures alotone_core.area_um2]] um2 |"
+    lappend core_table "| wiring capacitance | [format %.0f [dict get $figures alotone_core.wiring_fF]] fF |"
+
+    # schematic against extraction at tt
+    set pairs {
+        s21 sparam s21_db "S21 at 2.0 GHz" dB
+        im3 twotone im3_dbc "IM3" dBc
+        oip3_stretch twotone oip3_dbm "OIP3" dBm
+        op1db compress op1db_dbm "Output P1dB" dBm
+    }
+    set side [list "| Figure at tt | Schematic | Extracted |" "|---|---|---|"]
+    foreach {row bench figure label unit} $pairs {
+        set schematic [dict get [read_sim [file join $schematic_folder $bench.txt] $bench] $figure]
+        set extracted "-"
+        foreach entry [dict get $values $row] {
+            lassign $entry where value
+            if {$where eq "tt"} {
+                set extracted $value
+            }
+        }
+        lappend side "| $label | [format %.2f $schematic] $unit | [format %.2f $extracted] $unit |"
+    }
 
     set commit [string trim [exec git rev-parse --short HEAD]]
-    set verdict [dict get $report verdict]
-    set heading "Figures from `signoff run signoff/alotone.toml` on commit $commit, verdict SIGNOFF $verdict\
-        (generated by scripts/results_table.tcl from $folder)."
-    set block [join [concat [list $heading ""] $table] \n]
+    set block [join [list \
+        "Figures from `signoff run signoff/alotone.toml` on commit $commit, verdict SIGNOFF $verdict\
+            (generated by scripts/results_table.tcl from $folder)." \
+        "" [join $table \n] "" \
+        "The drawn core in `signoff run signoff/alotone_core.toml` on the same commit, verdict SIGNOFF $core_verdict:" \
+        "" [join $core_table \n] "" \
+        "The same figures at tt on the schematic (`signoff sim signoff/alotone.toml BENCH --corner tt --schematic`)\
+            and on the extracted core (the run above):" \
+        "" [join $side \n]] \n]
 
-    if {[llength $argv] == 1} {
+    if {$readme eq ""} {
         puts $block
         return
     }
-    set readme [lindex $argv 1]
     set text [read_file $readme]
     set begin "<!-- results begin -->"
     set end "<!-- results end -->"
@@ -124,7 +258,7 @@ proc main {argv} {
     set channel [open $readme w]
     puts -nonewline $channel $text
     close $channel
-    puts "results: table written into $readme"
+    puts "results: tables written into $readme"
 }
 
 if {[catch {main $argv} message]} {
