@@ -14,7 +14,7 @@ xrstab IN VSS VSS rppd w=2u l=1.2u
 
 * trap inductor
 lt TRAP lta 0.7n
-rlt lta VSS 0.733
+rlt lta VSS 1.466
 
 * collector choke
 lch VCC lcha 3n
