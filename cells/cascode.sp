@@ -2,7 +2,10 @@
 
 .subckt cascode E COL VB VSS
 
-* 20 units keep each near 0.8 mA, so the class-AB peaks stay under ikf
+* 20 units at about 0.8 mA each at rest
+* At the 1 dB point they average about 1.5 mA, two thirds of ikf, and their
+* base-collector junctions conduct at the collector's trough. More units add
+* junction area and raise the sag of VB (56.6 mV with 30 units at tt).
 xq1 COL VB E VSS npn13G2 Nx=1
 xq2 COL VB E VSS npn13G2 Nx=1
 xq3 COL VB E VSS npn13G2 Nx=1

@@ -3,15 +3,17 @@
 .subckt cascode_bias VB ENB EN VCC VSS
 
 * divider
-* 0.27 k over 1.2 k puts VB near 0.82 VCC with 0.22 k Thevenin. The cascode's
-* base current doubles to about 180 uA at the 1 dB point at ss_hot, where its
-* beta falls on the current peaks, and this holds the sag under 30 mV.
-xrt VCC VB VSS rppd w=4u l=3.86u
-xrbot VB FOOT VSS rppd w=4u l=18.56u
+* 68 ohm over 305 ohm puts VB near 0.82 VCC with 55 ohm Thevenin and 4.5 mA.
+* Near the 1 dB point the collector swings below VB and the cascode's
+* base-collector junctions draw current from VB at every corner, most at tt.
+* This divider holds the sag to 19 mV there, where 0.22 k gave 47 mV.
+xrt VCC VB VSS rppd w=16u l=3.86u
+xrbot VB FOOT VSS rppd w=16u l=18.56u
 
 * foot switch
-xqft FOOT ENS VSS VSS npn13G2 Nx=1
-xrft EN ENS VSS rppd w=0.5u l=180u
+* Four units share the divider current. One unit, at twice ikf, left 27 mV of sag.
+xqft FOOT ENS VSS VSS npn13G2 Nx=4
+xrft EN ENS VSS rppd w=0.5u l=60u
 
 * base decoupling
 xcd1 VB VSS cap_cmim w=30u l=30u
