@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/alotone.toml
 BENCHES := function startup sparam stability compress twotone reference quiescent disable bias_z bias_loop
 
-.PHONY: tt test check table clean
+.PHONY: tt test check table crossings clean
 
 # every bench at the typical corner
 tt:
@@ -24,6 +24,10 @@ check: test
 # README results table from the last sign-off run
 table:
 	tclsh scripts/results_table.tcl build/signoff/alotone README.md
+
+# shortest benches at the crossing corners, outside CI
+crossings:
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -1,8 +1,10 @@
-# Branch A current low from reference self-heating
+# Branch currents against the mirror ratios
+
+Each bias cell sets its branch current by mirror ratio: branch A runs at 12 times IREFA and branch B at 7 times IREFB. The quiescent bench prints both branch currents against those ratios, measured after settling (500 to 600 ns of the power-up transient). Each branch current is the emitter current taken from the voltage across its own degeneration (the 24 ballasts of branch A, RB of branch B), divided by the resistance of a bench replica of the same rsil at the same corner, so the figures also work on an extracted core. The reference currents are the currents into the IREFA and IREFB pins.
 
 ## Failure
 
-bias_a delivered 13.3 mA at tt instead of 14.4 mA, and 10.1 mA instead of 11.2 mA at the cold corners. With the kit's self-heating switched off it delivered 14.5 mA.
+bias_a first delivered 13.3 mA at tt instead of 14.4 mA, and 10.1 mA instead of 11.2 mA at the cold corners. With the kit's self-heating switched off it delivered 14.5 mA.
 
 ## Cause
 
@@ -10,4 +12,17 @@ In a beta-helper mirror the reference units sit at two Vbe of Vce (about 1.65 V)
 
 ## Fix
 
-A diode-connected npn13G2 between the reference node and the reference collectors takes the references' Vce down to one Vbe. A cascode on the cascode's base voltage matched better (within 1 %), but with EN low that base rises to VCC and forward-biases the cascode's base-collector junction into the clamped reference node (1.3 mA from VCC). With the diode the branch currents are within −2.5 % (A) and ±4 % (B) of their ratio at every corner (operating points of the whole amplifier).
+A diode-connected npn13G2 between the reference node and the reference collectors takes the references' Vce down to one Vbe. A cascode on the cascode's base voltage matched better (within 1 % at tt), but with EN low that base rises to VCC and forward-biases the cascode's base-collector junction into the clamped reference node (1.3 mA from VCC).
+
+## Result
+
+The diode removed the cold shortfall, but the branches now run above their ratios, most at ss_hot. The figures below are from `signoff sim signoff/alotone.toml quiescent --corner CORNER` on commit 3a41f2e (schematic with estimated wire loads).
+
+| Corner | IREFA | Branch A | A against 12 × IREFA | IREFB | Branch B | B against 7 × IREFB |
+|---|---|---|---|---|---|---|
+| tt | 1.202 mA | 14.71 mA | +2.0 % | 0.1502 mA | 1.076 mA | +2.4 % |
+| ss_cold | 0.933 mA | 11.21 mA | +0.1 % | 0.1162 mA | 0.828 mA | +1.8 % |
+| ss_hot | 1.429 mA | 18.13 mA | +5.8 % | 0.1737 mA | 1.298 mA | +6.7 % |
+| ff_cold | 0.940 mA | 11.24 mA | −0.3 % | 0.1224 mA | 0.859 mA | +0.3 % |
+
+The branch figures are emitter currents. Zero-volt sources in the collectors of both branches, in scratch copies of the tt and ss_hot run folders, read collector currents 0.1 to 0.4 % lower (+1.8 % and +5.4 % for branch A). The excess grows with temperature and current, and both branches show it alike, so the ratio between the branches moves by less than 1 %. Its cause has not been traced further.
