@@ -5,7 +5,7 @@ CONFIG := signoff/alotone.toml
 CORE_CONFIG := signoff/alotone_core.toml
 BENCHES := function startup sparam stability compress twotone reference quiescent disable bias_z bias_loop
 
-.PHONY: tt test check table ground-sweep bias-ratio clean
+.PHONY: tt test check table ground-sweep bias-ratio crossings clean
 
 # every bench at the typical corner
 tt:
@@ -42,6 +42,10 @@ ground-sweep:
 # IM3 against IREFB from -20 % to +20 %, IREFA fixed
 bias-ratio:
 	tclsh scripts/sweep.tcl bias-ratio
+
+# shortest benches at the crossing corners, outside CI
+crossings:
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build
