@@ -1,9 +1,11 @@
 Alotone small-signal S-parameters and input trap
-.include ../cells/alotone.sp
+.include ../cells/alotone_core.sp
+.include ../cells/alotone_networks.sp
 .include harness.sp
 
 xsup VCC IREFA IREFB EN 0 supplies ramp=0
-xdut RFIN RFOUT VCC 0 IREFA IREFB EN alotone
+xcore IN COL TRAP VCC 0 IREFA IREFB EN alotone_core
+xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 vp1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 vp2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -20,8 +22,8 @@ echo "s11_db = $&s11_db"
 
 * input node and trap across the second-harmonic band
 ac lin 9 3.98g 4.02g
-let zin = mag(v(xdut.in)/i(l.xdut.xnet.lser))
-let ztrap = mag(v(xdut.in)/i(l.xdut.xnet.lt))
+let zin = mag(v(in)/i(l.xnet.lser))
+let ztrap = mag(v(in)/i(l.xnet.lt))
 let zin_max = vecmax(zin)
 let ztrap_max = vecmax(ztrap)
 echo "zin_4g_max_ohm = $&zin_max"

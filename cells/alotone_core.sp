@@ -24,12 +24,4 @@ xcasbias VB ENB EN VCC GND cascode_bias
 xct1 IN TRAP cap_cmim w=30u l=30u
 xct2 IN TRAP cap_cmim w=24.5u l=24.5u
 
-* estimated wire loads
-xwin IN GND cparasitic c=40f
-xwba BA GND cparasitic c=25f
-xwbb BB GND cparasitic c=15f
-xwe E GND cparasitic c=60f
-xwcol COL GND cparasitic c=80f
-xwtrap TRAP GND cparasitic c=20f
-
 .ends alotone_core
