@@ -1,0 +1,444 @@
+# Alotone core layout
+
+set out [file normalize [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]]
+set kit $env(PDK_ROOT)/ihp-sg13g2
+
+# read the fixed npn cells
+gds readonly true
+gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+gds read $out/npn_helpers.gds
+load alotone_core
+box 0 0 0 0
+
+# drawing helpers
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc grown {layer g x1 y1 x2 y2} {
+    rect $layer [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
+}
+
+# Metals 1 to 7 are Metal1 to Metal5, TopMetal1 and TopMetal2. TopMetal1 must
+# enclose TopVia1 by 0.42 um, so it is grown more than the thin metals.
+proc stack {from to x1 y1 x2 y2} {
+    for {set m $from} {$m <= $to} {incr m} {
+        grown m$m [expr {$m == 6 ? 0.45 : 0.06}] $x1 $y1 $x2 $y2
+    }
+    for {set m $from} {$m < $to} {incr m} {
+        rect via$m $x1 $y1 $x2 $y2
+    }
+}
+
+proc place {cell x y {name ""}} {
+    getcell $cell child 0 0 parent $x $y
+    if {$name ne ""} {identify $name}
+}
+
+# pins and channel trunks
+set pins {}
+proc pin {net x y} {
+    lappend ::pins $net $x $y
+}
+
+# Bring a Metal1 node up to a Metal3 pin.
+proc pin1 {net x y} {
+    stack 1 3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    pin $net $x $y
+}
+
+proc pin2 {net x y} {
+    stack 2 3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    pin $net $x $y
+}
+
+# npn pins: collector above, base to the left, emitter to the right
+proc npn {cell x y c b e {nx 1}} {
+    place $cell $x $y
+    rect m1 [expr {$x - 0.35}] [expr {$y + 1.0}] [expr {$x + 0.35}] [expr {$y + 2.7}]
+    pin1 $c $x [expr {$y + 2.35}]
+    rect m1 [expr {$x - 2.45}] [expr {$y - 1.6}] [expr {$x - 0.5}] [expr {$y - 1.02}]
+    pin1 $b [expr {$x - 2.1}] [expr {$y - 1.25}]
+    set xe [expr {$x + 1.85 * ($nx - 1)}]
+    rect m2 $xe [expr {$y - 0.35}] [expr {$xe + 2.45}] [expr {$y + 0.35}]
+    pin2 $e [expr {$xe + 2.1}] $y
+}
+
+# resistor geometry: strip offset, half width and half height of the cell
+proc resgeom {type w l} {
+    if {$type eq "rsil"} {
+        return [list [expr {$l * 0.5 + 0.2}] [expr {$w * 0.5 + 0.86}] [expr {$l * 0.5 + 1.21}]]
+    }
+    return [list [expr {$l * 0.5 + 0.24}] [expr {$w * 0.5 + 0.74}] [expr {$l * 0.5 + 1.17}]]
+}
+
+proc rescell {type w l} {
+    set key $type/$w/$l
+    if {![info exists ::rescells($key)]} {
+        if {$type eq "rsil"} {
+            set ::rescells($key) [magic::gencell_makecell sg13g2::rsil w $w l $l bar 0 \
+                res_diff_spacing 0.6 end_spacing 0.6]
+        } else {
+            set ::rescells($key) [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0]
+        }
+    }
+    return $::rescells($key)
+}
+
+# Pin of the top terminal, above the cell.
+proc restop {net x y type w l} {
+    lassign [resgeom $type $w $l] d hw hh
+    rect m2 [expr {$x - 0.35}] [expr {$y + $d - 0.1}] [expr {$x + 0.35}] [expr {$y + $hh + 1.2}]
+    pin2 $net $x [expr {$y + $hh + 0.85}]
+}
+
+# Pin of the bottom terminal, carried up beside the cell on Metal3.
+proc resbottom {net x y type w l} {
+    lassign [resgeom $type $w $l] d hw hh
+    set xp [expr {$x + $hw + 0.9}]
+    rect m2 $x [expr {$y - $d - 0.12}] [expr {$xp + 0.35}] [expr {$y - $d + 0.12}]
+    set from 2
+    # a grounded resistor also ties its guard ring, and so the substrate, to GND
+    if {$net eq "GND"} {
+        rect m1 [expr {$x + $hw - 0.25}] [expr {$y - $d - 0.35}] $xp [expr {$y - $d + 0.35}]
+        set from 1
+    }
+    stack $from 3 [expr {$xp - 0.35}] [expr {$y - $d - 0.35}] [expr {$xp + 0.35}] [expr {$y - $d + 0.35}]
+    pin $net $xp [expr {$y - $d}]
+}
+
+# Straight resistor segments in series, tops at ytop. Returns the next free x.
+proc resrow {type w l n x ytop net1 net2 {pitch 0}} {
+    lassign [resgeom $type $w $l] d hw hh
+    set cell [rescell $type $w $l]
+    set y [expr {$ytop - $hh}]
+    if {$pitch == 0} {set pitch [expr {2 * $hw + 0.5}]}
+    set xs [expr {$x + $hw}]
+    for {set i 0} {$i < $n} {incr i} {
+        place $cell [expr {$xs + $i * $pitch}] $y
+    }
+    # join neighbours bottom to bottom, then top to top
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set ya [expr {$i % 2 == 0 ? $y - $d : $y + $d}]
+        rect m2 [expr {$xs + $i * $pitch}] [expr {$ya - 0.12}] \
+            [expr {$xs + ($i + 1) * $pitch}] [expr {$ya + 0.12}]
+    }
+    restop $net1 $xs $y $type $w $l
+    set xl [expr {$xs + ($n - 1) * $pitch}]
+    if {$n % 2 == 1} {
+        resbottom $net2 $xl $y $type $w $l
+        return [expr {$xl + $hw + 2.2}]
+    }
+    restop $net2 $xl $y $type $w $l
+    return [expr {$xl + $hw + 0.8}]
+}
+
+# MIM capacitor of side w centred at x y. The pins hang below the bottom plate
+# at offsets a (bottom plate) and b (top plate) from the centre.
+proc cap {w x y {top ""} {bottom ""} {a -4} {b 4}} {
+    set key cap/$w
+    if {![info exists ::rescells($key)]} {
+        set ::rescells($key) [magic::gencell_makecell sg13g2::cap_cmim w $w l $w]
+    }
+    place $::rescells($key) $x $y
+    set hp [expr {$w * 0.5 + 0.6}]
+    set yb [expr {$y - $hp}]
+    if {$bottom ne ""} {
+        set xa [expr {$x + $a}]
+        rect m5 [expr {$xa - 0.5}] [expr {$yb - 2.2}] [expr {$xa + 0.5}] [expr {$yb + 0.1}]
+        stack 3 5 [expr {$xa - 0.35}] [expr {$yb - 2.0}] [expr {$xa + 0.35}] [expr {$yb - 1.3}]
+        pin $bottom $xa [expr {$yb - 1.65}]
+    }
+    if {$top ne ""} {
+        set xb [expr {$x + $b}]
+        rect m6 [expr {$xb - 1.1}] [expr {$yb - 5.4}] [expr {$xb + 1.1}] [expr {$yb + 2.0}]
+        stack 3 5 [expr {$xb - 0.35}] [expr {$yb - 4.9}] [expr {$xb + 0.35}] [expr {$yb - 4.2}]
+        stack 5 6 [expr {$xb - 0.8}] [expr {$yb - 5.35}] [expr {$xb + 0.8}] [expr {$yb - 3.75}]
+        pin $top $xb [expr {$yb - 4.55}]
+    }
+}
+
+# geometry of the floorplan
+set cellA npn13G2
+set rowtop 30.0
+set chan 33.0
+set capbase 80.0
+set xa0 75.0
+set pitchA 12.0
+set ya0 126.0
+set ya1 142.0
+set xb0 290.0
+set pitchB 8.0
+set xm [expr {$xb0 + 7.5 * $pitchB}]
+set yc [expr {$ya1 + 13.0}]
+set xref [expr {$xa0 + 6 * $pitchA}]
+
+# device row: cascode bias, bias A, bias B
+set x 4.0
+set x [resrow rppd 4 3.86 1 $x $rowtop VCC VB]
+set x [resrow rppd 4 18.56 1 $x $rowtop VB FOOT]
+set x [expr {$x + 3.0}]
+npn $cellA $x [expr {$rowtop - 3.8}] FOOT ENS GND
+set x [expr {$x + 5.0}]
+set x [resrow rppd 0.5 20 9 $x $rowtop EN ENS]
+set x [expr {$x + 3.0}]
+npn $cellA $x [expr {$rowtop - 3.8}] ENB ENI GND
+set x [expr {$x + 5.0}]
+set x [resrow rppd 0.5 20 9 $x $rowtop EN ENI]
+set x [resrow rppd 0.5 19 2 $x $rowtop VCC ENB]
+
+set x [expr {$x + 3.0}]
+npn $cellA $x [expr {$rowtop - 3.8}] IREFA IREFA RC_A
+set x [expr {$x + 5.0}]
+set x [resrow rppd 2 3.8 1 $x $rowtop IREFA CZ_A]
+set x [expr {$x + 3.0}]
+npn npn13G2_nx4 $x [expr {$rowtop - 3.8}] VCC IREFA BL_A 4
+set x [expr {$x + 10.6}]
+set x [resrow rppd 0.5 20 7 $x $rowtop BL_A GND]
+set x [resrow rppd 1 3.6 1 $x $rowtop BL_A BR_A]
+set x [resrow rsil 2 1.6 1 $x $rowtop BL_A BA]
+set x [expr {$x + 3.0}]
+npn $cellA $x [expr {$rowtop - 3.8}] IREFA ENBC_A GND
+set x [expr {$x + 5.0}]
+set x [resrow rppd 0.5 20 2 $x $rowtop ENB ENBC_A]
+
+set x [expr {$x + 3.0}]
+npn $cellA $x [expr {$rowtop - 3.8}] IREFB IREFB RC_B
+set x [expr {$x + 5.0}]
+set x [resrow rppd 2 6 1 $x $rowtop IREFB CZ_B]
+set x [resrow rppd 1 6 1 $x $rowtop IREFB HB]
+set x [expr {$x + 3.0}]
+npn npn13G2_nx3 $x [expr {$rowtop - 3.8}] VCC HB BL_B 3
+set x [expr {$x + 8.8}]
+set x [resrow rppd 0.5 19.45 20 $x $rowtop BL_B GND]
+set x [expr {$x + 3.0}]
+npn $cellA $x [expr {$rowtop - 3.8}] BL_B BR_B ES
+set x [expr {$x + 5.0}]
+set x [resrow rsil 2 21.5 1 $x $rowtop ES GND]
+set x [resrow rppd 1 11.4 1 $x $rowtop BL_B BR_B]
+set x [resrow rsil 2 1.6 1 $x $rowtop BL_B BB]
+set x [expr {$x + 3.0}]
+npn $cellA $x [expr {$rowtop - 3.8}] IREFB ENBC_B GND
+set x [expr {$x + 5.0}]
+set x [resrow rppd 0.5 20 2 $x $rowtop ENB ENBC_B]
+set rowend $x
+
+# input capacitors, trap and bias capacitors above the channel
+set ycap [expr {$capbase + 15.6}]
+cap 24.5 14.45 [expr {$capbase + 12.85}] "" TRAP
+cap 30 45.9 $ycap "" TRAP
+foreach dx {-50.6 -17.6 17.6 50.6} {
+    cap 30 [expr {$xref + $dx}] $ycap "" BA
+}
+foreach dx {-52.1 -19.1 19.1 52.1} {
+    cap 30 [expr {$xm + $dx}] $ycap "" BB
+}
+set x [expr {$xm + 52.1 + 15.6 + 8.0}]
+foreach {w top} {28 CZ_A 28 CZ_A 28 CZ_A 12 BR_A 28.3 CZ_B 6.7 BR_B} {
+    set h [expr {$w * 0.5 + 0.6}]
+    set b [expr {$w > 10 ? 4 : 1.8}]
+    cap $w [expr {$x + $h}] [expr {$capbase + $h}] $top GND [expr {-$b}] $b
+    set x [expr {$x + 2 * $h + 3.0}]
+}
+
+# join the input plates
+rect m6 14.45 [expr {$capbase + 8}] [expr {$xm + 52.1}] [expr {$capbase + 18}]
+
+# branch A with the bias A reference pair in its centre column
+set ballast [rescell rsil 2 5.3]
+set xaend [expr {$xa0 + 12 * $pitchA + 8.0}]
+set gpx1 232.0
+set gpx2 282.0
+foreach y [list $ya0 $ya1] {
+    for {set col 0} {$col < 13} {incr col} {
+        set x [expr {$xa0 + $col * $pitchA}]
+        place npn13G2 $x $y
+        place $ballast [expr {$x + 6}] $y
+
+        # emitter to ballast, ballast foot to the ground bus
+        rect m2 $x [expr {$y - 0.35}] [expr {$x + 6.35}] [expr {$y + 0.35}]
+        rect m2 [expr {$x + 5.65}] [expr {$y - 0.35}] [expr {$x + 6.35}] [expr {$y + 2.95}]
+        rect m2 [expr {$x + 5.65}] [expr {$y - 8.5}] [expr {$x + 6.35}] [expr {$y - 2.75}]
+        stack 2 4 [expr {$x + 5.65}] [expr {$y - 8.5}] [expr {$x + 6.35}] [expr {$y - 7.1}]
+
+        if {$col == 6} {
+            rect m1 [expr {$x - 1.05}] [expr {$y + 1.0}] [expr {$x - 0.35}] [expr {$y + 2.7}]
+            pin1 RC_A [expr {$x - 0.7}] [expr {$y + 2.35}]
+            rect m1 [expr {$x + 0.35}] [expr {$y - 2.7}] [expr {$x + 1.05}] [expr {$y - 1.0}]
+            pin1 BR_A [expr {$x + 0.7}] [expr {$y - 2.35}]
+        } else {
+            rect m1 [expr {$x - 0.35}] [expr {$y + 1.0}] [expr {$x + 0.35}] [expr {$y + 4.5}]
+            rect m1 [expr {$x - 0.35}] [expr {$y - 4.4}] [expr {$x + 0.35}] [expr {$y - 1.0}]
+        }
+    }
+
+    # collector, base and ground buses of the row
+    rect m1 [expr {$xa0 - 7.4}] [expr {$y + 4.4}] $xaend [expr {$y + 6.4}]
+    rect via1 [expr {$xa0 - 7.4}] [expr {$y + 4.4}] $xaend [expr {$y + 6.4}]
+    stack 1 3 [expr {$xa0 - 7.35}] [expr {$y + 5.05}] [expr {$xa0 - 6.65}] [expr {$y + 5.75}]
+    rect m1 [expr {$xa0 - 5.45}] [expr {$y - 4.9}] $xaend [expr {$y - 4.3}]
+    pin1 BA [expr {$xa0 - 5.0}] [expr {$y - 4.6}]
+    stack 4 7 [expr {$xa0 + 3.5}] [expr {$y - 9.8}] [expr {$gpx1 + 36}] [expr {$y - 5.8}]
+}
+
+# join the collector buses of both rows
+rect m3 [expr {$xa0 - 7.25}] [expr {$ya0 + 5.4}] [expr {$xa0 - 6.75}] [expr {$ya1 + 5.4}]
+
+# ground point, with the ground of everything else rising to it
+rect m7 $gpx1 [expr {$ya0 - 9.86}] [expr {$gpx1 + 38}] [expr {$ya1 - 5.74}]
+rect m7 $gpx1 [expr {$ya1 - 14.0}] $gpx2 [expr {$ya1 - 5.74}]
+stack 3 7 [expr {$gpx1 + 16}] [expr {$ya0 - 9.8}] [expr {$gpx1 + 20}] [expr {$ya0 - 5.8}]
+pin GND [expr {$gpx1 + 18}] [expr {$ya0 - 7.8}]
+
+# branch B shared degeneration, top to the emitter net, bottom to the ground point
+set xrb [expr {$gpx1 + 26.0}]
+set yrb [expr {$ya1 - 4.0}]
+place [rescell rsil 20 3.37] $xrb $yrb
+rect m2 [expr {$xrb - 9.9}] [expr {$yrb + 1.8}] [expr {$xrb + 9.9}] [expr {$ya1 + 0.8}]
+stack 2 6 [expr {$xrb - 9.5}] [expr {$ya1 - 0.8}] [expr {$xrb + 9.5}] [expr {$ya1 + 0.8}]
+rect m2 [expr {$xrb - 9.9}] [expr {$yrb - 7.3}] [expr {$xrb + 9.9}] [expr {$yrb - 1.8}]
+stack 2 7 [expr {$xrb - 9.5}] [expr {$yrb - 7.3}] [expr {$xrb + 9.5}] [expr {$yrb - 3.3}]
+
+# branch B with the bias B reference pair in its centre
+set xbend [expr {$xb0 + 15 * $pitchB + 4.0}]
+for {set k 0} {$k < 16} {incr k} {
+    set x [expr {$xb0 + $k * $pitchB}]
+    set y $ya1
+    place npn13G2 $x $y
+    if {$k == 7 || $k == 8} {
+        rect m1 [expr {$x - 0.35}] [expr {$y + 1.0}] [expr {$x + 0.35}] [expr {$y + 2.7}]
+        stack 1 4 [expr {$x - 0.35}] [expr {$y + 2.0}] [expr {$x + 0.35}] [expr {$y + 2.7}]
+        rect m1 [expr {$x - 0.35}] [expr {$y - 2.7}] [expr {$x + 0.35}] [expr {$y - 1.0}]
+    } else {
+        rect m1 [expr {$x - 0.35}] [expr {$y + 1.0}] [expr {$x + 0.35}] [expr {$y + 4.5}]
+        rect m1 [expr {$x - 0.35}] [expr {$y - 4.4}] [expr {$x + 0.35}] [expr {$y - 1.0}]
+        stack 2 5 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
+        stack 5 6 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    }
+}
+rect m1 $xaend [expr {$ya1 + 4.4}] $xbend [expr {$ya1 + 6.4}]
+rect via1 $xaend [expr {$ya1 + 4.4}] $xbend [expr {$ya1 + 6.4}]
+rect m1 [expr {$xb0 - 4.0}] [expr {$ya1 - 4.9}] [expr {$xbend + 2.4}] [expr {$ya1 - 4.3}]
+pin1 BB [expr {$xbend + 2.0}] [expr {$ya1 - 4.6}]
+rect m6 [expr {$xrb - 9.5}] [expr {$ya1 - 1.6}] [expr {$xbend - 2.8}] [expr {$ya1 + 1.6}]
+
+# reference pair B: collectors on Metal4, bases on Metal1, emitters to their ballast
+set x7 [expr {$xm - 4.0}]
+set x8 [expr {$xm + 4.0}]
+rect m4 [expr {$x7 - 0.35}] [expr {$ya1 + 2.0}] [expr {$x8 + 0.35}] [expr {$ya1 + 2.7}]
+stack 3 4 [expr {$xm - 2.35}] [expr {$ya1 + 2.0}] [expr {$xm - 1.65}] [expr {$ya1 + 2.7}]
+pin RC_B [expr {$xm - 2.0}] [expr {$ya1 + 2.35}]
+rect m1 [expr {$x7 - 0.35}] [expr {$ya1 - 2.7}] [expr {$x8 + 0.35}] [expr {$ya1 - 2.0}]
+pin1 BR_B [expr {$xm + 2.0}] [expr {$ya1 - 2.35}]
+set yrr [expr {$ya1 - 9.0}]
+place [rescell rsil 2.855 3.37] $xm $yrr
+rect m2 $x7 [expr {$ya1 - 0.35}] $x8 [expr {$ya1 + 0.35}]
+rect m2 [expr {$xm - 0.35}] [expr {$yrr + 1.8}] [expr {$xm + 0.35}] [expr {$ya1 + 0.35}]
+rect m2 [expr {$xm - 0.35}] [expr {$yrr - 4.6}] [expr {$xm + 0.35}] [expr {$yrr - 1.8}]
+pin2 GND $xm [expr {$yrr - 4.25}]
+
+# phase-trim capacitors on the emitter net of branch B
+set ycb0 [expr {$ya1 + 8.4 + 15.6}]
+foreach dy {0 33} {
+    foreach dx {-49.5 -16.5 16.5 49.5} {
+        place [set ::rescells(cap/30)] [expr {$xm + $dx}] [expr {$ycb0 + $dy}]
+    }
+}
+foreach dx {-49.5 -16.5 16.5 49.5} {
+    rect m6 [expr {$xm + $dx - 3}] $ya1 [expr {$xm + $dx + 3}] [expr {$ycb0 + 33}]
+}
+rect m6 [expr {$xm - 49.5}] [expr {$ycb0 - 3}] [expr {$xm + 49.5}] [expr {$ycb0 + 3}]
+rect m6 [expr {$xm - 49.5}] [expr {$ycb0 + 30}] [expr {$xm + 49.5}] [expr {$ycb0 + 36}]
+rect m5 [expr {$gpx2 - 4.5}] [expr {$ycb0 - 10}] [expr {$xm - 49.5}] [expr {$ycb0 + 43}]
+foreach y [list $ycb0 [expr {$ycb0 + 33}]] {
+    rect m5 [expr {$xm - 49.5}] [expr {$y - 3}] [expr {$xm + 49.5}] [expr {$y + 3}]
+}
+foreach dx {-49.5 -16.5 16.5 49.5} {
+    rect m5 [expr {$xm + $dx - 3}] $ycb0 [expr {$xm + $dx + 3}] [expr {$ycb0 + 33}]
+}
+stack 5 7 [expr {$gpx2 - 4.5}] [expr {$ycb0 - 10}] [expr {$gpx2 - 0.5}] [expr {$ycb0 - 6}]
+rect m7 [expr {$gpx2 - 4.5}] [expr {$ya1 - 14.0}] [expr {$gpx2 - 0.5}] [expr {$ycb0 - 6}]
+
+# cascode row: collectors above, bases below, emitters down to branch A
+set xcend [expr {$xa0 + 19 * 8.0 + 4.0}]
+for {set k 0} {$k < 20} {incr k} {
+    set x [expr {$xa0 + $k * 8.0}]
+    place npn13G2 $x $yc
+    rect m1 [expr {$x - 0.35}] [expr {$yc + 1.0}] [expr {$x + 0.35}] [expr {$yc + 4.5}]
+    rect m1 [expr {$x - 0.35}] [expr {$yc - 4.4}] [expr {$x + 0.35}] [expr {$yc - 1.0}]
+    if {$k < 19} {
+        set xe [expr {$x + 4.0}]
+        stack 2 3 [expr {$xe - 0.35}] [expr {$yc - 0.35}] [expr {$xe + 0.35}] [expr {$yc + 0.35}]
+        rect m3 [expr {$xe - 0.35}] [expr {$ya1 + 5.05}] [expr {$xe + 0.35}] $yc
+        stack 1 3 [expr {$xe - 0.35}] [expr {$ya1 + 5.05}] [expr {$xe + 0.35}] [expr {$ya1 + 5.75}]
+    }
+}
+rect m2 [expr {$xa0 - 1.0}] [expr {$yc - 0.35}] [expr {$xcend - 3.0}] [expr {$yc + 0.35}]
+rect m1 [expr {$xa0 - 4.0}] [expr {$yc + 4.4}] $xcend [expr {$yc + 6.4}]
+rect via1 [expr {$xa0 - 4.0}] [expr {$yc + 4.4}] $xcend [expr {$yc + 6.4}]
+rect via2 [expr {$xa0 - 4.0}] [expr {$yc + 4.4}] $xcend [expr {$yc + 6.4}]
+rect m1 [expr {$xa0 - 13.0}] [expr {$yc - 4.9}] $xcend [expr {$yc - 4.3}]
+
+# cascode base: down to the divider, up to the decoupling
+set xvb [expr {$xa0 - 12.0}]
+rect m1 [expr {$xvb - 2.0}] [expr {$yc - 5.5}] [expr {$xvb + 2.0}] [expr {$yc - 3.5}]
+stack 1 6 [expr {$xvb - 1.6}] [expr {$yc - 5.3}] [expr {$xvb + 1.6}] [expr {$yc - 3.7}]
+pin VB $xvb [expr {$yc - 4.5}]
+set ycd0 [expr {$yc + 8.4 + 15.6}]
+set xcd0 [expr {$gpx2 - 23.6}]
+rect m6 [expr {$xvb - 2.0}] [expr {$yc - 5.7}] [expr {$xvb + 2.0}] $ycd0
+foreach dy {0 33} {
+    for {set k 0} {$k < 7} {incr k} {
+        place [set ::rescells(cap/30)] [expr {$xcd0 - 33 * $k}] [expr {$ycd0 + $dy}]
+    }
+    rect m6 [expr {$xcd0 - 198}] [expr {$ycd0 + $dy - 3}] $xcd0 [expr {$ycd0 + $dy + 3}]
+    rect m5 [expr {$xcd0 - 198}] [expr {$ycd0 + $dy - 3}] [expr {$gpx2 - 1.0}] [expr {$ycd0 + $dy + 3}]
+}
+for {set k 0} {$k < 7} {incr k} {
+    set x [expr {$xcd0 - 33 * $k}]
+    rect m6 [expr {$x - 3}] $ycd0 [expr {$x + 3}] [expr {$ycd0 + 33}]
+    rect m5 [expr {$x - 3}] $ycd0 [expr {$x + 3}] [expr {$ycd0 + 33}]
+}
+
+# channel: one Metal4 trunk a net, Metal3 drops from every pin
+set nets {FOOT ENS ENI ENBC_A ENBC_B HB ES BL_A BL_B EN ENB IREFA IREFB VCC
+          VB CZ_A CZ_B BR_A BR_B RC_A RC_B TRAP BA BB GND}
+set track 0
+foreach net $nets {
+    set trunk($net) [expr {$chan + 1.4 * $track}]
+    incr track
+}
+foreach net {EN IREFA IREFB VCC TRAP} {
+    set lo($net) 0.0
+}
+foreach {net x y} $pins {
+    set ty $trunk($net)
+    rect m3 [expr {$x - 0.25}] [expr {min($y, $ty)}] [expr {$x + 0.25}] [expr {max($y, $ty)}]
+    stack 3 4 [expr {$x - 0.35}] [expr {$ty - 0.35}] [expr {$x + 0.35}] [expr {$ty + 0.35}]
+    if {![info exists lo($net)] || $x < $lo($net)} {set lo($net) $x}
+    if {![info exists hi($net)] || $x > $hi($net)} {set hi($net) $x}
+}
+foreach net $nets {
+    rect m4 [expr {$lo($net) - 0.25}] [expr {$trunk($net) - 0.25}] \
+        [expr {$hi($net) + 0.25}] [expr {$trunk($net) + 0.25}]
+}
+
+# ports
+proc pinlabel {name layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+foreach net {EN IREFA IREFB VCC TRAP} {
+    pinlabel $net m4 0 [expr {$trunk($net) - 0.25}] 1.0 [expr {$trunk($net) + 0.25}]
+}
+pinlabel IN m6 [expr {$xref - 10}] [expr {$capbase + 8}] [expr {$xref + 10}] [expr {$capbase + 18}]
+pinlabel COL m3 [expr {$xa0 + 60}] [expr {$yc + 4.4}] [expr {$xa0 + 80}] [expr {$yc + 6.4}]
+pinlabel GND m7 $gpx1 [expr {$ya0 - 9.8}] [expr {$gpx1 + 10}] [expr {$ya0}]
+port makeall
+
+# write
+select top cell
+cd $out
+gds write alotone_core.gds
+quit -noprompt
