@@ -437,6 +437,10 @@ pinlabel COL m3 [expr {$xa0 + 60}] [expr {$yc + 4.4}] [expr {$xa0 + 80}] [expr {
 pinlabel GND m7 $gpx1 [expr {$ya0 - 9.8}] [expr {$gpx1 + 10}] [expr {$ya0}]
 port makeall
 
+# name the branch A emitter that the benches probe, after the ports so that it stays internal
+box [expr {$xa0 + 2}] [expr {$ya0 - 0.35}] [expr {$xa0 + 3}] [expr {$ya0 + 0.35}]
+label xbra_e1 c m2
+
 # write
 select top cell
 cd $out
