@@ -257,10 +257,10 @@ foreach y [list $ya0 $ya1] {
         place $ballast [expr {$x + 6}] $y
 
         # emitter to ballast, ballast foot to the ground bus
-        rect m2 $x [expr {$y - 0.35}] [expr {$x + 6.35}] [expr {$y + 0.35}]
-        rect m2 [expr {$x + 5.65}] [expr {$y - 0.35}] [expr {$x + 6.35}] [expr {$y + 2.95}]
-        rect m2 [expr {$x + 5.65}] [expr {$y - 8.5}] [expr {$x + 6.35}] [expr {$y - 2.75}]
-        stack 2 4 [expr {$x + 5.65}] [expr {$y - 8.5}] [expr {$x + 6.35}] [expr {$y - 7.1}]
+        rect m2 $x [expr {$y - 0.7}] [expr {$x + 6.9}] [expr {$y + 0.7}]
+        rect m2 [expr {$x + 5.1}] [expr {$y - 0.7}] [expr {$x + 6.9}] [expr {$y + 2.95}]
+        rect m2 [expr {$x + 4.2}] [expr {$y - 9.2}] [expr {$x + 7.8}] [expr {$y - 2.75}]
+        stack 2 4 [expr {$x + 4.3}] [expr {$y - 9.1}] [expr {$x + 7.7}] [expr {$y - 6.0}]
 
         if {$col == 6} {
             rect m1 [expr {$x - 1.05}] [expr {$y + 1.0}] [expr {$x - 0.35}] [expr {$y + 2.7}]
@@ -286,7 +286,7 @@ foreach y [list $ya0 $ya1] {
 rect m3 [expr {$xa0 - 7.25}] [expr {$ya0 + 5.4}] [expr {$xa0 - 6.75}] [expr {$ya1 + 5.4}]
 
 # ground point, with the ground of everything else rising to it
-rect m7 $gpx1 [expr {$ya0 - 9.86}] [expr {$gpx1 + 38}] [expr {$ya1 - 5.74}]
+rect m7 [expr {$xa0 + 3.44}] [expr {$ya0 - 9.86}] [expr {$gpx1 + 38}] [expr {$ya1 - 5.74}]
 rect m7 $gpx1 [expr {$ya1 - 14.0}] $gpx2 [expr {$ya1 - 5.74}]
 stack 3 7 [expr {$gpx1 + 16}] [expr {$ya0 - 9.8}] [expr {$gpx1 + 20}] [expr {$ya0 - 5.8}]
 pin GND [expr {$gpx1 + 18}] [expr {$ya0 - 7.8}]
@@ -313,15 +313,15 @@ for {set k 0} {$k < 16} {incr k} {
     } else {
         rect m1 [expr {$x - 0.35}] [expr {$y + 1.0}] [expr {$x + 0.35}] [expr {$y + 4.5}]
         rect m1 [expr {$x - 0.35}] [expr {$y - 4.4}] [expr {$x + 0.35}] [expr {$y - 1.0}]
-        stack 2 5 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
-        stack 5 6 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+        rect m2 [expr {$x - 3.0}] [expr {$y - 0.7}] [expr {$x + 3.0}] [expr {$y + 0.7}]
+        stack 2 6 [expr {$x - 2.8}] [expr {$y - 0.6}] [expr {$x + 2.8}] [expr {$y + 0.6}]
     }
 }
 rect m1 $xaend [expr {$ya1 + 4.4}] $xbend [expr {$ya1 + 6.4}]
 rect via1 $xaend [expr {$ya1 + 4.4}] $xbend [expr {$ya1 + 6.4}]
 rect m1 [expr {$xb0 - 4.0}] [expr {$ya1 - 4.9}] [expr {$xbend + 2.4}] [expr {$ya1 - 4.3}]
 pin1 BB [expr {$xbend + 2.0}] [expr {$ya1 - 4.6}]
-rect m6 [expr {$xrb - 9.5}] [expr {$ya1 - 1.6}] [expr {$xbend - 2.8}] [expr {$ya1 + 1.6}]
+rect m6 [expr {$xrb - 9.5}] [expr {$ya1 - 3.0}] [expr {$xbend - 1.0}] [expr {$ya1 + 5.0}]
 
 # reference pair B: collectors on Metal4, bases on Metal1, emitters to their ballast
 set x7 [expr {$xm - 4.0}]
