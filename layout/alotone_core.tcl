@@ -231,10 +231,10 @@ cap 30 45.9 $ycap "" TRAP
 foreach dx {-50.6 -17.6 17.6 50.6} {
     cap 30 [expr {$xref + $dx}] $ycap "" BA
 }
-foreach dx {-52.1 -19.1 19.1 52.1} {
+foreach dx {-56.6 -23.6 23.6 56.6} {
     cap 30 [expr {$xm + $dx}] $ycap "" BB
 }
-set x [expr {$xm + 52.1 + 15.6 + 8.0}]
+set x [expr {$xm + 56.6 + 15.6 + 4.0}]
 foreach {w top} {28 CZ_A 28 CZ_A 28 CZ_A 12 BR_A 28.3 CZ_B 6.7 BR_B} {
     set h [expr {$w * 0.5 + 0.6}]
     set b [expr {$w > 10 ? 4 : 1.8}]
@@ -243,7 +243,7 @@ foreach {w top} {28 CZ_A 28 CZ_A 28 CZ_A 12 BR_A 28.3 CZ_B 6.7 BR_B} {
 }
 
 # join the input plates
-rect m6 14.45 [expr {$capbase + 8}] [expr {$xm + 52.1}] [expr {$capbase + 18}]
+rect m6 14.45 [expr {$capbase + 8}] [expr {$xm + 56.6}] [expr {$capbase + 18}]
 
 # branch A with the bias A reference pair in its centre column
 set ballast [rescell rsil 2 5.3]
@@ -295,10 +295,10 @@ pin GND [expr {$gpx1 + 18}] [expr {$ya0 - 7.8}]
 set xrb [expr {$gpx1 + 26.0}]
 set yrb [expr {$ya1 - 4.0}]
 place [rescell rsil 20 3.37] $xrb $yrb
-rect m2 [expr {$xrb - 9.9}] [expr {$yrb + 1.8}] [expr {$xrb + 9.9}] [expr {$ya1 + 0.8}]
-stack 2 6 [expr {$xrb - 9.5}] [expr {$ya1 - 0.8}] [expr {$xrb + 9.5}] [expr {$ya1 + 0.8}]
-rect m2 [expr {$xrb - 9.9}] [expr {$yrb - 7.3}] [expr {$xrb + 9.9}] [expr {$yrb - 1.8}]
-stack 2 7 [expr {$xrb - 9.5}] [expr {$yrb - 7.3}] [expr {$xrb + 9.5}] [expr {$yrb - 3.3}]
+rect m2 [expr {$xrb - 9.9}] [expr {$yrb + 1.8}] [expr {$xrb + 9.9}] [expr {$ya1 + 3.0}]
+stack 2 6 [expr {$xrb - 9.5}] [expr {$ya1 - 2.1}] [expr {$xrb + 9.5}] [expr {$ya1 + 3.0}]
+rect m2 [expr {$xrb - 9.9}] [expr {$yrb - 9.8}] [expr {$xrb + 9.9}] [expr {$yrb - 1.8}]
+stack 2 7 [expr {$xrb - 9.5}] [expr {$yrb - 9.8}] [expr {$xrb + 9.5}] [expr {$yrb - 3.3}]
 
 # branch B with the bias B reference pair in its centre
 set xbend [expr {$xb0 + 15 * $pitchB + 4.0}]
@@ -326,17 +326,18 @@ rect m6 [expr {$xrb - 9.5}] [expr {$ya1 - 3.0}] [expr {$xbend - 1.0}] [expr {$ya
 # reference pair B: collectors on Metal4, bases on Metal1, emitters to their ballast
 set x7 [expr {$xm - 4.0}]
 set x8 [expr {$xm + 4.0}]
-rect m4 [expr {$x7 - 0.35}] [expr {$ya1 + 2.0}] [expr {$x8 + 0.35}] [expr {$ya1 + 2.7}]
-stack 3 4 [expr {$xm - 2.35}] [expr {$ya1 + 2.0}] [expr {$xm - 1.65}] [expr {$ya1 + 2.7}]
-pin RC_B [expr {$xm - 2.0}] [expr {$ya1 + 2.35}]
-rect m1 [expr {$x7 - 0.35}] [expr {$ya1 - 2.7}] [expr {$x8 + 0.35}] [expr {$ya1 - 2.0}]
-pin1 BR_B [expr {$xm + 2.0}] [expr {$ya1 - 2.35}]
+rect m4 [expr {$xm - 6.35}] [expr {$ya1 + 2.0}] [expr {$x8 + 0.35}] [expr {$ya1 + 2.7}]
+stack 3 4 [expr {$xm - 6.35}] [expr {$ya1 + 2.0}] [expr {$xm - 5.65}] [expr {$ya1 + 2.7}]
+pin RC_B [expr {$xm - 6.0}] [expr {$ya1 + 2.35}]
+rect m1 [expr {$x7 - 0.35}] [expr {$ya1 - 2.7}] [expr {$xm + 6.35}] [expr {$ya1 - 2.0}]
+pin1 BR_B [expr {$xm + 6.0}] [expr {$ya1 - 2.35}]
 set yrr [expr {$ya1 - 9.0}]
 place [rescell rsil 2.855 3.37] $xm $yrr
-rect m2 $x7 [expr {$ya1 - 0.35}] $x8 [expr {$ya1 + 0.35}]
-rect m2 [expr {$xm - 0.35}] [expr {$yrr + 1.8}] [expr {$xm + 0.35}] [expr {$ya1 + 0.35}]
-rect m2 [expr {$xm - 0.35}] [expr {$yrr - 4.6}] [expr {$xm + 0.35}] [expr {$yrr - 1.8}]
-pin2 GND $xm [expr {$yrr - 4.25}]
+rect m2 $x7 [expr {$ya1 - 0.7}] $x8 [expr {$ya1 + 0.7}]
+rect m2 [expr {$xm - 1.0}] [expr {$yrr + 1.8}] [expr {$xm + 1.0}] [expr {$ya1 + 0.7}]
+rect m2 [expr {$xm - 1.0}] [expr {$yrr - 8.5}] [expr {$xm + 1.0}] [expr {$yrr - 1.8}]
+stack 2 7 [expr {$xm - 2.0}] [expr {$yrr - 8.5}] [expr {$xm + 2.0}] [expr {$yrr - 4.5}]
+rect m7 [expr {$gpx2 - 4.5}] [expr {$yrr - 8.5}] [expr {$xm + 2.0}] [expr {$ya1 - 13.5}]
 
 # phase-trim capacitors on the emitter net of branch B
 set ycb0 [expr {$ya1 + 8.4 + 15.6}]
