@@ -335,9 +335,10 @@ set yrr [expr {$ya1 - 9.0}]
 place [rescell rsil 2.855 3.37] $xm $yrr
 rect m2 $x7 [expr {$ya1 - 0.7}] $x8 [expr {$ya1 + 0.7}]
 rect m2 [expr {$xm - 1.0}] [expr {$yrr + 1.8}] [expr {$xm + 1.0}] [expr {$ya1 + 0.7}]
-rect m2 [expr {$xm - 1.0}] [expr {$yrr - 8.5}] [expr {$xm + 1.0}] [expr {$yrr - 1.8}]
-stack 2 7 [expr {$xm - 2.0}] [expr {$yrr - 8.5}] [expr {$xm + 2.0}] [expr {$yrr - 4.5}]
-rect m7 [expr {$gpx2 - 4.5}] [expr {$yrr - 8.5}] [expr {$xm + 2.0}] [expr {$ya1 - 13.5}]
+rect via2 [expr {$xm - 1.0}] [expr {$yrr + 1.8}] [expr {$xm + 1.0}] [expr {$ya1 - 0.3}]
+rect m2 [expr {$xm - 1.3}] [expr {$yrr - 12.0}] [expr {$xm + 1.3}] [expr {$yrr - 1.8}]
+stack 2 7 [expr {$xm - 4.5}] [expr {$yrr - 12.0}] [expr {$xm + 4.5}] [expr {$yrr - 4.5}]
+rect m7 [expr {$gpx2 - 4.5}] [expr {$ya1 - 28.0}] [expr {$xm + 4.5}] [expr {$ya1 - 13.5}]
 
 # phase-trim capacitors on the emitter net of branch B
 set ycb0 [expr {$ya1 + 8.4 + 15.6}]
