@@ -37,6 +37,9 @@ for name, number, colour in layers:
     props.dither_pattern = 1 if number in (126, 134) else 0
     view.insert_layer(view.end_layers(), props)
 view.set_config("background-color", "#ffffff")
+view.set_config("text-visible", "false")
+view.set_config("cell-box-visible", "false")
+view.set_config("grid-visible", "false")
 view.zoom_fit()
 
 box = view.active_cellview().cell.dbbox()
