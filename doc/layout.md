@@ -1,0 +1,80 @@
+# Alotone core layout
+
+The core `alotone_core` is drawn as one top cell by the Magic script `layout/alotone_core.tcl`. It holds both common-emitter branches, both bias cells, the cascode with its base divider and enable, and the trap capacitor CT. The external networks stay schematic. The core measures 579.7 × 221.5 µm (128,400 µm²).
+
+![Core layout](layout.png)
+
+## Building and checking
+
+You build the GDS with `make layout`, which writes `build/layout/alotone_core.gds` in three steps:
+
+1. `layout/npn_helpers.py` draws the Nx = 4 and Nx = 3 helper transistors with the kit's KLayout PCell (`npn13G2` in library SG13_dev).
+2. Magic runs the script with the kit's rc file. It reads the fixed npn13G2 cell from `sg13g2_pr.gds` and the helper cells read-only, and it draws rsil, rppd and cap_cmim with Magic's generators.
+3. `layout/extblock.py` adds EXTBlock (111/0) over the body and heads of every rppd, grown by 0.18 µm, because Magic writes rppd without it and would not see the device when the GDS is read back.
+
+`signoff run signoff/alotone_core.toml` then checks the drawn core. `make layout-png` redraws the picture above with `scripts/layout_png.py`.
+
+| Check | Result |
+|---|---|
+| DRC (kit KLayout deck) | 0 errors |
+| LVS (Magic and netgen) | match |
+| S21 at 2.0 GHz on the extraction, tt / ss_cold / ss_hot / ff_cold | 18.89 / 18.04 / 17.30 / 20.11 dB (at least 12 dB) |
+| Extracted wiring capacitance | 1.40 pF |
+
+## Floorplan
+
+The rows are described from the bottom edge upwards.
+
+| Region | Contents |
+|---|---|
+| Device row (y 6 to 30 µm) | Cascode bias (rt, rbot, qft, rft, qinv, rinv, rpu), then bias A and bias B, apart from their reference pairs. Every terminal rises on Metal3 |
+| Channel (y 33 to 67 µm) | One Metal4 trunk a net, 25 trunks at a 1.4 µm pitch. Every pin drops to its trunk on Metal3 |
+| Capacitor row (y 80 to 111 µm) | CT (two MIMs) beside IN, CinA under branch A, CinB under branch B, then the bias capacitors. The IN top plates are joined on TopMetal1 |
+| Branch A (x 68 to 228 µm) | Two rows of 13 units. Each unit is an npn13G2 with its rsil ballast to the right, both vertical. Bias A's reference pair fills the centre column of both rows, with the same ballast in the same orientation, so its centroid is the array's centre |
+| Ground point (x 232 to 282 µm) | RB and the TopMetal2 region where branch A's ground plate, RB's return and every other ground meet. The GND port is labelled here |
+| Branch B (x 286 to 414 µm) | One row of 16 units. Bias B's reference pair takes the two centre places, and its shared ballast rr sits beneath them in the orientation of RB |
+| Cascode (above branch A) | 20 units, collectors on a Metal1 to Metal3 bus, emitters dropping to branch A's collector bus between every pair of units |
+| Decoupling CD | 14 MIMs in 7 × 2 above the cascode, top plates on VB |
+| Phase trim CB | 8 MIMs in 4 × 2 above branch B, top plates on branch B's emitter net |
+
+The net EB (14 emitters, RB's top and the CB plates) runs on an 8 µm TopMetal1 strip over branch B. Every emitter reaches it through a stack of 42 cuts a level. RB's bottom terminal stacks straight onto the TopMetal2 ground point. Branch A's ballast feet join a Metal4 to TopMetal2 bus under each row, and both buses lie under one 20 µm TopMetal2 plate that ends at the ground point.
+
+| Port | Layer | Place |
+|---|---|---|
+| IN | TopMetal1 | joined input plates, over CinA |
+| COL | Metal3 | cascode collector bus |
+| GND | TopMetal2 | ground point |
+| TRAP, VCC, EN, IREFA, IREFB | Metal4 | left end of their channel trunks |
+
+The branch A emitter that the benches probe (`xcore.xbra.e1`) is labelled `xbra_e1` in the top cell, on the lower-left unit. Without the label, the 24 matched emitter nets cannot be told apart and the extraction names them after the device.
+
+## Emitter path resistance
+
+The extraction is capacitance only, so no simulated row sees the metal in the emitter paths. The squares and cuts below are counted from the drawn geometry with the kit's typical sheet resistances in `libs.tech/parasitics/itf/sg13g2_typ.itf`: Metal2 to Metal5 0.088 Ω/sq, TopMetal1 0.018 Ω/sq, TopMetal2 0.011 Ω/sq, 9 Ω for each Via1 to Via4 cut, 2.2 Ω for each TopVia1 and 1.1 Ω for each TopVia2. Magic's extraction file gives 0.103, 0.021 and 0.015 Ω/sq for its high corner. Where current enters along a strip, one third of its squares is counted, which gives the mean voltage drop.
+
+Branch B's emitter net and RB's return, in series with RB:
+
+| Path | Layer | Size (µm) | Squares or cuts | Resistance (Ω) |
+|---|---|---|---|---|
+| Emitter stacks, 14 in parallel | Via2 to Via4, TopVia1 | 5.6 × 1.2 | 42 a level, 6 TopVia1 | 0.072 |
+| EB strip, RB to the first unit | TopMetal1 | 22.5 × 8 | 2.8 sq | 0.051 |
+| EB strip along the units | TopMetal1 | 120 × 8 | 15 sq, 5 counted | 0.090 |
+| RB top terminal stack | Via2 to Via4, TopVia1 | 19 × 5.1 | 440 a level, 132 TopVia1 | 0.078 |
+| RB bottom stack to the ground point | Via2 to Via4, TopVia1, TopVia2 | 19 × 6.5 | 560 a level, 182 TopVia1, 38 TopVia2 | 0.089 |
+| Total in series with RB | | | | 0.38 |
+
+The drawn RB (1.63 Ω) therefore sees 2.01 Ω with its wiring. To keep the designed emitter resistance, RB must be reduced by 0.38 Ω.
+
+Branch A, for each unit (and for each of bias A's reference units, which are drawn alike):
+
+| Path | Layer | Size (µm) | Squares or cuts | Resistance (Ω) |
+|---|---|---|---|---|
+| Emitter link to the ballast | Metal2 | 4.2 × 1.4 | 3.0 sq | 0.26 |
+| Rise to the ballast's top terminal | Metal2 | 2.0 × 1.8 | 1.1 sq | 0.10 |
+| Ballast foot to its stack | Metal2 | 3.2 × 1.9 | 1.7 sq | 0.15 |
+| Foot stack to the ground bus | Via2, Via3 | 3.4 × 3.1 | 49 a level | 0.37 |
+| Total for each unit | | | | 0.88 |
+
+This is 3.8 % of the 22.9 Ω ballast. The ground plate shared by all 24 units is 190 × 20 µm of TopMetal2, 9.5 squares of which one third is counted, so it adds 0.035 Ω in common to branch A (the TopMetal1 and Metal4 buses beneath it are left out). The ground point itself adds nothing, because RB's return, branch A's plate and the GND label lie on the same TopMetal2 region.
+
+Bias B's reference ballast rr (11.4 Ω) has 0.66 Ω of wiring: 0.13 Ω in the two emitter links, 0.17 Ω in the Metal2 and Metal3 link to rr, 0.09 Ω below rr, 0.21 Ω in its stack (304 cuts a level, 90 TopVia1, 12 TopVia2) and 0.06 Ω in the TopMetal2 strip to the ground point. Note that this is 5.8 % of rr against 23 % of RB, so the reference copies branch B with a ratio that is off by the difference until both are corrected.
