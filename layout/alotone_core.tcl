@@ -31,9 +31,8 @@ proc stack {from to x1 y1 x2 y2} {
     }
 }
 
-proc place {cell x y {name ""}} {
+proc place {cell x y} {
     getcell $cell child 0 0 parent $x $y
-    if {$name ne ""} {identify $name}
 }
 
 # pins and channel trunks
@@ -109,11 +108,11 @@ proc resbottom {net x y type w l} {
 }
 
 # Straight resistor segments in series, tops at ytop. Returns the next free x.
-proc resrow {type w l n x ytop net1 net2 {pitch 0}} {
+proc resrow {type w l n x ytop net1 net2} {
     lassign [resgeom $type $w $l] d hw hh
     set cell [rescell $type $w $l]
     set y [expr {$ytop - $hh}]
-    if {$pitch == 0} {set pitch [expr {2 * $hw + 0.5}]}
+    set pitch [expr {2 * $hw + 0.5}]
     set xs [expr {$x + $hw}]
     for {set i 0} {$i < $n} {incr i} {
         place $cell [expr {$xs + $i * $pitch}] $y
@@ -222,7 +221,6 @@ set x [expr {$x + 3.0}]
 npn $cellA $x [expr {$rowtop - 3.8}] IREFB ENBC_B GND
 set x [expr {$x + 5.0}]
 set x [resrow rppd 0.5 20 2 $x $rowtop ENB ENBC_B]
-set rowend $x
 
 # input capacitors, trap and bias capacitors above the channel
 set ycap [expr {$capbase + 15.6}]
