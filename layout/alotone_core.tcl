@@ -158,7 +158,7 @@ proc cap {w x y {top ""} {bottom ""} {a -4} {b 4}} {
     }
 }
 
-# geometry of the floorplan
+# floorplan coordinates
 set cellA npn13G2
 set rowtop 30.0
 set chan 33.0
@@ -173,7 +173,7 @@ set xm [expr {$xb0 + 7.5 * $pitchB}]
 set yc [expr {$ya1 + 13.0}]
 set xref [expr {$xa0 + 6 * $pitchA}]
 
-# device row: cascode bias, bias A, bias B
+# place the device row of the cascode bias and both bias cells
 set x 4.0
 set x [resrow rppd 4 3.86 1 $x $rowtop VCC VB]
 set x [resrow rppd 4 18.56 1 $x $rowtop VB FOOT]
@@ -222,7 +222,7 @@ npn $cellA $x [expr {$rowtop - 3.8}] IREFB ENBC_B GND
 set x [expr {$x + 5.0}]
 set x [resrow rppd 0.5 20 2 $x $rowtop ENB ENBC_B]
 
-# input capacitors, trap and bias capacitors above the channel
+# place the input, trap and bias capacitors above the channel
 set ycap [expr {$capbase + 15.6}]
 cap 24.5 14.45 [expr {$capbase + 12.85}] "" TRAP
 cap 30 45.9 $ycap "" TRAP
@@ -243,7 +243,7 @@ foreach {w top} {28 CZ_A 28 CZ_A 28 CZ_A 12 BR_A 28.3 CZ_B 6.7 BR_B} {
 # join the input plates
 rect m6 14.45 [expr {$capbase + 8}] [expr {$xm + 56.6}] [expr {$capbase + 18}]
 
-# branch A with the bias A reference pair in its centre column
+# draw branch A with bias A's reference pair in its centre column
 set ballast [rescell rsil 2 5.3]
 set xaend [expr {$xa0 + 12 * $pitchA + 8.0}]
 set gpx1 232.0
@@ -254,7 +254,7 @@ foreach y [list $ya0 $ya1] {
         place npn13G2 $x $y
         place $ballast [expr {$x + 6}] $y
 
-        # emitter to ballast, ballast foot to the ground bus
+        # link emitter to ballast and ballast foot to the ground bus
         rect m2 $x [expr {$y - 0.7}] [expr {$x + 6.9}] [expr {$y + 0.7}]
         rect m2 [expr {$x + 5.1}] [expr {$y - 0.7}] [expr {$x + 6.9}] [expr {$y + 2.95}]
         rect m2 [expr {$x + 4.2}] [expr {$y - 9.2}] [expr {$x + 7.8}] [expr {$y - 2.75}]
@@ -271,7 +271,7 @@ foreach y [list $ya0 $ya1] {
         }
     }
 
-    # collector, base and ground buses of the row
+    # draw the row's collector, base and ground buses
     rect m1 [expr {$xa0 - 7.4}] [expr {$y + 4.4}] $xaend [expr {$y + 6.4}]
     rect via1 [expr {$xa0 - 7.4}] [expr {$y + 4.4}] $xaend [expr {$y + 6.4}]
     stack 1 3 [expr {$xa0 - 7.35}] [expr {$y + 5.05}] [expr {$xa0 - 6.65}] [expr {$y + 5.75}]
@@ -283,13 +283,13 @@ foreach y [list $ya0 $ya1] {
 # join the collector buses of both rows
 rect m3 [expr {$xa0 - 7.25}] [expr {$ya0 + 5.4}] [expr {$xa0 - 6.75}] [expr {$ya1 + 5.4}]
 
-# ground point, with the ground of everything else rising to it
+# draw the ground point and the ground riser from the channel
 rect m7 [expr {$xa0 + 3.44}] [expr {$ya0 - 9.86}] [expr {$gpx1 + 38}] [expr {$ya1 - 5.74}]
 rect m7 $gpx1 [expr {$ya1 - 14.0}] $gpx2 [expr {$ya1 - 5.74}]
 stack 3 7 [expr {$gpx1 + 16}] [expr {$ya0 - 9.8}] [expr {$gpx1 + 20}] [expr {$ya0 - 5.8}]
 pin GND [expr {$gpx1 + 18}] [expr {$ya0 - 7.8}]
 
-# branch B shared degeneration, top to the emitter net, bottom to the ground point
+# place RB with its top on the emitter net and its bottom on the ground point
 set xrb [expr {$gpx1 + 26.0}]
 set yrb [expr {$ya1 - 4.0}]
 place [rescell rsil 20 3.37] $xrb $yrb
@@ -298,7 +298,7 @@ stack 2 6 [expr {$xrb - 9.5}] [expr {$ya1 - 2.1}] [expr {$xrb + 9.5}] [expr {$ya
 rect m2 [expr {$xrb - 9.9}] [expr {$yrb - 9.8}] [expr {$xrb + 9.9}] [expr {$yrb - 1.8}]
 stack 2 7 [expr {$xrb - 9.5}] [expr {$yrb - 9.8}] [expr {$xrb + 9.5}] [expr {$yrb - 3.3}]
 
-# branch B with the bias B reference pair in its centre
+# draw branch B with bias B's reference pair in its centre
 set xbend [expr {$xb0 + 15 * $pitchB + 4.0}]
 for {set k 0} {$k < 16} {incr k} {
     set x [expr {$xb0 + $k * $pitchB}]
@@ -321,7 +321,7 @@ rect m1 [expr {$xb0 - 4.0}] [expr {$ya1 - 4.9}] [expr {$xbend + 2.4}] [expr {$ya
 pin1 BB [expr {$xbend + 2.0}] [expr {$ya1 - 4.6}]
 rect m6 [expr {$xrb - 9.5}] [expr {$ya1 - 3.0}] [expr {$xbend - 1.0}] [expr {$ya1 + 5.0}]
 
-# reference pair B: collectors on Metal4, bases on Metal1, emitters to their ballast
+# join reference pair B (collectors on Metal4, bases on Metal1) and ground its ballast
 set x7 [expr {$xm - 4.0}]
 set x8 [expr {$xm + 4.0}]
 rect m4 [expr {$xm - 6.35}] [expr {$ya1 + 2.0}] [expr {$x8 + 0.35}] [expr {$ya1 + 2.7}]
@@ -338,7 +338,7 @@ rect m2 [expr {$xm - 1.3}] [expr {$yrr - 12.0}] [expr {$xm + 1.3}] [expr {$yrr -
 stack 2 7 [expr {$xm - 4.5}] [expr {$yrr - 12.0}] [expr {$xm + 4.5}] [expr {$yrr - 4.5}]
 rect m7 [expr {$gpx2 - 4.5}] [expr {$ya1 - 28.0}] [expr {$xm + 4.5}] [expr {$ya1 - 13.5}]
 
-# phase-trim capacitors on the emitter net of branch B
+# place the phase-trim capacitors on branch B's emitter net
 set ycb0 [expr {$ya1 + 8.4 + 15.6}]
 foreach dy {0 33} {
     foreach dx {-49.5 -16.5 16.5 49.5} {
@@ -360,7 +360,7 @@ foreach dx {-49.5 -16.5 16.5 49.5} {
 stack 5 7 [expr {$gpx2 - 4.5}] [expr {$ycb0 - 10}] [expr {$gpx2 - 0.5}] [expr {$ycb0 - 6}]
 rect m7 [expr {$gpx2 - 4.5}] [expr {$ya1 - 14.0}] [expr {$gpx2 - 0.5}] [expr {$ycb0 - 6}]
 
-# cascode row: collectors above, bases below, emitters down to branch A
+# draw the cascode row with its emitters dropping to branch A
 set xcend [expr {$xa0 + 19 * 8.0 + 4.0}]
 for {set k 0} {$k < 20} {incr k} {
     set x [expr {$xa0 + $k * 8.0}]
@@ -380,7 +380,7 @@ rect via1 [expr {$xa0 - 4.0}] [expr {$yc + 4.4}] $xcend [expr {$yc + 6.4}]
 rect via2 [expr {$xa0 - 4.0}] [expr {$yc + 4.4}] $xcend [expr {$yc + 6.4}]
 rect m1 [expr {$xa0 - 13.0}] [expr {$yc - 4.9}] $xcend [expr {$yc - 4.3}]
 
-# cascode base: down to the divider, up to the decoupling
+# take the cascode base down to the divider and up to the decoupling
 set xvb [expr {$xa0 - 12.0}]
 rect m1 [expr {$xvb - 2.0}] [expr {$yc - 5.5}] [expr {$xvb + 2.0}] [expr {$yc - 3.5}]
 stack 1 6 [expr {$xvb - 1.6}] [expr {$yc - 5.3}] [expr {$xvb + 1.6}] [expr {$yc - 3.7}]
@@ -401,7 +401,7 @@ for {set k 0} {$k < 7} {incr k} {
     rect m5 [expr {$x - 3}] $ycd0 [expr {$x + 3}] [expr {$ycd0 + 33}]
 }
 
-# channel: one Metal4 trunk a net, Metal3 drops from every pin
+# route every pin on Metal3 to its own Metal4 trunk in the channel
 set nets {FOOT ENS ENI ENBC_A ENBC_B HB ES BL_A BL_B EN ENB IREFA IREFB VCC
           VB CZ_A CZ_B BR_A BR_B RC_A RC_B TRAP BA BB GND}
 set track 0
@@ -424,7 +424,7 @@ foreach net $nets {
         [expr {$hi($net) + 0.25}] [expr {$trunk($net) + 0.25}]
 }
 
-# ports
+# label the ports
 proc pinlabel {name layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     label $name c $layer
@@ -437,11 +437,13 @@ pinlabel COL m3 [expr {$xa0 + 60}] [expr {$yc + 4.4}] [expr {$xa0 + 80}] [expr {
 pinlabel GND m7 $gpx1 [expr {$ya0 - 9.8}] [expr {$gpx1 + 10}] [expr {$ya0}]
 port makeall
 
-# name the branch A emitter that the benches probe, after the ports so that it stays internal
+# label the branch A emitter that the benches probe
+# The label is placed after port makeall, so it stays an internal net name.
 box [expr {$xa0 + 2}] [expr {$ya0 - 0.35}] [expr {$xa0 + 3}] [expr {$ya0 + 0.35}]
 label xbra_e1 c m2
 
-# write
+# write the GDS
+# Magic renames the top cell after a path in gds write, so it writes from the folder.
 select top cell
 cd $out
 gds write alotone_core.gds
