@@ -24,12 +24,4 @@ xcasbias VB ENB EN VCC VSS cascode_bias
 xct1 IN TRAP cap_cmim w=30u l=30u
 xct2 IN TRAP cap_cmim w=24.5u l=24.5u
 
-* estimated wire loads
-xwin IN VSS cparasitic c=40f
-xwba BA VSS cparasitic c=25f
-xwbb BB VSS cparasitic c=15f
-xwe E VSS cparasitic c=60f
-xwcol COL VSS cparasitic c=80f
-xwtrap TRAP VSS cparasitic c=20f
-
 .ends alotone_core
