@@ -29,8 +29,10 @@ xq13 C B EB VSS npn13G2 Nx=1
 xq14 C B EB VSS npn13G2 Nx=1
 
 * shared degeneration
-* RB of 1.63 ohm is branch A's ballast over 14, so F_A/F_B holds over corners.
-xrb EB VSS VSS rsil w=20u l=3.37u
+* Branch B needs 1.63 ohm, branch A's ballast over 14, so F_A/F_B holds over
+* corners. The drawn emitter net and RB's return add 0.38 ohm of metal
+* (doc/layout.md), so RB itself is 1.25 ohm.
+xrb EB VSS VSS rsil w=26.07u l=3.37u
 
 * phase trim
 * CB of 10.8 pF sits within 0.4 dB of the best IM3 at tt and gains 1.9 dB at ss_cold.

@@ -98,8 +98,8 @@ proc resbottom {net x y type w l} {
     set xp [expr {$x + $hw + 0.9}]
     rect m2 $x [expr {$y - $d - 0.12}] [expr {$xp + 0.35}] [expr {$y - $d + 0.12}]
     set from 2
-    # a grounded resistor also ties its guard ring, and so the substrate, to GND
-    if {$net eq "GND"} {
+    # a grounded resistor also ties its guard ring, and so the substrate, to VSS
+    if {$net eq "VSS"} {
         rect m1 [expr {$x + $hw - 0.25}] [expr {$y - $d - 0.35}] $xp [expr {$y - $d + 0.35}]
         set from 1
     }
@@ -175,30 +175,30 @@ set xref [expr {$xa0 + 6 * $pitchA}]
 
 # place the device row of the cascode bias and both bias cells
 set x 4.0
-set x [resrow rppd 4 3.86 1 $x $rowtop VCC VB]
-set x [resrow rppd 4 18.56 1 $x $rowtop VB FOOT]
+set x [resrow rppd 16 3.86 1 $x $rowtop VCC VB]
+set x [resrow rppd 16 18.56 1 $x $rowtop VB FOOT]
 set x [expr {$x + 3.0}]
-npn $cellA $x [expr {$rowtop - 3.8}] FOOT ENS GND
-set x [expr {$x + 5.0}]
-set x [resrow rppd 0.5 20 9 $x $rowtop EN ENS]
+npn npn13G2_nx4 $x [expr {$rowtop - 3.8}] FOOT ENS VSS 4
+set x [expr {$x + 10.6}]
+set x [resrow rppd 0.5 20 3 $x $rowtop EN ENS]
 set x [expr {$x + 3.0}]
-npn $cellA $x [expr {$rowtop - 3.8}] ENB ENI GND
+npn $cellA $x [expr {$rowtop - 3.8}] ENB ENI VSS
 set x [expr {$x + 5.0}]
 set x [resrow rppd 0.5 20 9 $x $rowtop EN ENI]
 set x [resrow rppd 0.5 19 2 $x $rowtop VCC ENB]
 
-set x [expr {$x + 3.0}]
+set x [expr {$x + 4.5}]
 npn $cellA $x [expr {$rowtop - 3.8}] IREFA IREFA RC_A
 set x [expr {$x + 5.0}]
 set x [resrow rppd 2 3.8 1 $x $rowtop IREFA CZ_A]
 set x [expr {$x + 3.0}]
 npn npn13G2_nx4 $x [expr {$rowtop - 3.8}] VCC IREFA BL_A 4
 set x [expr {$x + 10.6}]
-set x [resrow rppd 0.5 20 7 $x $rowtop BL_A GND]
+set x [resrow rppd 0.5 20 7 $x $rowtop BL_A VSS]
 set x [resrow rppd 1 3.6 1 $x $rowtop BL_A BR_A]
 set x [resrow rsil 2 1.6 1 $x $rowtop BL_A BA]
 set x [expr {$x + 3.0}]
-npn $cellA $x [expr {$rowtop - 3.8}] IREFA ENBC_A GND
+npn $cellA $x [expr {$rowtop - 3.8}] IREFA ENBC_A VSS
 set x [expr {$x + 5.0}]
 set x [resrow rppd 0.5 20 2 $x $rowtop ENB ENBC_A]
 
@@ -210,15 +210,15 @@ set x [resrow rppd 1 6 1 $x $rowtop IREFB HB]
 set x [expr {$x + 3.0}]
 npn npn13G2_nx3 $x [expr {$rowtop - 3.8}] VCC HB BL_B 3
 set x [expr {$x + 8.8}]
-set x [resrow rppd 0.5 19.45 20 $x $rowtop BL_B GND]
+set x [resrow rppd 0.5 19.45 20 $x $rowtop BL_B VSS]
 set x [expr {$x + 3.0}]
 npn $cellA $x [expr {$rowtop - 3.8}] BL_B BR_B ES
 set x [expr {$x + 5.0}]
-set x [resrow rsil 2 21.5 1 $x $rowtop ES GND]
+set x [resrow rsil 2 21.5 1 $x $rowtop ES VSS]
 set x [resrow rppd 1 11.4 1 $x $rowtop BL_B BR_B]
 set x [resrow rsil 2 1.6 1 $x $rowtop BL_B BB]
 set x [expr {$x + 3.0}]
-npn $cellA $x [expr {$rowtop - 3.8}] IREFB ENBC_B GND
+npn $cellA $x [expr {$rowtop - 3.8}] IREFB ENBC_B VSS
 set x [expr {$x + 5.0}]
 set x [resrow rppd 0.5 20 2 $x $rowtop ENB ENBC_B]
 
@@ -236,7 +236,7 @@ set x [expr {$xm + 56.6 + 15.6 + 4.0}]
 foreach {w top} {28 CZ_A 28 CZ_A 28 CZ_A 12 BR_A 28.3 CZ_B 6.7 BR_B} {
     set h [expr {$w * 0.5 + 0.6}]
     set b [expr {$w > 10 ? 4 : 1.8}]
-    cap $w [expr {$x + $h}] [expr {$capbase + $h}] $top GND [expr {-$b}] $b
+    cap $w [expr {$x + $h}] [expr {$capbase + $h}] $top VSS [expr {-$b}] $b
     set x [expr {$x + 2 * $h + 3.0}]
 }
 
@@ -287,16 +287,16 @@ rect m3 [expr {$xa0 - 7.25}] [expr {$ya0 + 5.4}] [expr {$xa0 - 6.75}] [expr {$ya
 rect m7 [expr {$xa0 + 3.44}] [expr {$ya0 - 9.86}] [expr {$gpx1 + 38}] [expr {$ya1 - 5.74}]
 rect m7 $gpx1 [expr {$ya1 - 14.0}] $gpx2 [expr {$ya1 - 5.74}]
 stack 3 7 [expr {$gpx1 + 16}] [expr {$ya0 - 9.8}] [expr {$gpx1 + 20}] [expr {$ya0 - 5.8}]
-pin GND [expr {$gpx1 + 18}] [expr {$ya0 - 7.8}]
+pin VSS [expr {$gpx1 + 18}] [expr {$ya0 - 7.8}]
 
 # place RB with its top on the emitter net and its bottom on the ground point
 set xrb [expr {$gpx1 + 26.0}]
 set yrb [expr {$ya1 - 4.0}]
-place [rescell rsil 20 3.37] $xrb $yrb
-rect m2 [expr {$xrb - 9.9}] [expr {$yrb + 1.8}] [expr {$xrb + 9.9}] [expr {$ya1 + 3.0}]
-stack 2 6 [expr {$xrb - 9.5}] [expr {$ya1 - 2.1}] [expr {$xrb + 9.5}] [expr {$ya1 + 3.0}]
-rect m2 [expr {$xrb - 9.9}] [expr {$yrb - 9.8}] [expr {$xrb + 9.9}] [expr {$yrb - 1.8}]
-stack 2 7 [expr {$xrb - 9.5}] [expr {$yrb - 9.8}] [expr {$xrb + 9.5}] [expr {$yrb - 3.3}]
+place [rescell rsil 26.07 3.37] $xrb $yrb
+rect m2 [expr {$xrb - 12.9}] [expr {$yrb + 1.8}] [expr {$xrb + 12.9}] [expr {$ya1 + 3.0}]
+stack 2 6 [expr {$xrb - 12.5}] [expr {$ya1 - 2.1}] [expr {$xrb + 12.5}] [expr {$ya1 + 3.0}]
+rect m2 [expr {$xrb - 12.9}] [expr {$yrb - 9.8}] [expr {$xrb + 12.9}] [expr {$yrb - 1.8}]
+stack 2 7 [expr {$xrb - 12.5}] [expr {$yrb - 9.8}] [expr {$xrb + 12.5}] [expr {$yrb - 3.3}]
 
 # draw branch B with bias B's reference pair in its centre
 set xbend [expr {$xb0 + 15 * $pitchB + 4.0}]
@@ -330,7 +330,7 @@ pin RC_B [expr {$xm - 6.0}] [expr {$ya1 + 2.35}]
 rect m1 [expr {$x7 - 0.35}] [expr {$ya1 - 2.7}] [expr {$xm + 6.35}] [expr {$ya1 - 2.0}]
 pin1 BR_B [expr {$xm + 6.0}] [expr {$ya1 - 2.35}]
 set yrr [expr {$ya1 - 9.0}]
-place [rescell rsil 2.855 3.37] $xm $yrr
+place [rescell rsil 3.03 3.37] $xm $yrr
 rect m2 $x7 [expr {$ya1 - 0.7}] $x8 [expr {$ya1 + 0.7}]
 rect m2 [expr {$xm - 1.0}] [expr {$yrr + 1.8}] [expr {$xm + 1.0}] [expr {$ya1 + 0.7}]
 rect via2 [expr {$xm - 1.0}] [expr {$yrr + 1.8}] [expr {$xm + 1.0}] [expr {$ya1 - 0.3}]
@@ -403,7 +403,7 @@ for {set k 0} {$k < 7} {incr k} {
 
 # route every pin on Metal3 to its own Metal4 trunk in the channel
 set nets {FOOT ENS ENI ENBC_A ENBC_B HB ES BL_A BL_B EN ENB IREFA IREFB VCC
-          VB CZ_A CZ_B BR_A BR_B RC_A RC_B TRAP BA BB GND}
+          VB CZ_A CZ_B BR_A BR_B RC_A RC_B TRAP BA BB VSS}
 set track 0
 foreach net $nets {
     set trunk($net) [expr {$chan + 1.4 * $track}]
@@ -434,7 +434,7 @@ foreach net {EN IREFA IREFB VCC TRAP} {
 }
 pinlabel IN m6 [expr {$xref - 10}] [expr {$capbase + 8}] [expr {$xref + 10}] [expr {$capbase + 18}]
 pinlabel COL m3 [expr {$xa0 + 60}] [expr {$yc + 4.4}] [expr {$xa0 + 80}] [expr {$yc + 6.4}]
-pinlabel GND m7 $gpx1 [expr {$ya0 - 9.8}] [expr {$gpx1 + 10}] [expr {$ya0}]
+pinlabel VSS m7 $gpx1 [expr {$ya0 - 9.8}] [expr {$gpx1 + 10}] [expr {$ya0}]
 port makeall
 
 # label the branch A emitter that the benches probe
