@@ -33,7 +33,7 @@ proc run_bench {config bench parameter values} {
     puts "sweep: signoff sim $config $bench --corner tt --samples 0 --at $at"
     set status [catch {exec signoff sim $config $bench --corner tt --samples 0 --at $at 2>@1} output]
     set figures [dict create]
-    set netlist "unknown"
+    set netlist ""
     foreach line [split $output \n] {
         if {[regexp "^$bench tt $parameter=(\\S+): (.*)\$" $line -> value pairs]} {
             foreach pair [split $pairs ,] {
@@ -42,12 +42,18 @@ proc run_bench {config bench parameter values} {
                 }
                 dict set figures [normal $value] $name $number
             }
-        } elseif {[regexp {^Not a sign-off\. (\S+) of alotone_core} $line -> kind]} {
-            set netlist [string tolower $kind]
+        } elseif {[regexp {^Not a sign-off\. Schematic of alotone_core} $line]} {
+            set netlist schematic
+        } elseif {[regexp {^Not a sign-off\. Configured netlists} $line]} {
+            # the configuration gives alotone_core its layout, so the configured netlist is the extraction
+            set netlist extracted
         }
     }
     if {$status} {
         puts "sweep: signoff sim exited non-zero for $bench, kept in the record"
+    }
+    if {$netlist eq ""} {
+        error "$bench: signoff sim named no netlist"
     }
     return [list $figures $netlist $status]
 }
