@@ -437,10 +437,17 @@ pinlabel COL m3 [expr {$xa0 + 60}] [expr {$yc + 4.4}] [expr {$xa0 + 80}] [expr {
 pinlabel VSS m7 $gpx1 [expr {$ya0 - 9.8}] [expr {$gpx1 + 10}] [expr {$ya0}]
 port makeall
 
-# label the branch A emitter that the benches probe
-# The label is placed after port makeall, so it stays an internal net name.
-box [expr {$xa0 + 2}] [expr {$ya0 - 0.35}] [expr {$xa0 + 3}] [expr {$ya0 + 0.35}]
-label xbra_e1 c m2
+# label the branch A emitters that the benches probe
+# The labels are placed after port makeall, so they stay internal net names.
+set unit 0
+foreach y [list $ya0 $ya1] {
+    for {set col 0} {$col < 13} {incr col} {
+        if {$col == 6} continue
+        set x [expr {$xa0 + $col * $pitchA}]
+        box [expr {$x + 2}] [expr {$y - 0.35}] [expr {$x + 3}] [expr {$y + 0.35}]
+        label xbra_e[incr unit] c m2
+    }
+}
 
 # write the GDS
 # Magic renames the top cell after a path in gds write, so it writes from the folder.
