@@ -4,13 +4,13 @@
 
 * input network
 * Lsh absorbs the trap's reactance at 2 GHz, Rstab sets IN near 100 ohm for
-* stability, and Lser steps 50 ohm up to it. Both inductors sit above their
-* resonant values (2.1 nH and 3.2 nH) to center S11 between ss_cold and ff_cold.
+* stability, and Lser steps 50 ohm up to it. Lsh sits 0.1 nH above its
+* resonant value to centre S11 between ss_cold and ff_cold on the extracted core.
 xcinb RFIN INS cap_cmim w=60u l=60u
-lser INS lsera 3.4n
-rlser lsera IN 3.561
-lsh IN lsha 2.5n
-rlsh lsha VSS 2.618
+lser INS lsera 3.2n
+rlser lsera IN 3.351
+lsh IN lsha 2.2n
+rlsh lsha VSS 2.304
 xrstab IN VSS VSS rppd w=2u l=1.2u
 
 * trap inductor

@@ -28,15 +28,22 @@ Each row is a scratch run of the four sparam run folders of commit 5421f04 with 
 
 A larger Lsh moves the match towards ff_cold and a smaller Lser away from it. The last row has the best worst case.
 
+A larger Lsh moves the match towards ff_cold and a smaller Lser away from it. On the schematic the last row has the best worst case, and Lser = 3.4 nH with Lsh = 2.5 nH was first chosen from it.
+
+## Extracted core
+
+The extraction moves the match back towards the fast corner. With Lser = 3.4 nH and Lsh = 2.5 nH the extracted core gave S11 of −19.6 dB at tt, −12.1 dB at ss_cold, −12.3 dB at ss_hot and −20.0 dB at ff_cold. The runs below are `signoff sim signoff/alotone.toml twotone sparam --corner tt,ss_cold,ss_hot,ff_cold` in scratch copies of commit a3d3c18 with the inductors edited, each at Q 12 at 2 GHz.
+
+| Lser | Lsh | S11 tt | S11 ss_cold | S11 ss_hot | S11 ff_cold | IM3 tt | IM3 ss_cold |
+|---|---|---|---|---|---|---|---|
+| 3.2 nH | 2.1 nH | −20.6 dB | −20.8 dB | −21.3 dB | −12.5 dB | −49.5 dBc | −45.6 dBc |
+| 3.0 nH | 2.1 nH | −20.5 dB | −18.9 dB | −19.8 dB | −13.0 dB | −49.7 dBc | −45.7 dBc |
+| 3.2 nH | 2.2 nH | −23.8 dB | −17.1 dB | −17.4 dB | −14.3 dB | −49.3 dBc | −45.3 dBc |
+| 3.0 nH | 2.3 nH | −20.7 dB | −13.9 dB | −14.3 dB | −16.4 dB | −49.2 dBc | −45.2 dBc |
+| 3.2 nH | 2.4 nH | −20.5 dB | −13.0 dB | −13.3 dB | −18.0 dB | −48.9 dBc | −44.9 dBc |
+
+IM3 moves by less than 0.8 dB over these networks, so the match is chosen for S11.
+
 ## Fix
 
-Lser is 3.4 nH (3.561 Ω) and Lsh 2.5 nH (2.618 Ω). The runs below are `signoff sim signoff/alotone.toml BENCH --corner CORNER` on commit 3a41f2e.
-
-| Corner | S11 | S21 | Trap, greatest abs(Z) | Least K | Greatest abs(Δ) | IM3 |
-|---|---|---|---|---|---|---|
-| tt | −24.9 dB | 18.90 dB | 1.54 Ω | 18.5 | 0.972 | IM3_TT |
-| ss_cold | −14.7 dB | 17.75 dB | 2.42 Ω | 19.0 | 0.967 | IM3_SS_COLD |
-| ss_hot | −15.0 dB | 17.06 dB | 2.43 Ω | 21.6 | 0.967 | IM3_SS_HOT |
-| ff_cold | −15.4 dB | 20.37 dB | 2.51 Ω | 14.9 | 0.977 | IM3_FF_COLD |
-
-S21 falls by at most 0.16 dB against the 2.1 nH and 3.2 nH network, and K, abs(Δ) and the trap hold their rows.
+Lser is 3.2 nH (3.351 Ω) and Lsh 2.2 nH (2.304 Ω), which gives the best worst-case S11 on the extracted core. The figures of the closing sign-off run are in the README.
