@@ -16,7 +16,7 @@ rload RFOUT 0 50
 isensea 0 SENSEA dc 0.6m
 xsensea SENSEA 0 0 rsil w=2u l=5.3u
 isenseb 0 SENSEB dc 1.05m
-xsenseb SENSEB 0 0 rsil w=26.07u l=3.37u
+xsenseb SENSEB 0 0 rsil w=7.57u l=3.37u
 
 .control
 set num_threads=1

@@ -3,12 +3,12 @@
 .subckt bias_b IREF B ENB VCC VSS
 
 * reference pair
-* Two units share 7 times RB's 1.63 ohm with its metal, copying branch B's 14
+* Two units share 7 times RB's 5.07 ohm with its metal, copying branch B's 14
 * units, so the branch runs at 7 times IREF. The drawn rr has 0.66 ohm of metal
-* in its path (doc/layout.md), so it is 10.73 ohm itself.
+* in its path (doc/layout.md), so it is 34.83 ohm itself.
 xqr1 RC BR er VSS npn13G2 Nx=1
 xqr2 RC BR er VSS npn13G2 Nx=1
-xrr er VSS VSS rsil w=3.03u l=3.37u
+xrr er VSS VSS rsil w=0.929u l=3.37u
 
 * reference level shift
 * The diode drops the reference units' Vce to one Vbe, near the branch units'

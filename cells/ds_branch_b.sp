@@ -11,8 +11,8 @@ xcin3 IN B cap_cmim w=30u l=30u
 xcin4 IN B cap_cmim w=30u l=30u
 
 * cancelling devices at 75 uA each
-* 14 units give branch B the same share of re in its emitter as branch A has.
-* 15 units at the same share left branch B's g3 about 10 % too large.
+* 14 units give branch B the same share of re in its emitter as branch A has
+* (doc/split.md). 15 units left branch B's g3 about 10 % too large.
 xq1 C B EB VSS npn13G2 Nx=1
 xq2 C B EB VSS npn13G2 Nx=1
 xq3 C B EB VSS npn13G2 Nx=1
@@ -29,14 +29,16 @@ xq13 C B EB VSS npn13G2 Nx=1
 xq14 C B EB VSS npn13G2 Nx=1
 
 * shared degeneration
-* Branch B needs 1.63 ohm, branch A's ballast over 14, so F_A/F_B holds over
-* corners. The drawn emitter net and RB's return add 0.38 ohm of metal
-* (doc/layout.md), so RB itself is 1.25 ohm.
-xrb EB VSS VSS rsil w=26.07u l=3.37u
+* RB with its metal is 5.07 ohm, about three times branch A's ballast over 14. On
+* the extracted core IM3 improved at every corner as RB rose from 1.6 to 5 ohm,
+* and at 6.5 ohm ss_cold and ff_cold were worse again
+* (doc/notes/branch-b-degeneration.md). The drawn emitter net and RB's return
+* add 0.77 ohm (doc/layout.md), so RB itself is 4.30 ohm.
+xrb EB VSS VSS rsil w=7.57u l=3.37u
 
 * phase trim
-* CB of 10.8 pF sits within 0.4 dB of the best IM3 at tt and gains 1.9 dB at ss_cold.
-* The thesis's phase condition gives only 0.1 pF, which changes nothing at 2 GHz.
+* CB of 10.8 pF shunts RB at 2 GHz. With a 1.25 ohm RB on the schematic,
+* 8.1 and 13.5 pF moved IM3 at tt by less than 0.1 dB.
 xcb1 EB VSS cap_cmim w=30u l=30u
 xcb2 EB VSS cap_cmim w=30u l=30u
 xcb3 EB VSS cap_cmim w=30u l=30u

@@ -290,13 +290,16 @@ stack 3 7 [expr {$gpx1 + 16}] [expr {$ya0 - 9.8}] [expr {$gpx1 + 20}] [expr {$ya
 pin VSS [expr {$gpx1 + 18}] [expr {$ya0 - 7.8}]
 
 # place RB with its top on the emitter net and its bottom on the ground point
+set rbw 7.57
+set rbm [expr {$rbw / 2 - 0.135}]
+set rbs [expr {$rbw / 2 - 0.535}]
 set xrb [expr {$gpx1 + 26.0}]
 set yrb [expr {$ya1 - 4.0}]
-place [rescell rsil 26.07 3.37] $xrb $yrb
-rect m2 [expr {$xrb - 12.9}] [expr {$yrb + 1.8}] [expr {$xrb + 12.9}] [expr {$ya1 + 3.0}]
-stack 2 6 [expr {$xrb - 12.5}] [expr {$ya1 - 2.1}] [expr {$xrb + 12.5}] [expr {$ya1 + 3.0}]
-rect m2 [expr {$xrb - 12.9}] [expr {$yrb - 9.8}] [expr {$xrb + 12.9}] [expr {$yrb - 1.8}]
-stack 2 7 [expr {$xrb - 12.5}] [expr {$yrb - 9.8}] [expr {$xrb + 12.5}] [expr {$yrb - 3.3}]
+place [rescell rsil $rbw 3.37] $xrb $yrb
+rect m2 [expr {$xrb - $rbm}] [expr {$yrb + 1.8}] [expr {$xrb + $rbm}] [expr {$ya1 + 3.0}]
+stack 2 6 [expr {$xrb - $rbs}] [expr {$ya1 - 2.1}] [expr {$xrb + $rbs}] [expr {$ya1 + 3.0}]
+rect m2 [expr {$xrb - $rbm}] [expr {$yrb - 9.8}] [expr {$xrb + $rbm}] [expr {$yrb - 1.8}]
+stack 2 7 [expr {$xrb - $rbs}] [expr {$yrb - 9.8}] [expr {$xrb + $rbs}] [expr {$yrb - 3.3}]
 
 # draw branch B with bias B's reference pair in its centre
 set xbend [expr {$xb0 + 15 * $pitchB + 4.0}]
@@ -330,7 +333,7 @@ pin RC_B [expr {$xm - 6.0}] [expr {$ya1 + 2.35}]
 rect m1 [expr {$x7 - 0.35}] [expr {$ya1 - 2.7}] [expr {$xm + 6.35}] [expr {$ya1 - 2.0}]
 pin1 BR_B [expr {$xm + 6.0}] [expr {$ya1 - 2.35}]
 set yrr [expr {$ya1 - 9.0}]
-place [rescell rsil 3.03 3.37] $xm $yrr
+place [rescell rsil 0.929 3.37] $xm $yrr
 rect m2 $x7 [expr {$ya1 - 0.7}] $x8 [expr {$ya1 + 0.7}]
 rect m2 [expr {$xm - 1.0}] [expr {$yrr + 1.8}] [expr {$xm + 1.0}] [expr {$ya1 + 0.7}]
 rect via2 [expr {$xm - 1.0}] [expr {$yrr + 1.8}] [expr {$xm + 1.0}] [expr {$ya1 - 0.3}]
