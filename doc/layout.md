@@ -31,7 +31,7 @@ The rows are described from the bottom edge upwards.
 | Channel (y 33 to 67 µm) | One Metal4 trunk a net, 25 trunks at a 1.4 µm pitch. Every pin drops to its trunk on Metal3 |
 | Capacitor row (y 80 to 111 µm) | CT (two MIMs) beside IN, CinA under branch A, CinB under branch B, then the bias capacitors. The IN top plates are joined on TopMetal1 |
 | Branch A (x 68 to 228 µm) | Two rows of 13 units. Each unit is an npn13G2 with its rsil ballast to the right, both vertical. Bias A's reference pair fills the centre column of both rows, with the same ballast in the same orientation, so its centroid is the array's centre |
-| Ground point (x 232 to 282 µm) | RB and the TopMetal2 region where branch A's ground plate, RB's return and every other ground meet. The GND port is labelled here |
+| Ground point (x 232 to 282 µm) | RB and the TopMetal2 region where branch A's ground plate, RB's return and every other ground meet. The VSS port is labelled here |
 | Branch B (x 286 to 414 µm) | One row of 16 units. Bias B's reference pair takes the two centre places, and its shared ballast rr sits beneath them in the orientation of RB |
 | Cascode (above branch A) | 20 units, collectors on a Metal1 to Metal3 bus, emitters dropping to branch A's collector bus between every pair of units |
 | Decoupling CD | 14 MIMs in 7 × 2 above the cascode, top plates on VB |
@@ -43,7 +43,7 @@ The net EB (14 emitters, RB's top and the CB plates) runs on an 8 µm TopMetal1 
 |---|---|---|
 | IN | TopMetal1 | joined input plates, over CinA |
 | COL | Metal3 | cascode collector bus |
-| GND | TopMetal2 | ground point |
+| VSS | TopMetal2 | ground point |
 | TRAP, VCC, EN, IREFA, IREFB | Metal4 | left end of their channel trunks |
 
 The branch A emitter that the benches probe (`xcore.xbra.e1`) is labelled `xbra_e1` in the top cell, on the lower-left unit. Without the label, the 24 matched emitter nets cannot be told apart and the extraction names them after the device.
@@ -59,11 +59,11 @@ Branch B's emitter net and RB's return, in series with RB:
 | Emitter stacks, 14 in parallel | Via2 to Via4, TopVia1 | 5.6 × 1.2 | 42 a level, 6 TopVia1 | 0.072 |
 | EB strip, RB to the first unit | TopMetal1 | 22.5 × 8 | 2.8 sq | 0.051 |
 | EB strip along the units | TopMetal1 | 120 × 8 | 15 sq, 5 counted | 0.090 |
-| RB top terminal stack | Via2 to Via4, TopVia1 | 19 × 5.1 | 440 a level, 132 TopVia1 | 0.078 |
-| RB bottom stack to the ground point | Via2 to Via4, TopVia1, TopVia2 | 19 × 6.5 | 560 a level, 182 TopVia1, 38 TopVia2 | 0.089 |
-| Total in series with RB | | | | 0.38 |
+| RB top terminal stack | Via2 to Via4, TopVia1 | 6.5 × 5.1 | 154 a level, 48 TopVia1 | 0.221 |
+| RB bottom stack to the ground point | Via2 to Via4, TopVia1, TopVia2 | 6.5 × 6.5 | 196 a level, 59 TopVia1, 7 TopVia2 | 0.332 |
+| Total in series with RB | | | | 0.77 |
 
-The drawn RB (1.63 Ω) therefore sees 2.01 Ω with its wiring. To keep the designed emitter resistance, RB must be reduced by 0.38 Ω.
+The cuts of both RB stacks are counted in the GDS written by `make layout`. The drawn RB is 4.30 Ω, so branch B's emitter sees 5.07 Ω with its wiring, the value chosen in doc/notes/branch-b-degeneration.md.
 
 Branch A, for each unit (and for each of bias A's reference units, which are drawn alike):
 
@@ -75,6 +75,10 @@ Branch A, for each unit (and for each of bias A's reference units, which are dra
 | Foot stack to the ground bus | Via2, Via3 | 3.4 × 3.1 | 49 a level | 0.37 |
 | Total for each unit | | | | 0.88 |
 
-This is 3.8 % of the 22.9 Ω ballast. The ground plate shared by all 24 units is 190 × 20 µm of TopMetal2, 9.5 squares of which one third is counted, so it adds 0.035 Ω in common to branch A (the TopMetal1 and Metal4 buses beneath it are left out). The ground point itself adds nothing, because RB's return, branch A's plate and the GND label lie on the same TopMetal2 region.
+This is 3.8 % of the 22.9 Ω ballast. The ground plate shared by all 24 units is 190 × 20 µm of TopMetal2, 9.5 squares of which one third is counted, so it adds 0.035 Ω in common to branch A (the TopMetal1 and Metal4 buses beneath it are left out). The ground point itself adds nothing, because RB's return, branch A's plate and the VSS label lie on the same TopMetal2 region.
 
-Bias B's reference ballast rr (11.4 Ω) has 0.66 Ω of wiring: 0.13 Ω in the two emitter links, 0.17 Ω in the Metal2 and Metal3 link to rr, 0.09 Ω below rr, 0.21 Ω in its stack (304 cuts a level, 90 TopVia1, 12 TopVia2) and 0.06 Ω in the TopMetal2 strip to the ground point. Note that this is 5.8 % of rr against 23 % of RB, so the reference copies branch B with a ratio that is off by the difference until both are corrected.
+Bias B's reference ballast rr has 0.66 Ω of wiring: 0.13 Ω in the two emitter links, 0.17 Ω in the Metal2 and Metal3 link to rr, 0.09 Ω below rr, 0.21 Ω in its stack (304 cuts a level, 90 TopVia1, 12 TopVia2) and 0.06 Ω in the TopMetal2 strip to the ground point. The drawn rr is 34.83 Ω, so with its wiring it is 35.49 Ω, 7 times RB with its wiring, and the mirror keeps its ratio.
+
+## Current density
+
+The cascode divider draws 4.5 mA from VCC through VB to the foot switch. That current runs on 0.5 µm Metal3 drops and Metal4 trunks and through single 0.7 µm via stacks at each pin. These paths have not been checked against the kit's electromigration rules, and they must be widened or checked before the core goes into a product.
