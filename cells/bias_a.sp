@@ -28,10 +28,11 @@ xqh VCC IREF BL VSS npn13G2 Nx=4
 xrpd BL VSS VSS rppd w=0.5u l=140u
 
 * reference base filter
-* The reference bases take BL through a 0.7 GHz low-pass, so they see about a
-* third of the RF on the bias line and the branch current can rise with drive.
+* The reference bases take BL through a 0.8 GHz low-pass, so they see about
+* 37 % of the RF on the bias line and the branch current can rise with drive.
+* At 0.7 GHz the loop had 44 degrees at ff_cold on the extracted core.
 xrf BL BR VSS rppd w=1u l=3.6u
-xcf BR VSS cap_cmim w=12u l=12u
+xcf BR VSS cap_cmim w=11.2u l=11.2u
 
 * ballast to the RF base
 xrb BL B VSS rsil w=2u l=1.6u

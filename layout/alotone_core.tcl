@@ -233,7 +233,12 @@ foreach dx {-56.6 -23.6 23.6 56.6} {
     cap 30 [expr {$xm + $dx}] $ycap "" BB
 }
 set x [expr {$xm + 56.6 + 15.6 + 4.0}]
-foreach {w top} {28 CZ_A 28 CZ_A 28 CZ_A 12 BR_A 28.3 CZ_B 6.7 BR_B} {
+foreach {w top} {11.2 BR_A 28 CZ_A 28 CZ_A 28 CZ_A 0 gap 28.3 CZ_B 6.7 BR_B} {
+    # keep bias A's capacitors apart from bias B's
+    if {$top eq "gap"} {
+        set x [expr {$x + 10.0}]
+        continue
+    }
     set h [expr {$w * 0.5 + 0.6}]
     set b [expr {$w > 10 ? 4 : 1.8}]
     cap $w [expr {$x + $h}] [expr {$capbase + $h}] $top VSS [expr {-$b}] $b
@@ -405,8 +410,10 @@ for {set k 0} {$k < 7} {incr k} {
 }
 
 # route every pin on Metal3 to its own Metal4 trunk in the channel
-set nets {FOOT ENS ENI ENBC_A ENBC_B HB ES BL_A BL_B EN ENB IREFA IREFB VCC
-          VB CZ_A CZ_B BR_A BR_B RC_A RC_B TRAP BA BB VSS}
+# Bias A's and bias B's loop nets lie in separate groups with VCC between them,
+# because coupling from BR_A into bias B cost bias A 3 degrees of loop margin.
+set nets {FOOT ENS ENI ENBC_A ENBC_B EN ENB VB BL_A IREFA CZ_A BR_A RC_A VCC
+          HB ES BL_B IREFB CZ_B BR_B RC_B TRAP BA BB VSS}
 set track 0
 foreach net $nets {
     set trunk($net) [expr {$chan + 1.4 * $track}]
