@@ -51,7 +51,8 @@ set causes {
     (typical passives) give 34.1 Ω, and slow passives alone give 30.5 Ω, so both halves
     of the crossing add to it. The fast HBTs' higher beta lowers branch A's base current,
     so the helper runs at 22.8 µA instead of 34.4 µA at tt and its output resistance rises
-    by half, while the loop gain at 20 MHz falls from 22.6 to 20.3 (bias_loop). ff_cold
+    by half, while the loop gain at 20 MHz falls from 22.6 to 20.3 (bias_loop on the
+    extraction). ff_cold
     escapes at 27.8 Ω because its loop gain is 30 when cold. A shorter helper pull-down
     (xrpd of bias_a from 140 µm to 90 µm) gave only 32.0 Ω here and raised the helper
     current at ss_hot from 83 µA to 89 µA, above the 85 µA helper limit, so the cell is
@@ -66,8 +67,12 @@ set causes {
     reference-base node (xbiasb_br), about 24 fF to VSS and 16 fF to the same node of
     bias A, beside its 6.7 µm MIM. In a scratch copy of the ss_cold run with the wiring
     capacitors of that node removed, loop B returned to 50.3°. Removing only the coupling
-    between the two bias cells gave loop A 47.5°. The mend belongs in the layout
-    (a shorter or shielded BR_B route, or an xcf that counts its metal).}
+    between the two bias cells gave loop A 47.5°. Shrinking bias B's xcf from 6.7 µm to
+    5 µm in the extracted netlist, so that it counts its metal, gave loop B 50.5° at tt,
+    49.1° at ff_cold and 49.7° here, and left loop A at 44.3° at ff_cold. Loop A loses its
+    margin to coupling into bias B (BR_A to CZ_B 19 fF, CZ_A to CZ_B 18 fF, BR_A to BR_B
+    16 fF), because BR_A's MIM is placed beside CZ_B's in the capacitor row. Both mends
+    change the cells and the layout together, and are left open.}
 
     {twotone at hbt_slow_passives_fast and hbt_fast_passives_slow}
     {oip3_stretch is a stretch row, set at tt alone, and gates nothing. It reads 21.6 dBm
@@ -314,7 +319,7 @@ foreach result $results {
 # list what was missed or failed
 set misses {}
 foreach result $results {
-    if {[lindex $result 5] ne "met"} {
+    if {![string match "met*" [lindex $result 5]]} {
         lappend misses $result
     }
 }
@@ -324,7 +329,8 @@ puts $channel ""
 if {[llength $misses] == 0} {
     puts $channel "Every row was met at every crossing."
 } else {
-    puts $channel "These rows were missed, or their benches failed, at a crossing."
+    puts $channel "These rows were missed, or their benches failed, at a crossing.\
+        A stretch row that misses gates nothing but is listed as well."
     puts $channel ""
     puts $channel "| Bench | Crossing | Row | Figure | Limit | Result |"
     puts $channel "|---|---|---|---|---|---|"
@@ -332,11 +338,11 @@ if {[llength $misses] == 0} {
         lassign $result bench name row figure limit met
         puts $channel "| $bench | $name | $row | $figure | $limit | $met |"
     }
-    puts $channel ""
-    puts $channel "### Causes"
     foreach {heading text} $causes {
         puts $channel ""
-        puts $channel "**[string totitle $heading 0 0].** [regsub -all {\s+} $text { }]"
+        puts $channel "### $heading"
+        puts $channel ""
+        puts $channel [regsub -all {\s+} $text { }]
     }
 }
 close $channel
