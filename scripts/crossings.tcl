@@ -239,7 +239,7 @@ foreach bench $benches {
                 if {$rows < [llength $statuses]} {
                     set met [lindex $statuses $rows]
                 }
-                lappend results [list $bench $name $row "$value $unit" "$sense $limit" $met]
+                lappend results [list $bench $name $row [string trim "$value $unit"] "$sense $limit" $met]
                 puts "crossings: $bench at $name, $row $met, $value $unit ($sense $limit)"
                 incr rows
             } elseif {[regexp {^row (\S+), (.*)$} $line -> row text]} {
