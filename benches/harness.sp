@@ -1,9 +1,11 @@
 * Alotone bench supplies
 
-* sparse solver
+* solver and integration
 * KLU runs the two-tone bench on the extracted core 4.6 times faster than
-* the default solver, with the same spectrum.
-.options klu
+* the default solver, with the same spectrum. The trapezoidal rule stalled at
+* the enable inverter in the power-up transient of the extracted core (tt),
+* so the benches integrate with Gear, which moved IM3 at tt by 0.04 dB.
+.options klu method=gear
 
 * Supply through a bond wire, PTAT references from the bias rail and EN, all
 * rising together with 10 ns edges after a 1 ns delay. With ramp=0 they start
