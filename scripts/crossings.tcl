@@ -52,32 +52,11 @@ set causes {
     of the crossing add to it. The fast HBTs' higher beta lowers branch A's base current,
     so the helper runs at 22.8 µA instead of 34.4 µA at tt and its output resistance rises
     by half, while the loop gain at 20 MHz falls from 22.6 to 20.3 (bias_loop on the
-    extraction). ff_cold
+    extraction, in scratch runs of commit 55e814d). ff_cold
     escapes at 27.8 Ω because its loop gain is 30 when cold. A shorter helper pull-down
     (xrpd of bias_a from 140 µm to 90 µm) gave only 32.0 Ω here and raised the helper
     current at ss_hot from 83 µA to 89 µA, above the 85 µA helper limit, so the cell is
     left unchanged and the row stays missed at this crossing.}
-
-    {bias_loop at hbt_fast_passives_slow}
-    {Bias loop B has 44.6° of phase margin against at least 45°. The miss does not come
-    from the crossing. On the extracted core both loops already miss at corners of
-    signoff/alotone.toml (A 44.2° at ff_cold, B 44.5° at ss_cold and 44.7° at ff_cold),
-    while the schematic holds at least 46.9° (A) and 50.5° (B) there and 49.6° (A) and
-    50.9° (B) at this crossing. The margin is lost to wiring capacitance on bias B's
-    reference-base node (xbiasb_br), about 24 fF to VSS and 16 fF to the same node of
-    bias A, beside its 6.7 µm MIM. In a scratch copy of the ss_cold run with the wiring
-    capacitors of that node removed, loop B returned to 50.3°. Removing only the coupling
-    between the two bias cells gave loop A 47.5°. Shrinking bias B's xcf from 6.7 µm to
-    5 µm in the extracted netlist, so that it counts its metal, gave loop B 50.5° at tt,
-    49.1° at ff_cold and 49.7° here, and left loop A at 44.3° at ff_cold. Loop A loses its
-    margin to coupling into bias B (BR_A to CZ_B 19 fF, CZ_A to CZ_B 18 fF, BR_A to BR_B
-    16 fF), because BR_A's MIM is placed beside CZ_B's in the capacitor row. Both mends
-    change the cells and the layout together, and are left open.}
-
-    {twotone at hbt_slow_passives_fast and hbt_fast_passives_slow}
-    {oip3_stretch is a stretch row, set at tt alone, and gates nothing. It reads 21.6 dBm
-    at tt on the extracted core against its goal of 23 dBm, so the crossings add no new
-    miss. IM3 holds at both crossings (−51.2 and −47.3 dBc).}
 }
 
 proc run_text {args} {
