@@ -114,7 +114,7 @@ proc main {argv} {
     }
 
     set commit [string trim [exec git rev-parse --short HEAD]]
-    if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
+    if {[string trim [exec git status --porcelain --untracked-files=no -- cells benches layout meas signoff]] ne ""} {
         append commit " with uncommitted changes"
     }
     set netlist [join [lsort -unique $netlists] ", "]

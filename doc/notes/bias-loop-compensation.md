@@ -20,3 +20,5 @@ CinA and the helper's output resistance form a pole at 35 to 70 MHz inside the l
 ## Fix
 
 Rz with Cc places a zero at the CinA pole, the reference bases take the line through a 0.7 GHz low-pass that passes at most 37 % of the RF, the helpers are Nx = 4 (A) and Nx = 3 (B), and bias_b has a PTAT sink on its line that holds its helper near 350 Ω and closes a fast path around the integrator. The bias_loop bench, which takes the loop gain from Blackman's ratio of the reference pin's impedance with the loop running and with the mirror nulled, gave 46.9 to 49.5° for A and 50.5 to 53.5° for B over the corners, with crossovers of 160 to 330 MHz. A Middlebrook injection in a scratch copy of the cells read about 2° less. The bias_z bench gave at most 28.6 Ω at 20 MHz and at least 344 Ω at 2 and 4 GHz.
+
+These are schematic figures. The extracted core first lost 2 to 6° of margin to wiring coupling between the bias cells, and its figures are in doc/notes/bias-loop-extracted.md.
