@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Alotone was reviewed before design work by reviewers who had no part in it, and a second reading of the plan and the specification followed. The table keeps every finding that held, with its fix and the test or run that now covers it. Figures marked *run 4e7690f* come from ``signoff run signoff/alotone.toml`` on commit 4e7690f (schematic with estimated wire loads, every corner). Figures marked *sim* come from ``signoff sim signoff/alotone.toml BENCH --corner CORNER`` on the commit that added the fix. Scratch runs are named as such.
+The plan of Alotone was reviewed before design work by reviewers who had no part in it, and a second reading of the plan and the specification followed. The table keeps every finding that held, with its fix and the test or run that now covers it. Figures marked *run 1870504* come from ``signoff run signoff/alotone.toml`` and ``signoff run signoff/alotone_core.toml`` on commit 1870504, with every row on ``alotone_core`` simulated on the extracted core at every corner. Figures marked *run 4e7690f* come from the earlier run of the schematic with estimated wire loads, and are kept where no later run repeats them. Figures marked *sim* come from ``signoff sim signoff/alotone.toml BENCH --corner CORNER`` on the commit named. Scratch runs are named as such.
 
 Plan review
 -----------
@@ -27,55 +27,55 @@ Plan review
      - major
      - Typical IM3 budget of −50 dBc or better. Beta of about 740 is used for base currents.
      - twotone and reference benches at tt.
-     - run 4e7690f: IM3 −53.6 dBc, reference build −39.8 dBc, 13.7 dB better.
+     - run 1870504: IM3 −57.0 dBc at tt, 17.6 dB better than the reference build.
    * - R3
      - A decoupled bias line that is at most 30 Ω at 20 MHz is a few ohms at 2 GHz and loads the base drive.
      - major
      - Both impedances come from the helper loop, with no capacitor on the line. The first cells built this way missed both and undid the cancellation (N1), so the loop now has a zero at the CinA pole and larger helpers (doc/notes/bias-loop-compensation.md).
      - ``bias_z`` bench (each cell alone, branch base current drawn through a bench choke) at every corner, rows ``bias_a_*`` and ``bias_b_*``. sparam bench.
-     - run 4e7690f: at most 28.6 Ω (A) and 29.0 Ω (B) at 20 MHz, at least 344 Ω at 2 and 4 GHz. S21 19.1 dB at tt, 17.6 dB at ss_hot.
+     - run 1870504: at most 28.6 Ω (A) and 29.5 Ω (B) at 20 MHz, at least 325 Ω at 2 and 4 GHz. S21 18.5 dB at tt, 16.8 dB at ss_hot. At the crossing of fast HBTs with slow passives bias line A reads 39.1 Ω at 20 MHz (doc/crossings.md, listed in ``signoff/pending``).
    * - R4
      - The trap on the input node defeats a series-L, shunt-C match, leaving S11 near −4 dB.
      - blocker for the S11 stretch row
      - A shunt inductor from IN to ground absorbs the trap at 2 GHz and a series inductor completes the match.
      - sparam bench, every corner.
-     - run 4e7690f: S11 −14.9 dB at tt, −9.9 dB at ff_cold, which misses the S11 stretch row.
+     - run 1870504: S11 −24.4 dB at tt, at most −14.5 dB (ff_cold). The S11 stretch row is met at every corner (R17).
    * - R5
      - At ss_hot the cascode base sags under its base current and quasi-saturates the input devices.
      - major
-     - Cascode divider of 0.27 kΩ over 1.22 kΩ (0.22 kΩ Thevenin) with 19 pF of decoupling. At 0.42 kΩ the sag was 35 mV (doc/notes/cascode-base-sag.md).
-     - compress bench at ss_hot and ss_cold, printing the cascode base at the 1 dB point, its sag and the least Vce. Row ``cascode_base_sag`` (at most 30 mV, ss_hot).
-     - run 4e7690f: ss_hot sag 28 mV, least Vce 0.32 V, OP1dB +10.1 dBm. ss_cold sag 12 mV. tt and ff_cold sag 47 mV and 42 mV with no effect on the rows.
+     - Cascode divider of 68 Ω over 305 Ω (55 Ω Thevenin) with a four-unit foot switch and 19 pF of decoupling (R16, doc/notes/cascode-base-sag.md).
+     - compress bench at every corner, printing the cascode base at the 1 dB point, its sag and the least Vce. Row ``cascode_base_sag`` (at most 30 mV, every corner).
+     - run 1870504: sag 15.3 mV (tt), 4.1 mV (ss_cold), 9.8 mV (ss_hot), 14.3 mV (ff_cold). OP1dB at least +9.8 dBm (ss_cold).
    * - R6
      - With LT = 1 nH and CT = 1.58 pF the trap detunes at the cap corners to 2.8 to 3.3 Ω.
      - major
      - LT = 0.7 nH, CT = 2.26 pF.
-     - sparam bench prints the trap's and the input node's greatest |Z| from 3.98 to 4.02 GHz at every corner. Row ``trap_impedance`` (at most 3 Ω). twotone at ff_cold.
-     - run 4e7690f: trap 0.83 Ω at tt, 2.05 Ω at ss_cold and ss_hot, 2.15 Ω at ff_cold. IM3 at ff_cold −52.0 dBc.
+     - sparam bench prints the trap's and the input node's greatest abs(Z) from 3.98 to 4.02 GHz at every corner. Row ``trap_impedance`` (at most 3 Ω). twotone at ff_cold.
+     - run 1870504 (trap inductor at Q 12 at 4 GHz, R18): trap 1.55 Ω at tt, 2.45 Ω at ss_cold, 2.46 Ω at ss_hot, 2.44 Ω at ff_cold. IM3 at ff_cold −57.4 dBc.
    * - R7
      - EN low leaves the mirrors on while the references are present (about 29 mW).
      - major
      - An npn13G2 inverter gives ENB, which drives a clamp on each reference node.
      - disable bench at every corner, rows ``disable_current`` (at most 100 µA) and ``disable_isolation`` (at most −20 dB).
-     - run 4e7690f: 23 to 34 µA, S21 −97 to −100 dB. The first clamps failed at ss_hot (doc/notes/disable-clamp-ss-hot.md).
+     - run 1870504: 22.7 to 34.1 µA, S21 −67.6 to −68.1 dB on the extracted core (−97 to −100 dB on the schematic in run 4e7690f). The first clamps failed at ss_hot (doc/notes/disable-clamp-ss-hot.md).
    * - R8
      - The gain budget was 6 to 11 dB low, so the stability budget was set for a weaker amplifier.
      - major
      - S21 budget of 18 to 22 dB at tt, up to 7 dB of resistive stabilisation (Rstab of 190 Ω at IN).
      - sparam and stability benches at every corner, with the frequency of the least K.
-     - run 4e7690f: K at least 15.8 (ff_cold, least at 2.09 GHz), greatest abs(Δ) 0.978 (ff_cold).
+     - run 1870504: K at least 11.8 (ff_cold), greatest abs(Δ) 0.978 (ff_cold).
    * - R9
      - PTAT bias holds neither F nor IM3 in dBc, so ss_cold binds IM3.
      - major
-     - Branch B has the same share of re and rsil as branch A (14 units, RB = 1.63 Ω, doc/split.md).
+     - Branch B has the same share of re as branch A (14 units, doc/split.md). RB, first 1.63 Ω, is 5.07 Ω with its metal since the drawn core, where IM3 was better at every corner (doc/notes/branch-b-degeneration.md).
      - twotone at ss_cold and ff_cold, and the reference build at ss_cold as a record.
-     - run 4e7690f: ss_cold −47.8 dBc, ff_cold −52.0 dBc. Reference build at ss_cold: −34.8 dBc, 13.0 dB worse than the amplifier (sim, reference bench at ss_cold on commit 4e7690f's cells).
+     - run 1870504: ss_cold −48.8 dBc, ff_cold −57.4 dBc. Reference build at ss_cold: −34.8 dBc, 13.0 dB worse than the amplifier (sim, reference bench at ss_cold on commit 4e7690f's cells, not repeated since).
    * - R10
      - The output chain at ss_cold was budgeted at 0.4 dB of loss and 50 mV of drop, leaving 0.3 dB of P1dB margin.
      - major
      - Budget of 0.6 dB and 60 mV, collector load near 22 Ω.
      - compress bench at ss_cold.
-     - run 4e7690f: OP1dB +10.1 dBm at ss_cold.
+     - run 1870504: OP1dB +9.8 dBm at ss_cold.
 
 Second reading of the plan
 --------------------------
@@ -95,25 +95,93 @@ Second reading of the plan
      - major
      - The reference bases take the bias line through a 0.7 GHz RC low-pass, and the RF base is fed from the line unfiltered.
      - compress bench at ss_cold, which logs the supply current of each step. A scratch transient of bias_a with branch A at ss_cold, with and without the filter.
-     - run 4e7690f: at ss_cold the supply current rises from 13.2 mA in small signal to about 26 mA at the 1 dB point. Scratch run: branch A rises 42 % with the filter and 3 % without it at the same drive.
+     - run 1870504: at ss_cold the supply current rises from 16.1 mA in small signal to 39.1 mA at the last step of the drive sweep. Scratch run on commit 4e7690f's cells: branch A rises 42 % with the filter and 3 % without it at the same drive.
    * - S2
      - Kind models alone lets extracted rows pass on schematics with no DRC or LVS.
      - major
      - A configuration of kind analog for the drawn core, holding every extracted row.
-     - Not built yet: ``analog_configuration`` in ``signoff/pending``.
-     - none
+     - ``signoff/alotone_core.toml`` (kind analog): zero DRC errors, LVS match, ``s21`` on the extraction at every corner, and the planted layout fault. In ``signoff/alotone.toml`` every row on ``alotone_core`` simulates the extraction.
+     - run 1870504: SIGNOFF PASS for the core, S21 16.8 to 19.9 dB on the extraction.
    * - S3
      - The bias loops can have little phase margin when CinA and Lsh load the bias line.
      - major
      - A zero in each cell's compensation at the CinA pole, and a PTAT sink on bias_b's line.
      - ``bias_loop`` bench: loop gain from Blackman's ratio of each reference pin's impedance with the loop running and with the mirror nulled, in the whole amplifier at every corner. Rows ``bias_a_phase_margin`` and ``bias_b_phase_margin`` (at least 45°).
-     - run 4e7690f: A 46.9 to 49.5°, B 50.5 to 53.5°. A Middlebrook injection in a scratch copy read about 2° less.
+     - run 1870504 (extracted core): A 50.4 to 52.9°, B 53.4 to 57.0°. The first extraction had lost 2 to 6° to coupling between the bias cells (doc/notes/bias-loop-extracted.md). On the schematic of commit 4e7690f a Middlebrook injection in a scratch copy read about 2° less than Blackman's ratio.
    * - S4
      - A model with one constant c3 only repeats its gain curve over frequency.
      - major
      - The model fits a complex c3(f) at 1.8, 2.0 and 2.2 GHz and is held to 1.5 dB at all three.
      - Not built yet: ``model`` in ``signoff/pending``.
      - none
+
+Review of the drawn-core plan and the first cut
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - R11
+     - With the core two levels down in the decks, probes of its inner nets are not rewritten on the extraction, so compress and bias_loop lose their rows.
+     - blocker
+     - Every bench instantiates ``alotone_core`` and ``alotone_networks`` itself and probes ``xcore.*``. Every probed branch A emitter is labelled in the layout.
+     - compress and bias_loop at tt on the extraction before the closing run, then every corner in the closing run.
+     - sim on commit 335a660: OP1dB +12.4 dBm, sag 23.3 mV, loop margins 46.8° (A) and 46.0° (B), every row with a value. run 1870504: every row of both benches has a value at every corner.
+   * - R12
+     - A circuit fault inside the drawn core changes nothing that is simulated, because rows read the extraction.
+     - major
+     - The circuit fault sits in the external networks (trap inductor at 7 nH, ``tests/cases/fault_trap_inductor.patch``). The layout fault patches the layout script and rebuilds with ``make layout`` (one branch A emitter link left out, ``tests/cases/fault_layout_ballast_open.patch``).
+     - faults group of both ``signoff run`` configurations.
+     - run 1870504: trap fault caught by ``trap_impedance`` (159 to 163 Ω at every corner). Layout fault caught by LVS (57 nets in the layout, 56 in the schematic).
+   * - R13
+     - Bias-line rows measured inside the core read CinA and the trap, about 10 Ω whatever the bias cell does.
+     - major
+     - The bias-line rows stay on the bias cells' schematics, and the README's table marks them schematic and says why.
+     - bias_z bench at every corner.
+     - run 1870504: at most 28.6 Ω (A) and 29.5 Ω (B) at 20 MHz, at least 325 Ω at 2 and 4 GHz.
+   * - R14
+     - The model rows can fail only through their own fit.
+     - major
+     - Waits for the model: fit at 1.8 and 2.2 GHz, compare at 2.0 GHz, and a circuit fault that moves the model's own rows.
+     - Not built yet: ``model`` and ``fault_circuit_model`` in ``signoff/pending``.
+     - none
+   * - R15
+     - RB is as small as its wiring, and the extraction carries no wire resistance.
+     - medium
+     - Branch B's emitter net runs on an 8 µm TopMetal1 strip and RB's return stacks onto the TopMetal2 ground point. doc/layout.md counts 0.77 Ω in RB's path, 0.66 Ω in rr's and 0.88 Ω in each branch A ballast's. RB and rr are drawn smaller by their metal.
+     - The count in doc/layout.md, and twotone at tt on scratch copies of commit 855a257 with RB and rr drawn to include the counted metal.
+     - IM3 at tt: −58.7 dBc as drawn, −58.9 dBc with the counted metal (what the silicon should see), −59.4 dBc had RB not been reduced. With the split's 1.63 Ω the same comparison gave −50.6 and −51.9 dBc, which led to the larger RB of R9.
+   * - R16
+     - The cascode-base-sag row ran only at ss_hot, where it passed, while tt gave 47 mV against 30 mV.
+     - major
+     - The row runs at every corner. The cascode's base-collector junctions conduct at the collector's trough, so the divider is 68 Ω over 305 Ω (55 Ω Thevenin) with a four-unit foot switch. The comment in ``cells/cascode.sp`` now names the junction current (doc/notes/cascode-base-sag.md).
+     - compress bench at every corner, row ``cascode_base_sag``.
+     - run 1870504: at most 15.3 mV (tt).
+   * - R17
+     - The S11 stretch row missed at ff_cold (−9.86 dB) and stood on no list.
+     - minor
+     - Lser 3.2 nH and Lsh 2.2 nH, chosen on the extracted core for the best worst-case S11 (doc/notes/input-match-s11.md). A missed stretch row goes on ``signoff/pending``.
+     - sparam bench at every corner, row ``s11_stretch``.
+     - run 1870504: −24.4 dB at tt, at most −14.5 dB (ff_cold).
+   * - R18
+     - The trap inductor had Q 24 at 4 GHz, where it works.
+     - medium
+     - Its series resistance is 1.466 Ω, Q 12 at 4 GHz. Every other inductor has Q 12 at 2 GHz.
+     - sparam and twotone benches at every corner, rows ``trap_impedance``, ``s21`` and ``im3``.
+     - run 1870504: trap at most 2.46 Ω (ss_hot), S21 at least 16.8 dB, IM3 at most −48.8 dBc (ss_cold).
+   * - R19
+     - A note claimed branch A within −2.5 % of its ratio at every corner, unchecked at ss_hot.
+     - minor
+     - The quiescent bench prints both branch currents against their ratios, and doc/notes/mirror-self-heating.md gives what the run shows.
+     - quiescent bench at every corner.
+     - sim on commit 1870504: branch A −0.3 to +5.8 % of 12 × IREFA, branch B +1.9 to +8.8 % of 7 × IREFB, highest at ss_hot.
 
 Found in design
 ---------------
@@ -133,10 +201,10 @@ Found in design
      - blocker
      - The loop compensation and helpers of R3 and S3 (doc/notes/bias-helper-distortion.md).
      - reference and twotone benches, and the 30-sample mismatch run.
-     - run 4e7690f: 13.7 dB better than the reference build at tt, mismatch samples −51.9 to −54.8 dBc.
+     - run 1870504: 17.6 dB better than the reference build at tt, mismatch samples −58.3 to −54.5 dBc.
    * - N2
      - The collector rang up to several volts at the 1 dB point because COL was inductive at the harmonics.
      - major
      - Shunt 2.4 pF at COL and a retuned output match (doc/notes/collector-harmonic-ringing.md).
      - compress bench, row ``vcb_cas_peak``.
-     - run 4e7690f: peak Vcb 1.39 V at tt, 1.71 V at ff_cold.
+     - run 1870504: peak Vcb 1.34 V at tt, 1.70 V at ff_cold.

@@ -65,6 +65,8 @@ proc read_config {path} {
             set current {}
         } elseif {$current ne "" && [regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
             dict set current $key $value
+        } elseif {$current eq "" && [regexp {^include\s*=\s*"([^"]*)"} $line -> included]} {
+            set tables [concat $tables [read_config $included]]
         }
     }
     if {$current ne ""} {
@@ -78,11 +80,12 @@ proc read_config {path} {
 # "configured", so the configuration tells an extraction from a bench that
 # includes the cells' schematics itself.
 proc row_netlist {name marked tables} {
-    if {$marked eq "schematic"} {
-        return schematic
-    }
+    # the reference deck instantiates the drawn core beside the schematic reference build
     if {$name eq "im3_vs_reference"} {
         return "extracted amplifier, schematic reference build"
+    }
+    if {$marked eq "schematic"} {
+        return schematic
     }
     set figure ""
     foreach table $tables {
@@ -93,7 +96,12 @@ proc row_netlist {name marked tables} {
     set bench [lindex [split $figure .] 0]
     set cell ""
     foreach table $tables {
-        if {[dict get $table kind] eq "bench" && [dict get $table name] eq $bench && [dict exists $table cell]} {
+        if {[dict get $table kind] eq "spec" && [dict get $table name] eq $name && [dict exists $table cell]} {
+            set cell [dict get $table cell]
+        }
+    }
+    foreach table $tables {
+        if {$cell eq "" && [dict get $table kind] eq "bench" && [dict get $table name] eq $bench && [dict exists $table cell]} {
             set cell [dict get $table cell]
         }
     }
@@ -133,7 +141,7 @@ proc results_table {folder tables pending} {
     # stretch rows come as notes
     set items [dict get $report checks spec items]
     foreach note [dict get $report checks spec notes] {
-        if {[regexp {^stretch row (\S+), (\S+) on the \S+: (.*)$} $note -> name verdict text]} {
+        if {[regexp {^stretch row (\S+), (\S+?)(?: on the \S+)?: (.*)$} $note -> name verdict text]} {
             lappend items [dict create name $name status "stretch, $verdict" text $text]
         }
     }

@@ -1,6 +1,6 @@
 # Alotone core layout
 
-The core `alotone_core` is drawn as one top cell by the Magic script `layout/alotone_core.tcl`. It holds both common-emitter branches, both bias cells, the cascode with its base divider and enable, and the trap capacitor CT. The external networks stay schematic. The core measures 579.7 × 221.5 µm (128,400 µm²).
+The core `alotone_core` is drawn as one top cell by the Magic script `layout/alotone_core.tcl`. It holds both common-emitter branches, both bias cells, the cascode with its base divider and enable, and the trap capacitor CT. The external networks stay schematic. The core measures 588.9 × 221.5 µm (130,442 µm²).
 
 ![Core layout](layout.png)
 
@@ -14,12 +14,15 @@ You build the GDS with `make layout`, which writes `build/layout/alotone_core.gd
 
 `signoff run signoff/alotone_core.toml` then checks the drawn core. `make layout-png` redraws the picture above with `scripts/layout_png.py`.
 
+The figures below are from `signoff run signoff/alotone_core.toml` on commit 1870504 (SIGNOFF PASS).
+
 | Check | Result |
 |---|---|
 | DRC (kit KLayout deck) | 0 errors |
 | LVS (Magic and netgen) | match |
-| S21 at 2.0 GHz on the extraction, tt / ss_cold / ss_hot / ff_cold | 18.89 / 18.04 / 17.30 / 20.11 dB (at least 12 dB) |
+| S21 at 2.0 GHz on the extraction, tt / ss_cold / ss_hot / ff_cold | 18.53 / 17.53 / 16.83 / 19.91 dB (at least 12 dB) |
 | Extracted wiring capacitance | 1.40 pF |
+| Planted layout fault (one branch A emitter link left out) | caught by LVS |
 
 ## Floorplan
 
@@ -28,8 +31,8 @@ The rows are described from the bottom edge upwards.
 | Region | Contents |
 |---|---|
 | Device row (y 6 to 30 µm) | Cascode bias (rt, rbot, qft, rft, qinv, rinv, rpu), then bias A and bias B, apart from their reference pairs. Every terminal rises on Metal3 |
-| Channel (y 33 to 67 µm) | One Metal4 trunk a net, 25 trunks at a 1.4 µm pitch. Every pin drops to its trunk on Metal3 |
-| Capacitor row (y 80 to 111 µm) | CT (two MIMs) beside IN, CinA under branch A, CinB under branch B, then the bias capacitors. The IN top plates are joined on TopMetal1 |
+| Channel (y 33 to 67 µm) | One Metal4 trunk a net, 25 trunks at a 1.4 µm pitch. Every pin drops to its trunk on Metal3. Bias A's loop nets and bias B's lie in two groups with the VCC trunk between them, because coupling between them cost bias A's loop 3° of margin (doc/notes/bias-loop-extracted.md) |
+| Capacitor row (y 80 to 111 µm) | CT (two MIMs) beside IN, CinA under branch A, CinB under branch B, then the bias capacitors, bias A's and bias B's 10 µm apart. The IN top plates are joined on TopMetal1 |
 | Branch A (x 68 to 228 µm) | Two rows of 13 units. Each unit is an npn13G2 with its rsil ballast to the right, both vertical. Bias A's reference pair fills the centre column of both rows, with the same ballast in the same orientation, so its centroid is the array's centre |
 | Ground point (x 232 to 282 µm) | RB and the TopMetal2 region where branch A's ground plate, RB's return and every other ground meet. The VSS port is labelled here |
 | Branch B (x 286 to 414 µm) | One row of 16 units. Bias B's reference pair takes the two centre places, and its shared ballast rr sits beneath them in the orientation of RB |
@@ -46,7 +49,7 @@ The net EB (14 emitters, RB's top and the CB plates) runs on an 8 µm TopMetal1 
 | VSS | TopMetal2 | ground point |
 | TRAP, VCC, EN, IREFA, IREFB | Metal4 | left end of their channel trunks |
 
-The branch A emitter that the benches probe (`xcore.xbra.e1`) is labelled `xbra_e1` in the top cell, on the lower-left unit. Without the label, the 24 matched emitter nets cannot be told apart and the extraction names them after the device.
+The branch A emitters that the benches probe (`xcore.xbra.e1` to `xcore.xbra.e24`) are labelled `xbra_e1` to `xbra_e24` in the top cell, row by row from the lower left. Without the labels, the 24 matched emitter nets cannot be told apart and the extraction names them after the device.
 
 ## Emitter path resistance
 

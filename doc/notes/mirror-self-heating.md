@@ -16,13 +16,13 @@ A diode-connected npn13G2 between the reference node and the reference collector
 
 ## Result
 
-The diode removed the cold shortfall, but the branches now run above their ratios, most at ss_hot, where the earlier claim of −2.5 % at every corner does not hold. The figures below are from `signoff sim signoff/alotone.toml quiescent --corner tt,ss_cold,ss_hot,ff_cold` on commit a3d3c18, on the extracted core.
+The diode removed the cold shortfall, but the branches now run above their ratios, most at ss_hot, where the earlier claim of −2.5 % at every corner does not hold. The figures below are from `signoff sim signoff/alotone.toml quiescent --corner tt,ss_cold,ss_hot,ff_cold` on commit 1870504, on the extracted core.
 
 | Corner | IREFA | Branch A | A against 12 × IREFA | IREFB | Branch B | B against 7 × IREFB |
 |---|---|---|---|---|---|---|
-| tt | 1.202 mA | 14.71 mA | +2.0 % | 0.1502 mA | 1.087 mA | +3.4 % |
-| ss_cold | 0.933 mA | 11.21 mA | +0.1 % | 0.1162 mA | 0.835 mA | +2.7 % |
-| ss_hot | 1.429 mA | 18.13 mA | +5.8 % | 0.1737 mA | 1.314 mA | +8.1 % |
-| ff_cold | 0.940 mA | 11.24 mA | −0.3 % | 0.1224 mA | 0.866 mA | +1.1 % |
+| tt | 1.202 mA | 14.71 mA | +2.0 % | 0.1501 mA | 1.096 mA | +4.3 % |
+| ss_cold | 0.933 mA | 11.21 mA | +0.1 % | 0.1161 mA | 0.842 mA | +3.5 % |
+| ss_hot | 1.429 mA | 18.13 mA | +5.8 % | 0.1736 mA | 1.322 mA | +8.8 % |
+| ff_cold | 0.940 mA | 11.24 mA | −0.3 % | 0.1224 mA | 0.873 mA | +1.9 % |
 
-The branch figures are emitter currents. On the schematic of commit 3a41f2e, zero-volt sources in the collectors of both branches, in scratch copies of the tt and ss_hot run folders, read collector currents 0.1 to 0.4 % lower. Branch B runs about 1.4 % further above its ratio on the extraction than on that schematic, because the drawn RB and rr are reduced by the metal in their paths (doc/layout.md) and the extraction carries no wire resistance. The excess grows with temperature and current in both branches, so the ratio between the branches moves by at most 2.3 % (ss_hot). The sweep in doc/bias_ratio.md shows that IM3 at tt moves by less than 0.5 dB over a 20 % change of that ratio. The cause of the excess has not been traced further.
+The branch figures are emitter currents. On the schematic of commit 3a41f2e, zero-volt sources in the collectors of both branches, in scratch copies of the tt and ss_hot run folders, read collector currents 0.1 to 0.4 % lower. Branch B runs about 2 % further above its ratio on the extraction than on that schematic (+2.4 % at tt there), because RB and rr are drawn smaller by the metal in their paths (doc/layout.md) and the extraction carries no wire resistance. RB loses 15 % of its value that way and rr 2 %. The excess grows with temperature and current in both branches, so the ratio between the branches moves by at most 3 % (ss_hot). The sweep in doc/bias_ratio.md shows that IM3 at tt moves by less than 0.4 dB over a 20 % change of that ratio. The cause of the excess has not been traced further.
