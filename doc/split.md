@@ -132,3 +132,7 @@ IM3 at tt with the chosen split and other stand-ins for the bias cell's output (
 ## Limits of these figures
 
 The figures above hold with ideal bias. The first bias cells undid most of the cancellation (−44.0 dBc at tt with branch B, −43.9 dBc without it, runs real_tt_ab and real_tt_a), and a 100 nH inductor in series with each ballast in a scratch copy restored −69.5 dBc, which placed the fault in the RF path into the bias cells. The bias cells were redesigned (doc/notes/bias-helper-distortion.md). With them the whole amplifier gives −53.6 dBc at tt, −47.8 dBc at ss_cold, −51.4 dBc at ss_hot and −52.0 dBc at ff_cold, and −51.9 to −54.8 dBc over the 30 mismatch samples at tt (`signoff run` of commit 4e7690f). The gap to the ideal-bias figures has not been broken down yet, and CB and I_B have not been retuned with the final bias cells.
+
+## On the drawn core
+
+The split above was made on the schematic. On the extracted core, with the repaired input network and trap, IM3 improved at every corner as RB rose from 1.63 Ω to about 5 Ω, and RB is now 5.07 Ω with its metal (doc/notes/branch-b-degeneration.md). Branch B then no longer carries exactly the same share of rsil as branch A. The rows at every corner hold the result: IM3 −48.8 dBc at ss_cold and −57.0 dBc at tt in the run named in the README.
