@@ -56,7 +56,10 @@ set causes {
     escapes at 27.8 Ω because its loop gain is 30 when cold. A shorter helper pull-down
     (xrpd of bias_a from 140 µm to 90 µm) gave only 32.0 Ω here and raised the helper
     current at ss_hot from 83 µA to 89 µA, above the 85 µA helper limit, so the cell is
-    left unchanged and the row stays missed at this crossing.}
+    left unchanged and the row stays missed at this crossing. A fixed sink on the line, as in
+    bias B, would add to the ss_hot current as well, so the mend needs a sink that falls as
+    beta falls. IM3 at this crossing is −54.8 dBc in the twotone run above, so the higher
+    line impedance does not move the linearity.}
 }
 
 proc run_text {args} {

@@ -74,7 +74,7 @@ The same figures at tt on the schematic (`signoff sim signoff/alotone.toml BENCH
 | Output P1dB | 11.31 dBm | 11.74 dBm |
 <!-- results end -->
 
-The whole `make check` of commit 1870504 (the tests, then `signoff run` of both configurations) took 8 min 39 s on 8 cores and 50.5 CPU-minutes, with two sweeps of `signoff sim` running beside it. One two-tone run on the extracted core takes about 70 s of CPU time. The benches use ngspice's KLU solver, without which that run took 300 s.
+`bash .ci/run` in a fresh clone of commit 1318ddb, whose design files are those of 1870504, took 7 min 53 s on 8 cores and 52.8 CPU-minutes, and ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the amplifier. One two-tone run on the extracted core takes about 70 s of CPU time. The benches use ngspice's KLU solver, without which that run took 300 s.
 
 ## Layout
 
