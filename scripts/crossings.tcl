@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source scripts/simlog.tcl
 fconfigure stdout -buffering line
 
 set folder build/crossings
@@ -64,42 +65,6 @@ set causes {
 
 proc run_text {args} {
     return [string trim [exec {*}$args]]
-}
-
-# Name the netlist that a bench's rows were simulated on.
-# The configured netlist of a bench without a cell is whatever its deck includes.
-proc netlist_of {bench run summary} {
-    if {[regexp {^Not a sign-off\. Schematic of (\S+);} $summary -> cell]} {
-        return "schematic of $cell"
-    }
-    if {![regexp {^Not a sign-off\. Configured netlists;} $summary]} {
-        return "not named by signoff"
-    }
-    set extracted [glob -nocomplain -directory $run/netlists *.spice]
-    if {[llength $extracted] > 0} {
-        set names {}
-        foreach file $extracted {
-            set channel [open $file r]
-            set title [gets $channel]
-            close $channel
-            set cell [file rootname [file tail $file]]
-            if {[string match "*extracted by Magic*" $title]} {
-                lappend names "$cell extracted from $::layout"
-            } else {
-                lappend names "schematic of $cell"
-            }
-        }
-        return [join $names ", "]
-    }
-    set channel [open benches/$bench.sp r]
-    set deck [read $channel]
-    close $channel
-    set cells [regexp -all -inline -line {^\.include\s+\.\./cells/(\S+)\.sp} $deck]
-    set names {}
-    foreach {line cell} $cells {
-        lappend names $cell
-    }
-    return "schematics of [join $names {, }] (the deck's own includes)"
 }
 
 # Read the status column of a run's table, which marks stretch rows
@@ -239,7 +204,7 @@ foreach bench $benches {
             lappend results [list $bench $name "" $text "" "failed"]
             puts "crossings: $bench at $name, $text"
         }
-        dict lappend netlists $bench [netlist_of $bench $folder/runs/$bench.$name $summary]
+        dict lappend netlists $bench [netlist_of $bench $folder/runs/$bench.$name $summary $layout]
     }
     set used [lsort -unique [dict get $netlists $bench]]
     dict set netlists $bench [join $used "; "]

@@ -7,6 +7,7 @@
 # The tables are written between the results markers of the README, or printed.
 
 package require json
+source [file join [file dirname [info script]] simlog.tcl]
 
 proc read_file {path} {
     set channel [open $path r]
@@ -118,12 +119,7 @@ proc read_sim {path bench} {
     set figures [dict create]
     foreach line [split [read_file $path] \n] {
         if {[regexp "^$bench tt: (.*)\$" $line -> pairs]} {
-            foreach pair [split $pairs ,] {
-                if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name number]} {
-                    error "$path: unparsed figure \"$pair\""
-                }
-                dict set figures $name $number
-            }
+            set figures [dict merge $figures [figure_pairs $pairs $path]]
         }
     }
     if {[dict size $figures] == 0} {
