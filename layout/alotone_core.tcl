@@ -250,6 +250,7 @@ rect m6 14.45 [expr {$capbase + 8}] [expr {$xm + 56.6}] [expr {$capbase + 18}]
 
 # draw branch A with bias A's reference pair in its centre column
 set ballast [rescell rsil 2 5.3]
+set emitters {}
 set xaend [expr {$xa0 + 12 * $pitchA + 8.0}]
 set gpx1 232.0
 set gpx2 282.0
@@ -273,6 +274,7 @@ foreach y [list $ya0 $ya1] {
         } else {
             rect m1 [expr {$x - 0.35}] [expr {$y + 1.0}] [expr {$x + 0.35}] [expr {$y + 4.5}]
             rect m1 [expr {$x - 0.35}] [expr {$y - 4.4}] [expr {$x + 0.35}] [expr {$y - 1.0}]
+            lappend emitters $x $y
         }
     }
 
@@ -450,13 +452,9 @@ port makeall
 # label the branch A emitters that the benches probe
 # The labels are placed after port makeall, so they stay internal net names.
 set unit 0
-foreach y [list $ya0 $ya1] {
-    for {set col 0} {$col < 13} {incr col} {
-        if {$col == 6} continue
-        set x [expr {$xa0 + $col * $pitchA}]
-        box [expr {$x + 2}] [expr {$y - 0.35}] [expr {$x + 3}] [expr {$y + 0.35}]
-        label xbra_e[incr unit] c m2
-    }
+foreach {x y} $emitters {
+    box [expr {$x + 2}] [expr {$y - 0.35}] [expr {$x + 3}] [expr {$y + 0.35}]
+    label xbra_e[incr unit] c m2
 }
 
 # write the GDS
