@@ -21,6 +21,8 @@ test:
 # tests, then the whole sign-off of the drawn core and of the amplifier
 # Both configurations run even when the first fails, so that one log holds both verdicts.
 check: test
+	@mkdir -p build/signoff
+	@git describe --always --dirty=" with uncommitted changes" > build/signoff/check.commit
 	@status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
