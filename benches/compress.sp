@@ -36,7 +36,7 @@ let vce_b = v(xcore.e) - v(xcore.xbrb.eb)
 let vcb = v(col) - v(xcore.vb)
 
 * one table row a step, read over the last 20 ns of each 50 ns step
-echo "pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v" > compress.table
+echo "pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma" > compress.table
 let step = 0
 while step < 21
   let t1 = step*50n + 30n
@@ -58,8 +58,8 @@ while step < 21
   let pin = 20*log10(cp_emf) + 3.9794001
   let vmin = min(cp_amin, cp_bmin)
   let vmax = max(cp_amax, cp_bmax)
-  echo "$&pin $&pout $&vmin $&vmax $&cp_vcb $&cp_vb" >> compress.table
   let icc_ma = cp_icc*1e3
+  echo "$&pin $&pout $&vmin $&vmax $&cp_vcb $&cp_vb $&icc_ma" >> compress.table
   echo "compress: $&pin dBm available, $&pout dBm out, $&icc_ma mA from VCC"
   let step = step + 1
 end

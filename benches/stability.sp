@@ -14,6 +14,11 @@ set num_threads=1
 op
 sp dec 100 0.1g 10g
 
+* S11 and S21 for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata sparam.data s_1_1 s_2_1
+
 * Rollett factor and determinant
 * meas on sp data crashes this ngspice, so the extremes come from vecmin and vecmax
 let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)

@@ -16,11 +16,14 @@ xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 lgnd GC 0 {lgnd}
 rload RFOUT 0 50
 
-* tones at 1.99 and 2.01 GHz behind 50 ohm
-* ain is the EMF of each tone, set in .control
+* tones 10 MHz either side of fc behind 50 ohm
+* ain is the EMF of each tone, set in .control. The model bench runs this deck
+* with fc rewritten to 1.8 and 2.2 GHz, so fc must stay a multiple of 10 MHz.
+.param fc=2.0g
+.csparam fc={fc}
 .param ain=0.05
-vtone1 s1 0 dc 0 sin(0 {ain} 1.99g)
-vtone2 emf s1 dc 0 sin(0 {ain} 2.01g)
+vtone1 s1 0 dc 0 sin(0 {ain} {fc-10meg})
+vtone2 emf s1 dc 0 sin(0 {ain} {fc+10meg})
 rsource emf RFIN 50
 
 .control
@@ -28,7 +31,14 @@ set num_threads=1
 set specwindow=none
 set wr_singlescale
 set wr_vecnames
-save RFOUT
+save RFOUT emf
+
+* tone bins on the 10 MHz grid
+let tt_centre = fc/10meg
+let tt_k1 = tt_centre - 1
+let tt_k2 = tt_centre + 1
+set tt_lo_bin = "$&tt_k1"
+set tt_hi_bin = "$&tt_k2"
 
 * first run at the small-signal guess
 set tt_ain = 0.056
@@ -42,8 +52,8 @@ let lin-tstop = tend - 100n/2048
 let lin-tstep = 100n/2048
 linearize out
 fft out
-let tt_lo = mag(out[199])
-let tt_hi = mag(out[201])
+let tt_lo = mag(out[$tt_lo_bin])
+let tt_hi = mag(out[$tt_hi_bin])
 
 * correct the level once, to -3 dBm per tone (0.2238721 V into 50 ohm)
 let tt_new = $tt_ain * 0.2238721/sqrt(tt_lo*tt_hi)
@@ -54,12 +64,13 @@ alterparam ain = $tt_ain
 reset
 tran 5p 150n 0 5p
 let out = v(RFOUT)
+let emf = v(emf)
 let tend = time[length(time)-1]
 let lin-tstart = tend - 100n
 let lin-tstop = tend - 100n/2048
 let lin-tstep = 100n/2048
-linearize out
-fft out
-wrdata twotone.spectrum out
+linearize out emf
+fft out emf
+wrdata twotone.spectrum out emf
 .endc
 .end

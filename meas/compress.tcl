@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 
 proc read_table {path} {
-    set columns {pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v}
+    set columns {pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma}
     set where "table $path"
     if {![file exists $path]} {
         error "$where: missing"
@@ -77,7 +77,7 @@ proc main {argv} {
     set ra [lindex $rows [expr {$i - 1}]]
     set rb [lindex $rows $i]
     set at [lmap a $ra b $rb {expr {$a + $t * ($b - $a)}}]
-    lassign $at pin pout vce_min vce_peak vcb_peak vbcas
+    lassign $at pin pout vce_min vce_peak vcb_peak vbcas icc
     puts [format "op1db_dbm = %.4f" $pout]
     puts [format "ip1db_dbm = %.4f" $pin]
     puts [format "vce_in_peak_v = %.4f" $vce_peak]
@@ -85,6 +85,7 @@ proc main {argv} {
     puts [format "vce_in_min_v = %.4f" $vce_min]
     puts [format "vbcas_v = %.4f" $vbcas]
     puts [format "vbcas_sag_v = %.4f" [expr {[lindex $rows 0 5] - $vbcas}]]
+    puts [format "icc_1db_ma = %.4f" $icc]
 }
 
 if {[catch {main $argv} msg]} {

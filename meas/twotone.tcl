@@ -3,21 +3,13 @@
 source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 
 # Return a dict of im3_dbc, oip3_dbm and pout_tone_dbm for one spectrum.
-proc twotone_figures {path} {
-    set target_dbm -3.0
-    set window_db 0.2
-    set spec [spectrum::read $path]
-    set p_lo_im3 [spectrum::tone_dbm $spec out 197]
-    set p_lo     [spectrum::tone_dbm $spec out 199]
-    set p_hi     [spectrum::tone_dbm $spec out 201]
-    set p_hi_im3 [spectrum::tone_dbm $spec out 203]
-    foreach {name p} [list "1.99 GHz" $p_lo "2.01 GHz" $p_hi] {
-        if {abs($p - $target_dbm) > $window_db} {
-            error [format "output tone at %s is %.3f dBm, not within %.1f dB\
-                of %.1f dBm: the level correction did not hold" \
-                $name $p $window_db $target_dbm]
-        }
-    }
+# centre is the carrier's bin on the 10 MHz grid. Sweeps that set no level
+# use this directly.
+proc twotone_products {spec {centre 200}} {
+    set p_lo_im3 [spectrum::tone_dbm $spec out [expr {$centre - 3}]]
+    set p_lo     [spectrum::tone_dbm $spec out [expr {$centre - 1}]]
+    set p_hi     [spectrum::tone_dbm $spec out [expr {$centre + 1}]]
+    set p_hi_im3 [spectrum::tone_dbm $spec out [expr {$centre + 3}]]
     set im3_lo [expr {$p_lo_im3 - $p_lo}]
     set im3_hi [expr {$p_hi_im3 - $p_hi}]
     if {$im3_lo >= $im3_hi} {
@@ -29,6 +21,22 @@ proc twotone_figures {path} {
     }
     return [dict create im3_dbc $im3 oip3_dbm [expr {$ptone - $im3 / 2.0}] \
         pout_tone_dbm [expr {min($p_lo, $p_hi)}]]
+}
+
+# The same, after checking that both output tones are within 0.2 dB of
+# target_dbm, the level that the bench's correction set
+proc twotone_figures {path {centre 200} {target_dbm -3.0}} {
+    set window_db 0.2
+    set spec [spectrum::read $path]
+    foreach offset {-1 1} {
+        set p [spectrum::tone_dbm $spec out [expr {$centre + $offset}]]
+        if {abs($p - $target_dbm) > $window_db} {
+            error [format "output tone at %.2f GHz is %.3f dBm, not within %.1f dB\
+                of %.1f dBm: the level correction did not hold" \
+                [expr {($centre + $offset) * 0.01}] $p $window_db $target_dbm]
+        }
+    }
+    return [twotone_products $spec $centre]
 }
 
 proc main {argv} {

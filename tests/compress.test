@@ -29,6 +29,11 @@ test compress-1.3 {soft limiter: cascode base sag from the lowest row to the 1 d
     near [figure $r vbcas_sag_v] [expr {0.001 * $u}] 2e-4
 } -result ok
 
+test compress-1.4 {soft limiter: supply current interpolated at the 1 dB point} -body {
+    set r [run_meas compress.tcl [file join $cases compress_softlimit.table]]
+    near [figure $r icc_1db_ma] [expr {20.0 + 0.1 * $u}] 2e-3
+} -result ok
+
 test compress-2.1 {a sweep that never compresses by 1 dB fails} -body {
     failure [run_meas compress.tcl [file join $cases compress_never.table]]
 } -match glob -result {failed: compress: the sweep never reaches 1 dB*}
@@ -48,6 +53,10 @@ test compress-2.4 {a missing table fails} -body {
 test compress-2.5 {a table without the header fails} -body {
     failure [run_meas compress.tcl [file join $cases twotone_lower_worse.spectrum]]
 } -match glob -result {failed: compress: *header is*}
+
+test compress-2.6 {a table without the supply current column fails} -body {
+    failure [run_meas compress.tcl [file join $cases compress_no_icc.table]]
+} -match glob -result {failed: compress: *header is*want*icc_ma*}
 
 test compress-3.1 {reads compress.table in SIGNOFF_DIR} -setup {
     set dir [scratch_dir]

@@ -32,6 +32,19 @@ test twotone-2.2 {upper product worse: reported against the 2.01 GHz tone} -body
          [near [figure $r pout_tone_dbm] -3.1 0.001]
 } -result {ok ok ok}
 
+test twotone-2.3 {another carrier and level: bins and target follow the arguments} -body {
+    source [file join $::root meas twotone.tcl]
+    set f [twotone_figures [file join $cases twotone_1g8_lower_worse.spectrum] 180 0.0]
+    list [near [dict get $f im3_dbc] -45.05 0.001] [near [dict get $f oip3_dbm] 22.575 0.001] \
+         [near [dict get $f pout_tone_dbm] -0.05 0.001]
+} -result {ok ok ok}
+
+test twotone-2.4 {another carrier: a tone off the target level fails and names its frequency} -body {
+    source [file join $::root meas twotone.tcl]
+    catch {twotone_figures [file join $cases twotone_1g8_lower_worse.spectrum] 180 -3.0} msg
+    set msg
+} -match glob -result {output tone at 1.79 GHz is 0.050 dBm*}
+
 test twotone-3.1 {a tone 0.25 dB under -3 dBm breaks the level rule} -body {
     failure [run_meas twotone.tcl [file join $cases twotone_low_tone.spectrum]]
 } -match glob -result {failed: twotone: output tone at 1.99 GHz is -3.250 dBm*}

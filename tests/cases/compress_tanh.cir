@@ -11,7 +11,7 @@ compress-bench sweep around an ideal tanh limiter (meas test deck)
 *                a bench uses its devices' voltages and peaks
 *   cp_pout      vector, output tone power: db(out[200]) + 10 dBm
 *   cp_vmin, cp_vmax   variables, the min and peak of vce over the record
-* The other two columns are constants here.
+* The last three columns are constants here.
 
 .param ain=0.01
 vs emf 0 dc 0 sin(0 {ain} 2g)
@@ -25,7 +25,7 @@ rl out 0 50
 .control
 set num_threads=1
 set specwindow=none
-echo "pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v" > compress.table
+echo "pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma" > compress.table
 foreach pin -45 -40 -35 -30 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10
   let cp_amp = 10^(($pin - 3.9794001)/20)
   set cp_ampv = "$&cp_amp"
@@ -45,7 +45,7 @@ foreach pin -45 -40 -35 -30 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 
   set cp_vmaxv = "$&cp_vmax"
   fft out
   let cp_pout = db(out[200]) + 10
-  echo "$pin $&cp_pout $cp_vminv $cp_vmaxv 1.2 1.4" >> compress.table
+  echo "$pin $&cp_pout $cp_vminv $cp_vmaxv 1.2 1.4 20.0" >> compress.table
   destroy all
 end
 .endc

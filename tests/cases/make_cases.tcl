@@ -60,6 +60,9 @@ std $dir/twotone_lower_worse.spectrum [list out [dict create \
     197 [amp -47.95] 199 [amp -2.95] 201 [amp -3.05] 203 [amp -55.05]]]
 std $dir/twotone_upper_worse.spectrum [list out [dict create \
     197 [amp -55.1] 199 [amp -3.1] 201 [amp -2.9] 203 [amp -47.9]]]
+# the same at a 1.8 GHz carrier and 0 dBm per tone, for another centre and target
+std $dir/twotone_1g8_lower_worse.spectrum [list out [dict create \
+    177 [amp -45.0] 179 [amp 0.05] 181 [amp -0.05] 183 [amp -52.05]]]
 # a tone 0.25 dB under -3 dBm breaks the level rule
 std $dir/twotone_low_tone.spectrum [list out [dict create \
     197 [amp -48.25] 199 [amp -3.25] 201 [amp -3.0] 203 [amp -48.0]]]
@@ -94,18 +97,19 @@ std $dir/gain_x2.spectrum [list out [dict create 200 0.4] emf [dict create 200 $
 # compress tables. Soft limiter in power: Pout = G Pin / (1 + G Pin / Psat),
 # G = 19 dB, Psat = 10 mW. Gain falls 1 dB where 1 + x = 10^0.1, x = G Pin/Psat
 # = 0.258925, so Pout = Psat x/(1+x) = 0.205672 Psat: op1db = +3.1318 dBm,
-# ip1db = op1db - 18 dB = -14.8682 dBm. The voltage columns are linear in pin.
+# ip1db = op1db - 18 dB = -14.8682 dBm. The voltage and current columns are
+# linear in pin.
 proc limiter_table {path psat pins} {
     set fh [open $path w]
-    puts $fh "pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v"
+    puts $fh "pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma"
     set g [expr {pow(10, 1.9)}]
     foreach pin $pins {
         set p [expr {pow(10, $pin / 10.0)}]
         set pout [expr {10 * log10($g * $p / (1 + $g * $p / $psat))}]
         set u [expr {$pin + 40}]
-        puts $fh [format "%.3f %.6f %.6f %.6f %.6f %.6f" $pin $pout \
+        puts $fh [format "%.3f %.6f %.6f %.6f %.6f %.6f %.6f" $pin $pout \
             [expr {0.6 - 0.005 * $u}] [expr {0.8 + 0.01 * $u}] \
-            [expr {1.0 + 0.02 * $u}] [expr {1.45 - 0.001 * $u}]]
+            [expr {1.0 + 0.02 * $u}] [expr {1.45 - 0.001 * $u}] [expr {20.0 + 0.1 * $u}]]
     }
     close $fh
 }
@@ -119,9 +123,19 @@ limiter_table $dir/compress_garbled.table 10.0 $pins
 set fh [open $dir/compress_garbled.table r]
 set lines [split [read -nonewline $fh] \n]
 close $fh
-lset lines 20 "-21.000 -2.0 0.505 x 1.38 1.431"
+lset lines 20 "-21.000 -2.0 0.505 x 1.38 1.431 21.9"
 set fh [open $dir/compress_garbled.table w]
 puts $fh [join $lines \n]
+close $fh
+
+# a table without the supply current column
+set fh [open $dir/compress_softlimit.table r]
+set lines [split [read -nonewline $fh] \n]
+close $fh
+set fh [open $dir/compress_no_icc.table w]
+foreach line $lines {
+    puts $fh [join [lrange [regexp -all -inline {\S+} $line] 0 end-1] " "]
+}
 close $fh
 
 # a spectrum written without "set wr_vecnames" (no header line)

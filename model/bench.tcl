@@ -1,0 +1,265 @@
+# Alotone model bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas spectrum.tcl]
+source [file join $root meas twotone.tcl]
+fconfigure stdout -buffering line
+
+namespace eval bench {
+    variable root $::root
+    variable dir
+    variable header
+    variable netlist
+
+    # fit carriers, and the carrier where the model is compared with the transistors
+    variable fit_carriers {1.8e9 2.2e9}
+    variable carrier 2.0e9
+
+    # -3 dBm per output tone into 50 ohm, peak volts
+    variable tone_v 0.2238721
+}
+
+proc bench::say {message} {
+    puts "model: $message"
+}
+
+proc bench::need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc bench::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Copy a bench deck so that it simulates the configured netlist
+# ngspice keeps the first definition of a subcircuit, so the header and the
+# netlist go right after the title line, and the deck's own include of the
+# core is dropped. edits is a list of line pairs: each old line must occur
+# exactly once.
+proc bench::deck {name folder edits} {
+    variable root
+    variable header
+    variable netlist
+    set lines [split [read_file [file join $root benches $name.sp]] \n]
+    set out [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    set core 0
+    foreach line [lrange $lines 1 end] {
+        if {$line eq ".include ../cells/alotone_core.sp"} {
+            incr core
+            continue
+        }
+        if {[regexp {^\.include\s+\.\./(\S+)$} $line -> path]} {
+            set line ".include [file join $root $path]"
+        } elseif {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+            set line ".include [file join $root benches $path]"
+        }
+        lappend out $line
+    }
+    if {$core != 1} {
+        error "benches/$name.sp includes ../cells/alotone_core.sp $core times, not once"
+    }
+    foreach {old new} $edits {
+        set at [lsearch -all -exact $out $old]
+        if {[llength $at] != 1} {
+            error "benches/$name.sp has the line \"$old\" [llength $at] times, not once"
+        }
+        lset out [lindex $at 0] $new
+    }
+    file mkdir $folder
+    set path [file join $folder $name.sp]
+    write_file $path [join $out \n]
+    return $path
+}
+
+# Run one deck in its folder; returns its log
+proc bench::ngspice {deck} {
+    set folder [file dirname $deck]
+    set log [file rootname $deck].log
+    say "running ngspice on [file tail $folder]/[file tail $deck]"
+    set here [pwd]
+    cd $folder
+    set code [catch {exec ngspice -b [file tail $deck] >& $log} message]
+    cd $here
+    set text [read_file $log]
+    if {$code} {
+        error "ngspice failed on $deck (see $log): $message"
+    }
+    foreach line [split $text \n] {
+        if {[string match -nocase "*redefinition*" $line]} {
+            error "$log: \"$line\": a cell was defined twice, so the run may not\
+                simulate the configured netlist"
+        }
+        if {[regexp {^\s*Error} $line]} {
+            error "$log: \"$line\""
+        }
+    }
+    return $text
+}
+
+# The number printed as "name = number" in a log, exactly once
+proc bench::printed {text name where} {
+    set found [regexp -all -inline -line "^$name = (\\S+)\$" $text]
+    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+        error "$where: no single figure $name"
+    }
+    return [lindex $found 1]
+}
+
+# Run a measurement script on a file; returns its figures as a dict
+proc bench::measure {script path} {
+    variable root
+    if {[catch {exec tclsh [file join $root meas $script] $path 2>@1} text]} {
+        error "meas/$script on $path: $text"
+    }
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]
+                || ![string is double -strict $value]} {
+            error "meas/$script on $path: unparsed line \"$line\""
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Transistor runs at this corner
+proc bench::transistors {} {
+    variable dir
+    variable fit_carriers
+    variable carrier
+    set runs [dict create]
+    foreach fc [concat $fit_carriers [list $carrier]] {
+        set ghz [format %.1f [expr {$fc / 1e9}]]
+        set folder [file join $dir twotone_$ghz]
+        ngspice [deck twotone $folder [list ".param fc=2.0g" ".param fc=${ghz}g"]]
+        dict set runs twotone_$ghz [file join $folder twotone.spectrum]
+    }
+    ngspice [deck compress [file join $dir compress] {}]
+    dict set runs compress [file join $dir compress compress.table]
+    set log [ngspice [deck disable [file join $dir disable] {}]]
+    dict set runs ioff_ua [printed $log ivcc_ua "disable run"]
+    set log [ngspice [deck startup [file join $dir startup] {}]]
+    dict set runs tstart_ns [printed $log settle_ns "startup run"]
+    return $runs
+}
+
+# Fit the coefficients into the run folder
+proc bench::fit {runs} {
+    variable root
+    variable dir
+    variable fit_carriers
+    lassign $fit_carriers f1 f2
+    set log [file join $dir fit.log]
+    say "fitting, log in fit.log"
+    set code [catch {exec tclsh [file join $root model fit.tcl] \
+        -corner $::env(SIGNOFF_CORNER) \
+        -f1 $f1 -twotone1 [dict get $runs twotone_[format %.1f [expr {$f1 / 1e9}]]] \
+        -f2 $f2 -twotone2 [dict get $runs twotone_[format %.1f [expr {$f2 / 1e9}]]] \
+        -compress [dict get $runs compress] \
+        -ioff_ua [dict get $runs ioff_ua] -tstart_ns [dict get $runs tstart_ns] \
+        -out $dir >& $log} message]
+    if {$code} {
+        error "the fit failed (see $log): [string trim [read_file $log]]"
+    }
+    return [file join $dir coeffs.svh]
+}
+
+# Compile the model's driver with the fitted coefficients
+proc bench::compile {fc} {
+    variable root
+    variable dir
+    set folder [file join $dir model]
+    file mkdir $folder
+    set binary [file join $folder twotone_tb.vvp]
+    if {[catch {exec iverilog -g2012 -o $binary -I $dir -P twotone_tb.FC_HZ=$fc \
+            [file join $root model alotone.sv] [file join $root model tb twotone_tb.sv] 2>@1} text]} {
+        error "iverilog: $text"
+    }
+    return $binary
+}
+
+# Run the model on tones of envelope amplitude ain; returns the spectrum path
+proc bench::model_run {binary tones ain name} {
+    set folder [file dirname $binary]
+    set samples [file join $folder $name.samples]
+    set spectrum [file join $folder $name.spectrum]
+    say "running the model: $tones tone(s) of [format %.6g $ain] V, $name"
+    if {[catch {exec vvp -n $binary +tones=$tones +ain=$ain +out=$samples 2>@1} text]} {
+        error "vvp: $text"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|fatal|warning} $line]} {
+            error "vvp: \"$line\""
+        }
+    }
+    spectrum::from_samples $samples $spectrum
+    return $spectrum
+}
+
+# Model two-tone at the carrier, corrected once to -3 dBm per output tone
+proc bench::model_twotone {binary guess} {
+    variable tone_v
+    set centre 200
+    set spectrum [model_run $binary 2 $guess twotone_first]
+    set spec [spectrum::read $spectrum]
+    set lo [spectrum::amplitude $spec out [expr {$centre - 1}]]
+    set hi [spectrum::amplitude $spec out [expr {$centre + 1}]]
+    if {!($lo > 0 && $hi > 0)} {
+        error "model two-tone: no output tones"
+    }
+    set ain [expr {$guess * $tone_v / sqrt($lo * $hi)}]
+    return [model_run $binary 2 $ain twotone]
+}
+
+proc bench::main {} {
+    variable dir
+    variable header
+    variable netlist
+    variable carrier
+    set dir [need_env SIGNOFF_DIR]
+    set header [need_env SIGNOFF_HEADER]
+    set netlist [need_env SIGNOFF_NETLIST]
+    need_env SIGNOFF_CORNER
+
+    # transistors and fit
+    set runs [transistors]
+    fit $runs
+
+    # transistors at the carrier
+    set transistor [measure twotone.tcl [dict get $runs twotone_2.0]]
+    set spec [spectrum::read [dict get $runs twotone_2.0]]
+    set x1 [expr {[spectrum::amplitude $spec emf 199] / 2.0}]
+    set transistor_gain [expr {[spectrum::tone_dbm $spec out 199] - [spectrum::dbm $x1]}]
+
+    # model at the carrier
+    set binary [compile $carrier]
+    set gain [dict get [measure gain.tcl [model_run $binary 1 1e-3 gain]] gain_db]
+    set model [measure twotone.tcl [model_twotone $binary $x1]]
+
+    # figures
+    set error [expr {abs([dict get $model oip3_dbm] - [dict get $transistor oip3_dbm])}]
+    puts [format "transistor_gain_db = %.4f" $transistor_gain]
+    puts [format "transistor_im3_dbc = %.4f" [dict get $transistor im3_dbc]]
+    puts [format "transistor_oip3_dbm = %.4f" [dict get $transistor oip3_dbm]]
+    puts [format "gain_db = %.4f" $gain]
+    puts [format "im3_dbc = %.4f" [dict get $model im3_dbc]]
+    puts [format "oip3_dbm = %.4f" [dict get $model oip3_dbm]]
+    puts [format "oip3_error_db = %.4f" $error]
+}
+
+if {[catch {bench::main} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
