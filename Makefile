@@ -5,7 +5,7 @@ CONFIG := signoff/alotone.toml
 CORE_CONFIG := signoff/alotone_core.toml
 BENCHES := function startup sparam stability compress twotone reference quiescent disable bias_z bias_loop
 
-.PHONY: tt test check table ground-sweep bias-ratio crossings layout layout-png clean
+.PHONY: tt test check table ground-sweep bias-ratio crossings layout layout-png model-test clean
 
 # every bench at the typical corner
 tt:
@@ -67,6 +67,22 @@ $(LAYOUT_DIR)/alotone_core.gds: layout/alotone_core.tcl layout/extblock.py $(LAY
 # layout picture for the documents
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_DIR)/alotone_core.gds doc/layout.png
+
+# envelope model testbench under Icarus Verilog
+IVERILOG ?= iverilog
+VVP ?= vvp
+MODEL_DIR := build/model
+
+# A bench that stops without its summary line fails as well.
+model-test:
+	@mkdir -p $(MODEL_DIR)
+	$(IVERILOG) -g2012 -I tests/cases -o $(MODEL_DIR)/alotone_tb.vvp model/alotone.sv model/tb/alotone_tb.sv
+	@status=0; \
+	$(VVP) -n $(MODEL_DIR)/alotone_tb.vvp > $(MODEL_DIR)/alotone_tb.log 2>&1 || status=$$?; \
+	cat $(MODEL_DIR)/alotone_tb.log; \
+	if [ $$status -ne 0 ]; then echo "model-test: vvp exited with $$status"; exit 1; fi; \
+	tail -n 1 $(MODEL_DIR)/alotone_tb.log | grep -Eq '^alotone_tb: [0-9]+ checks passed$$' || \
+	  { echo "model-test: alotone_tb ended without its summary line"; exit 1; }
 
 clean:
 	rm -rf build
