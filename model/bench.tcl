@@ -176,14 +176,12 @@ proc bench::fit {runs} {
     return [file join $dir coeffs.svh]
 }
 
-# Compile the model's driver with the fitted coefficients
-proc bench::compile {fc} {
+# Compile the model's driver with the fitted coefficients into folder
+proc bench::compile {fc coeffs folder} {
     variable root
-    variable dir
-    set folder [file join $dir model]
     file mkdir $folder
     set binary [file join $folder twotone_tb.vvp]
-    if {[catch {exec iverilog -g2012 -o $binary -I $dir -P twotone_tb.FC_HZ=$fc \
+    if {[catch {exec iverilog -g2012 -o $binary -I [file dirname $coeffs] -P twotone_tb.FC_HZ=$fc \
             [file join $root model alotone.sv] [file join $root model tb twotone_tb.sv] 2>@1} text]} {
         error "iverilog: $text"
     }
@@ -208,10 +206,9 @@ proc bench::model_run {binary tones ain name} {
     return $spectrum
 }
 
-# Model two-tone at the carrier, corrected once to -3 dBm per output tone
-proc bench::model_twotone {binary guess} {
+# Model two-tone at the carrier's bin, corrected once to -3 dBm per output tone
+proc bench::model_twotone {binary guess {centre 200}} {
     variable tone_v
-    set centre 200
     set spectrum [model_run $binary 2 $guess twotone_first]
     set spec [spectrum::read $spectrum]
     set lo [spectrum::amplitude $spec out [expr {$centre - 1}]]
@@ -235,7 +232,7 @@ proc bench::main {} {
 
     # transistors and fit
     set runs [transistors]
-    fit $runs
+    set coeffs [fit $runs]
 
     # transistors at the carrier
     set transistor [measure twotone.tcl [dict get $runs twotone_2.0]]
@@ -244,7 +241,7 @@ proc bench::main {} {
     set transistor_gain [expr {[spectrum::tone_dbm $spec out 199] - [spectrum::dbm $x1]}]
 
     # model at the carrier
-    set binary [compile $carrier]
+    set binary [compile $carrier $coeffs [file join $dir model]]
     set gain [dict get [measure gain.tcl [model_run $binary 1 1e-3 gain]] gain_db]
     set model [measure twotone.tcl [model_twotone $binary $x1]]
 
@@ -259,7 +256,9 @@ proc bench::main {} {
     puts [format "oip3_error_db = %.4f" $error]
 }
 
-if {[catch {bench::main} message]} {
-    puts stderr "model: $message"
-    exit 1
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {bench::main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
 }

@@ -1,0 +1,274 @@
+# Alotone model sweeps
+#
+# Usage: tclsh scripts/model_sweeps.tcl
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model bench.tcl]
+source [file join $root scripts simlog.tcl]
+fconfigure stdout -buffering line
+cd $root
+
+set config signoff/alotone.toml
+set out build/model_sweep
+set record doc/model_sweeps.md
+
+# output levels per tone of the transistor runs at 2.0 GHz (dBm)
+set transistor_levels {-23 -13 -8 -3 1 4}
+
+# carriers of the model's frequency sweep (GHz)
+set carriers {1.80 1.85 1.90 1.95 2.00 2.05 2.10 2.15 2.20}
+
+proc say {message} {
+    puts "model-sweeps: $message"
+}
+
+proc dbm_of {amplitude} {
+    return [spectrum::dbm $amplitude]
+}
+
+# Fit the model at tt through signoff
+proc fit_run {} {
+    global config out
+    set run [file join $out fit]
+    say "signoff sim $config model --corner tt --samples 0 --out $run"
+    set status [catch {exec signoff sim $config model --corner tt --samples 0 --out $run 2>@1} output]
+    puts $output
+    set figures {}
+    set summary ""
+    foreach line [split $output \n] {
+        if {[regexp {^model tt: (.*)$} $line -> pairs]} {
+            set figures [figure_pairs $pairs model]
+        } elseif {[string match "Not a sign-off.*" $line]} {
+            set summary $line
+        }
+    }
+    if {[dict size $figures] == 0} {
+        error "the model bench printed no figures (exit $status)"
+    }
+    set folder [file join $run spec model tt]
+    foreach file {coeffs.svh header.spice cells.spice compress/compress.table} {
+        if {![file exists [file join $folder $file]]} {
+            error "$folder/$file is missing"
+        }
+    }
+    set netlist [netlist_of model $run $summary build/layout/alotone_core.gds]
+    return [list $folder $figures $netlist]
+}
+
+# Two-tone figures and input level per tone of one spectrum
+proc measured {path centre} {
+    set spec [spectrum::read $path]
+    set figures [twotone_products $spec $centre]
+    set x [expr {[spectrum::amplitude $spec emf [expr {$centre - 1}]] / 2.0}]
+    dict set figures x_v $x
+    dict set figures pin_dbm [dbm_of $x]
+    return $figures
+}
+
+# Transistor two-tone runs at 2.0 GHz over output level
+proc transistor_drive {fit} {
+    global out transistor_levels
+    set bench::header [file join $fit header.spice]
+    set bench::netlist [file join $fit cells.spice]
+    set results {}
+    foreach level $transistor_levels {
+        if {$level == -3} {
+            set spectrum [file join $fit twotone_2.0 twotone.spectrum]
+        } else {
+            set target [expr {$bench::tone_v * pow(10, ($level + 3) / 20.0)}]
+            set guess [expr {0.056 * pow(10, ($level + 3) / 20.0)}]
+            set folder [file join $out transistor level_$level]
+            bench::ngspice [bench::deck twotone $folder [list \
+                "set tt_ain = 0.056" "set tt_ain = [format %.6g $guess]" \
+                "let tt_new = \$tt_ain * 0.2238721/sqrt(tt_lo*tt_hi)" \
+                "let tt_new = \$tt_ain * [format %.7g $target]/sqrt(tt_lo*tt_hi)"]]
+            set spectrum [file join $folder twotone.spectrum]
+        }
+        lappend results [measured $spectrum 200]
+    }
+    return $results
+}
+
+# The model at the transistors' input levels
+proc model_drive {coeffs transistors} {
+    global out
+    set binary [bench::compile 2.0e9 $coeffs [file join $out model_2.0]]
+    set results {}
+    set index 0
+    foreach run $transistors {
+        set spectrum [bench::model_run $binary 2 [dict get $run x_v] at_[incr index]]
+        lappend results [measured $spectrum 200]
+    }
+    return $results
+}
+
+# The model over input level, 20 dB below the specification's drive to the 1 dB point
+proc model_sweep {coeffs start_dbm stop_dbm} {
+    global out
+    set binary [bench::compile 2.0e9 $coeffs [file join $out model_2.0]]
+    set results {}
+    for {set pin [expr {round($start_dbm)}]} {$pin <= $stop_dbm} {incr pin} {
+        set x [expr {sqrt(2 * 50 * 1e-3 * pow(10, $pin / 10.0))}]
+        lappend results [measured [bench::model_run $binary 2 $x sweep_$pin] 200]
+    }
+    return $results
+}
+
+# Gain and OIP3 of the model over carrier
+proc model_carriers {coeffs guess} {
+    global out carriers
+    set results {}
+    foreach ghz $carriers {
+        set centre [expr {round($ghz * 100)}]
+        set binary [bench::compile [expr {$ghz * 1e9}] $coeffs [file join $out model_$ghz]]
+        set spec [spectrum::read [bench::model_run $binary 1 1e-3 gain]]
+        set gain [expr {[spectrum::tone_dbm $spec out $centre]
+                        - [dbm_of [expr {[spectrum::amplitude $spec emf $centre] / 2.0}]]}]
+        set figures [twotone_figures [bench::model_twotone $binary $guess $centre] $centre]
+        dict set figures gain_db $gain
+        lappend results $ghz $figures
+    }
+    return $results
+}
+
+# Transistor gain and OIP3 at the three carriers of the fit run
+proc transistor_carriers {fit} {
+    set results {}
+    foreach ghz {1.8 2.0 2.2} {
+        set centre [expr {round($ghz * 100)}]
+        set path [file join $fit twotone_$ghz twotone.spectrum]
+        set figures [twotone_figures $path $centre]
+        set spec [spectrum::read $path]
+        set x [expr {[spectrum::amplitude $spec emf [expr {$centre - 1}]] / 2.0}]
+        dict set figures gain_db [expr {[spectrum::tone_dbm $spec out [expr {$centre - 1}]] - [dbm_of $x]}]
+        lappend results $ghz $figures
+    }
+    return $results
+}
+
+proc write_data {path header rows} {
+    set channel [open $path w]
+    puts $channel "# Generated by scripts/model_sweeps.tcl"
+    puts $channel $header
+    foreach row $rows {
+        puts $channel [join [lmap value $row {format %.4f $value}] " "]
+    }
+    close $channel
+}
+
+proc main {} {
+    global out record
+    file delete -force $out
+    file mkdir $out
+
+    # fit at tt
+    lassign [fit_run] fit fitted netlist
+    set coeffs [file join $fit coeffs.svh]
+
+    # the 1 dB point of the compress run
+    if {[catch {exec tclsh meas/compress.tcl [file join $fit compress compress.table]} text]} {
+        error "meas/compress.tcl: $text"
+    }
+    regexp -line {^ip1db_dbm = (\S+)$} $text -> ip1db
+
+    # sweeps
+    say "transistor two-tone runs at 2.0 GHz"
+    set transistors [transistor_drive $fit]
+    set models [model_drive $coeffs $transistors]
+    set spec_pin [dict get [lindex $transistors 3] pin_dbm]
+    say "model over input level"
+    set sweep [model_sweep $coeffs [expr {$spec_pin - 20}] $ip1db]
+    say "model over carrier"
+    set model_f [model_carriers $coeffs [dict get [lindex $transistors 3] x_v]]
+    set transistor_f [transistor_carriers $fit]
+
+    # data for the datasheet's plots
+    set rows {}
+    foreach run $transistors model $models {
+        lappend rows [list [dict get $run pin_dbm] [dict get $run pout_tone_dbm] \
+            [dict get $run im3_dbc] [dict get $run oip3_dbm] \
+            [dict get $model pout_tone_dbm] [dict get $model im3_dbc] [dict get $model oip3_dbm]]
+    }
+    write_data $out/drive_compare.dat "pin_dbm pout_transistor_dbm im3_transistor_dbc oip3_transistor_dbm\
+        pout_model_dbm im3_model_dbc oip3_model_dbm" $rows
+    write_data $out/drive_model.dat "pin_dbm pout_dbm im3_dbc oip3_dbm" \
+        [lmap run $sweep {list [dict get $run pin_dbm] [dict get $run pout_tone_dbm] \
+            [dict get $run im3_dbc] [dict get $run oip3_dbm]}]
+    write_data $out/carrier_model.dat "carrier_ghz gain_db oip3_dbm" \
+        [lmap {ghz run} $model_f {list $ghz [dict get $run gain_db] [dict get $run oip3_dbm]}]
+    write_data $out/carrier_transistor.dat "carrier_ghz gain_db oip3_dbm" \
+        [lmap {ghz run} $transistor_f {list $ghz [dict get $run gain_db] [dict get $run oip3_dbm]}]
+
+    # record
+    set commit [string trim [exec git rev-parse --short HEAD]]
+    if {[string trim [exec git status --porcelain --untracked-files=no -- cells benches layout meas model signoff]] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    set text "# Model sweeps\n\n"
+    append text "Generated by scripts/model_sweeps.tcl (`make model-sweeps`) on commit $commit.\
+        The model was fitted at tt by `signoff sim $config model --corner tt --samples 0`\
+        on $netlist, and every transistor run below simulates the same netlist.\n\n"
+    append text "At the specification's drive the model bench printed:\n\n| Figure | Value |\n|---|---|\n"
+    dict for {name value} $fitted {
+        append text "| $name | $value |\n"
+    }
+
+    append text "\n## OIP3 against drive at 2.0 GHz\n\n"
+    append text "The model is run at the input level of each transistor run, so both columns see the same drive.\
+        Levels are per tone.\n\n"
+    append text "| Input (dBm) | Output, transistors (dBm) | IM3, transistors (dBc) | OIP3, transistors (dBm)\
+        | IM3, model (dBc) | OIP3, model (dBm) | Model - transistors (dB) |\n|---|---|---|---|---|---|---|\n"
+    set within {}
+    foreach run $transistors model $models {
+        set delta [expr {[dict get $model oip3_dbm] - [dict get $run oip3_dbm]}]
+        append text [format "| %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %+.2f |\n" \
+            [dict get $run pin_dbm] [dict get $run pout_tone_dbm] [dict get $run im3_dbc] \
+            [dict get $run oip3_dbm] [dict get $model im3_dbc] [dict get $model oip3_dbm] $delta]
+        lappend within [expr {abs($delta) <= 1.5}]
+    }
+    set inside {}
+    set outside {}
+    foreach run $transistors ok $within {
+        if {$ok} {
+            lappend inside [format %.1f [dict get $run pin_dbm]]
+        } else {
+            lappend outside [format %.1f [dict get $run pin_dbm]]
+        }
+    }
+    append text "\nWithin 1.5 dB at the input levels [join $inside {, }] dBm per tone."
+    if {[llength $outside] > 0} {
+        append text " More than 1.5 dB apart at [join $outside {, }] dBm per tone."
+    }
+    append text "\n\n## The model over drive at 2.0 GHz\n\n"
+    append text "From 20 dB below the specification's drive to the transistors' input 1 dB point\
+        ([format %.2f $ip1db] dBm, one tone).\n\n"
+    append text "| Input (dBm) | Output (dBm) | IM3 (dBc) | OIP3 (dBm) |\n|---|---|---|---|\n"
+    foreach run $sweep {
+        append text [format "| %.0f | %.2f | %.2f | %.2f |\n" [dict get $run pin_dbm] \
+            [dict get $run pout_tone_dbm] [dict get $run im3_dbc] [dict get $run oip3_dbm]]
+    }
+    append text "\n## Gain and OIP3 over carrier\n\n"
+    append text "OIP3 at -3 dBm per output tone. The model is fitted at 1.8 and 2.2 GHz, so the\
+        transistor figures there are the fit's residual, and at 2.0 GHz a prediction.\n\n"
+    append text "| Carrier (GHz) | Gain, model (dB) | OIP3, model (dBm) | Gain, transistors (dB) | OIP3, transistors (dBm) |\n|---|---|---|---|---|\n"
+    foreach {ghz run} $model_f {
+        set key [format %.1f $ghz]
+        if {abs($ghz * 10 - round($ghz * 10)) < 1e-9 && [dict exists $transistor_f $key]} {
+            set t [dict get $transistor_f $key]
+            set columns [format "%.2f | %.2f" [dict get $t gain_db] [dict get $t oip3_dbm]]
+        } else {
+            set columns "- | -"
+        }
+        append text [format "| %.2f | %.2f | %.2f | %s |\n" $ghz [dict get $run gain_db] \
+            [dict get $run oip3_dbm] $columns]
+    }
+    set channel [open $record w]
+    puts -nonewline $channel $text
+    close $channel
+    say "written $record and the data in $out"
+}
+
+if {[catch {main} message]} {
+    puts stderr "model-sweeps: $message"
+    exit 1
+}
