@@ -93,7 +93,7 @@ proc ::fit::twotone {path fc} {
     set where "two-tone spectrum $path"
     set k [expr {round($fc / $bin_hz)}]
     if {abs($fc - $k * $bin_hz) > 1e-6 * $fc} {
-        error "$where: carrier $fc Hz is not on the $bin_hz Hz bin grid"
+        error [format "%s: carrier %.6g GHz is not on the %g MHz bin grid" $where [expr {$fc / 1e9}] [expr {$bin_hz / 1e6}]]
     }
     set spec [spectrum::read $path]
     foreach vector {out emf} {
@@ -355,7 +355,7 @@ proc ::fit::run {options} {
         error "-f1 ($f1 Hz) must be below -f2 ($f2 Hz)"
     }
     if {$compress_hz < $f1 || $compress_hz > $f2} {
-        error "the compress table at $compress_hz Hz is outside -f1 to -f2"
+        error [format "the compress table at %g GHz is outside -f1 to -f2 (%g to %g GHz)" [expr {$compress_hz / 1e9}] [expr {$f1 / 1e9}] [expr {$f2 / 1e9}]]
     }
 
     # solve the cubic at each fit frequency
