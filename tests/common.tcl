@@ -15,6 +15,11 @@ cd $::root
 # Returns a dict: status (exit code), output (stdout and stderr),
 # figures (dict of the "name = number" lines).
 proc run_meas {script args} {
+    run_script [file join meas $script] {*}$args
+}
+
+# Run tclsh PATH ARGS (PATH from the project's root) as run_meas does
+proc run_script {path args} {
     set dir ""
     if {[lindex $args 0] eq "-signoff_dir"} {
         set dir [lindex $args 1]
@@ -25,7 +30,7 @@ proc run_meas {script args} {
     if {$dir ne ""} {
         set ::env(SIGNOFF_DIR) $dir
     }
-    set code [catch {exec -ignorestderr tclsh [file join meas $script] {*}$args 2>@1} out opts]
+    set code [catch {exec -ignorestderr tclsh $path {*}$args 2>@1} out opts]
     unset -nocomplain ::env(SIGNOFF_DIR)
     array set ::env $saved
     set status 0
