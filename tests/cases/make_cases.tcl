@@ -137,3 +137,182 @@ close $fh
 set fh [open $dir/truncated.spectrum w]
 puts $fh [join $lines \n]
 close $fh
+
+# ---- time samples for spectrum::from_samples ---------------------------
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] meas spectrum.tcl]
+set pi [expr {acos(-1.0)}]
+
+# Write a sample file: header, then one row per sample from the command
+# prefix signal, which returns the values of the vectors at time t.
+proc write_samples {path names count step signal} {
+    set fh [open $path w]
+    puts $fh [join $names " "]
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$k * $step}]
+        puts $fh [join [lmap v [list $t {*}[{*}$signal $t]] {format %.17g $v}] " "]
+    }
+    close $fh
+}
+
+# cosines on bins 37 and 200 with known phases, and a mean of 0.02 V
+proc cosine_signal {t} {
+    set w [expr {2.0 * $::pi / 100e-9}]
+    list [expr {0.02 + 0.3 * cos(37 * $w * $t + 0.9)}] \
+         [expr {0.1 * cos(200 * $w * $t - 2.0)}]
+}
+write_samples $dir/samples_cosine.txt {time out emf} 2048 $step cosine_signal
+write_samples $dir/samples_short.txt {time out emf} 2047 $step cosine_signal
+write_samples $dir/samples_step.txt {time out emf} 2048 [expr {100e-9 / 2047}] cosine_signal
+file copy -force $dir/samples_cosine.txt $dir/samples_garbled.txt
+set fh [open $dir/samples_garbled.txt r]
+set lines [split [read -nonewline $fh] \n]
+close $fh
+lset lines 1001 "4.8779296875e-08 0.1 oops"
+set fh [open $dir/samples_garbled.txt w]
+puts $fh [join $lines \n]
+close $fh
+
+# ---- two-tone spectra of the envelope cubic for model/fit.tcl ----------
+# The passband of u = G x (1 + c3 |x|^2) is sampled in time and turned into
+# a spectrum by from_samples, so the phasors do not come from the closed
+# form that the fit inverts. Tones of envelope x1 at fc - 10 MHz and x2 at
+# fc + 10 MHz; extra_lower and extra_upper scale the IM3 product on that
+# side (1.0 leaves the cubic alone).
+proc polar {magnitude degrees} {
+    set a [expr {$degrees * $::pi / 180.0}]
+    list [expr {$magnitude * cos($a)}] [expr {$magnitude * sin($a)}]
+}
+proc cubic_signal {fc g c3 x1 x2 extra_lower extra_upper t} {
+    lassign $g gr gi
+    lassign $c3 cr ci
+    lassign $x1 ar ai
+    lassign $x2 br bi
+    set d [expr {2.0 * $::pi * 10e6 * $t}]
+
+    # sum the two tones of the envelope
+    set xr [expr {$ar * cos(-$d) - $ai * sin(-$d) + $br * cos($d) - $bi * sin($d)}]
+    set xi [expr {$ar * sin(-$d) + $ai * cos(-$d) + $br * sin($d) + $bi * cos($d)}]
+    set level [expr {$xr * $xr + $xi * $xi}]
+
+    # apply the cubic, u = G x (1 + c3 |x|^2)
+    set fr [expr {1.0 + $cr * $level}]
+    set fi [expr {$ci * $level}]
+    set hr [expr {$xr * $fr - $xi * $fi}]
+    set hi [expr {$xr * $fi + $xi * $fr}]
+    set ur [expr {$gr * $hr - $gi * $hi}]
+    set ui [expr {$gr * $hi + $gi * $hr}]
+
+    # add the extra share of each product, G c3 x1^2 conj(x2) below and
+    # G c3 x2^2 conj(x1) above
+    set gcr [expr {$gr * $cr - $gi * $ci}]
+    set gci [expr {$gr * $ci + $gi * $cr}]
+    foreach {extra pr pi_ qr qi sign} [list $extra_lower $ar $ai $br $bi -1.0 \
+                                            $extra_upper $br $bi $ar $ai 1.0] {
+        set sr [expr {$pr * $pr - $pi_ * $pi_}]
+        set si [expr {2.0 * $pr * $pi_}]
+        set mr [expr {$sr * $qr + $si * $qi}]
+        set mi [expr {$si * $qr - $sr * $qi}]
+        set vr [expr {($extra - 1.0) * ($gcr * $mr - $gci * $mi)}]
+        set vi [expr {($extra - 1.0) * ($gcr * $mi + $gci * $mr)}]
+        set a [expr {3.0 * $sign * $d}]
+        set ur [expr {$ur + $vr * cos($a) - $vi * sin($a)}]
+        set ui [expr {$ui + $vr * sin($a) + $vi * cos($a)}]
+    }
+
+    # return the passband output and the EMF, 2 Re{x e^(j wc t)}
+    set c [expr {2.0 * $::pi * $fc * $t}]
+    list [expr {$ur * cos($c) - $ui * sin($c)}] \
+         [expr {2.0 * ($xr * cos($c) - $xi * sin($c))}]
+}
+proc cubic_spectrum {path fc g c3 {extra_lower 1.0} {extra_upper 1.0}} {
+    set x1 [polar 0.0268 30.0]
+    set x2 [polar 0.0271 -50.0]
+    set samples [file rootname $path].samples
+    write_samples $samples {time out emf} 2048 $::step \
+        [list cubic_signal $fc $g $c3 $x1 $x2 $extra_lower $extra_upper]
+    spectrum::from_samples $samples $path
+    file delete $samples
+}
+
+# G and c3 at 1.8 and 2.2 GHz (tests/fit.test holds the same numbers)
+set g_18 [polar 8.3 140.0]
+set c3_18 [polar 1.2 -115.0]
+set g_22 [polar 7.9 70.0]
+set c3_22 [polar 2.6 -70.0]
+cubic_spectrum $dir/fit_cubic_1.8.spectrum 1.8e9 $g_18 $c3_18
+cubic_spectrum $dir/fit_cubic_2.2.spectrum 2.2e9 $g_22 $c3_22
+# upper product 6 dB up at 1.8 GHz, lower product 2 dB up at 2.2 GHz
+cubic_spectrum $dir/fit_upper_1.8.spectrum 1.8e9 $g_18 $c3_18 1.0 2.0
+cubic_spectrum $dir/fit_upper_2.2.spectrum 2.2e9 $g_22 $c3_22 [expr {pow(10, 0.1)}] 1.0
+
+# a two-tone spectrum without the emf vector
+cubic_spectrum $dir/fit_noemf.spectrum 1.8e9 $g_18 $c3_18
+set fh [open $dir/fit_noemf.spectrum r]
+set lines [split [read -nonewline $fh] \n]
+close $fh
+set fh [open $dir/fit_noemf.spectrum w]
+foreach line $lines {
+    puts $fh [join [lrange [regexp -all -inline {\S+} $line] 0 2] " "]
+}
+close $fh
+
+# ---- compress tables with the supply current ---------------------------
+# The output follows S(g0 |x| |1 + c3 |x|^2|) with c3 interpolated at
+# 2.0 GHz between the two cubics above, knee 0.7 V and saturation 1.6 V.
+# The current is I0 + K2 |x|^2 up to 0 dBm available and 3 mA more above,
+# so a fit that used rows past the 1 dB point would be off.
+proc model_compression {a knee sat} {
+    if {$a <= $knee} {
+        return $a
+    }
+    set span [expr {$sat - $knee}]
+    expr {$knee + $span * tanh(($a - $knee) / $span)}
+}
+proc fit_table {path g0_db knee sat i0 k2 pins {columns 7}} {
+    set c3 [list [expr {([lindex $::c3_18 0] + [lindex $::c3_22 0]) / 2.0}] \
+                 [expr {([lindex $::c3_18 1] + [lindex $::c3_22 1]) / 2.0}]]
+    set g0 [expr {pow(10.0, $g0_db / 20.0)}]
+    set fh [open $path w]
+    set header {pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma}
+    puts $fh [join [lrange $header 0 [expr {$columns - 1}]] " "]
+    foreach pin $pins {
+        set x [expr {sqrt(2 * 50 * 1e-3 * pow(10, $pin / 10.0))}]
+        set x2 [expr {$x * $x}]
+        set cubic [expr {hypot(1.0 + [lindex $c3 0] * $x2, [lindex $c3 1] * $x2)}]
+        set y [model_compression [expr {$g0 * $x * $cubic}] $knee $sat]
+        set pout [expr {10 * log10($y * $y / 100.0 / 1e-3)}]
+        set icc [expr {1e3 * ($i0 + $k2 * $x2) + ($pin > 0 ? 3.0 : 0.0)}]
+        set row [list [format %.3f $pin] [format %.6f $pout] 0.5 0.7 1.0 1.45 [format %.6f $icc]]
+        puts $fh [join [lrange $row 0 [expr {$columns - 1}]] " "]
+    }
+    close $fh
+}
+set fit_pins {}
+for {set pin -40} {$pin <= 6} {incr pin} { lappend fit_pins $pin }
+fit_table $dir/fit_compress.table 18.4 0.7 1.6 0.0205 0.55 $fit_pins
+fit_table $dir/fit_compress_old.table 18.4 0.7 1.6 0.0205 0.55 $fit_pins 6
+# saturation at 20 V: the sweep never compresses by 1 dB
+fit_table $dir/fit_compress_never.table 18.4 19.0 20.0 0.0205 0.55 $fit_pins
+
+# ---- coefficient files --------------------------------------------------
+set coeff_lines {
+    "// Alotone model coefficients, corner tt"
+    "// Generated by model/fit.tcl from tests/cases. Do not edit."
+    "`define ALOTONE_COEFFS \\"
+    "    .F1_HZ(1800000000), .F2_HZ(2200000000), \\"
+    "    .G1_RE(-6.29), .G1_IM(5.24), \\"
+    "    .G2_RE(2.7), .G2_IM(7.4), \\"
+    "    .C3_1_RE(-0.5), .C3_1_IM(-0.9), \\"
+    "    .C3_2_RE(0.9), .C3_2_IM(-2.8), \\"
+    "    .A_KNEE_V(0.7), .A_SAT_V(1.6), \\"
+    "    .I0_A(0.0205), .K2_A_PER_V2(0.55), \\"
+    "    .IOFF_A(2.9e-05), .TSTART_S(1.85e-08)"
+}
+proc write_lines {path lines} {
+    set fh [open $path w]
+    puts $fh [join $lines \n]
+    close $fh
+}
+write_lines $dir/coeffs_good.svh $coeff_lines
+write_lines $dir/coeffs_missing.svh [lreplace $coeff_lines 9 9 "    .I0_A(0.0205), \\"]
+write_lines $dir/coeffs_garbled.svh [lreplace $coeff_lines 5 5 "    .G2_RE(2.7), .G2_IM(7.4x), \\"]
