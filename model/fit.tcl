@@ -230,10 +230,13 @@ proc ::fit::fit_compression {drive target} {
         }
     }
 
-    # refine by a pattern search with halving steps
+    # refine by a pattern search, doubling the steps after a move and
+    # halving them after a miss
     lassign $best knee logspan cost
-    set dk [expr {($khi - $klo) / $steps}]
-    set dl [expr {($lhi - $llo) / $steps}]
+    set dk_max [expr {($khi - $klo) / $steps}]
+    set dl_max [expr {($lhi - $llo) / $steps}]
+    set dk $dk_max
+    set dl $dl_max
     set converged 0
     for {set iteration 0} {$iteration < 5000} {incr iteration} {
         set moved 0
@@ -247,7 +250,10 @@ proc ::fit::fit_compression {drive target} {
                 break
             }
         }
-        if {!$moved} {
+        if {$moved} {
+            set dk [expr {min(2.0 * $dk, $dk_max)}]
+            set dl [expr {min(2.0 * $dl, $dl_max)}]
+        } else {
             set dk [expr {$dk / 2.0}]
             set dl [expr {$dl / 2.0}]
             if {$dk < 1e-9 * $umax && $dl < 1e-9} {

@@ -293,6 +293,15 @@ fit_table $dir/fit_compress.table 18.4 0.7 1.6 0.0205 0.55 $fit_pins
 fit_table $dir/fit_compress_old.table 18.4 0.7 1.6 0.0205 0.55 $fit_pins 6
 # saturation at 20 V: the sweep never compresses by 1 dB
 fit_table $dir/fit_compress_never.table 18.4 19.0 20.0 0.0205 0.55 $fit_pins
+# an output that falls 3 dB per dB above -10 dBm available, which S(a)
+# cannot follow: the compression fit must not converge
+set fh [open $dir/fit_compress_falling.table w]
+puts $fh "pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma"
+foreach pin {-30 -25 -20 -15 -10 -8 -6 -4 -2 0} {
+    set pout [expr {$pin + 18.4 - ($pin > -10 ? 4.0 * ($pin + 10) : 0.0)}]
+    puts $fh [format "%.3f %.6f 0.5 0.7 1.0 1.45 20.5" $pin $pout]
+}
+close $fh
 
 # ---- coefficient files --------------------------------------------------
 set coeff_lines {
