@@ -16,7 +16,9 @@ file in place of the fixed name in `SIGNOFF_DIR`; the tests do this.
 `spectrum.tcl` is the library that the first two share:
 `spectrum::read FILE ?POINTS? ?RECORD?` (defaults 2048 and 100e-9),
 `spectrum::amplitude SPEC VECTOR BIN` (peak volts), `spectrum::dbm AMPLITUDE` and
-`spectrum::tone_dbm SPEC VECTOR BIN` (P = A²/(2·50 Ω), in dBm).
+`spectrum::tone_dbm SPEC VECTOR BIN` (P = A²/(2·50 Ω), in dBm). It also holds
+`spectrum::phasor SPEC VECTOR BIN` and `spectrum::from_samples SAMPLES SPECTRUM`,
+which the model fit and the model's testbenches use (see the sections below).
 
 ## Definitions
 
@@ -61,6 +63,42 @@ holds bin k. This is how ngspice 45 here (no FFTW) behaves:
   the row count is not 2^k/2 + 1, if the record is not 2048 points over
   100 ns, or if a bin or vector is absent. It needs wrdata's default of 9
   significant digits or more (signoff's `numdgt=10` gives 11).
+
+## Phasors
+
+`spectrum::phasor SPEC VECTOR BIN` returns the complex value of a bin as a
+list `{re im}`, exactly as the file holds it. A cosine A·cos(2π·f_k·t + φ) on
+bin k reads A·e^(jφ), with t counted from the first sample of the record, and
+bin 0 holds the mean. A sine of phase θ (ngspice's `sin(VO VA F 0 0 θ)`)
+therefore reads VA·e^(j(θ − 90°)).
+
+The phase of a single bin depends on where the record starts, so use it only
+in ratios that do not, such as an output tone against the input tone at the
+same bin, or an IM3 product at 2·f1 − f2 against the tones at f1 and f2.
+
+## Time samples
+
+`spectrum::from_samples SAMPLES SPECTRUM` turns a file of time samples into a
+spectrum file, for signals that do not come from ngspice (the SystemVerilog
+model's testbench). The sample file starts with a line of names, the time
+first (for example `time out emf`), followed by one row of numbers per sample.
+It must hold exactly 2048 rows, and sample k must lie at k·100 ns/2048 within
+10⁻⁹ of the record (0.1 fs).
+
+Each column goes through a radix-2 FFT and is scaled as ngspice scales its
+`fft` with `specwindow=none`: bin 0 is the mean, and every other bin,
+including bin 1024, is 2/N times the DFT. The result is written as
+`frequency NAME NAME …` with the labels k·N/((N − 1)·100 ns) that ngspice
+prints and with `%.10g` numbers, so `spectrum::read`, `twotone.tcl` and
+`gain.tcl` read it as they read a bench's file. The procedure fails with a
+message on a missing file, a row count other than 2048, a garbled row or a
+sample away from its time.
+
+`tests/cases/fft_phase.cir` checks the convention against ngspice itself. Two
+sine sources with known phases are run through `linearize` and `fft`, and
+tests/spectrum.test passes the same samples through `from_samples`. Every bin
+must agree within 1 µV (the difference is about 13 nV, from the linear
+interpolation of `linearize`).
 
 ## Bench `.control` lines (copy-ready)
 
