@@ -174,7 +174,7 @@ proc ::spectrum::tone_dbm {spec vec bin} {
     return [dbm [amplitude $spec $vec $bin]]
 }
 
-# In-place iterative radix-2 FFT, forward (exp(-j*2*pi*k*n/N)). re and im
+# Iterative radix-2 FFT, forward (exp(-j*2*pi*k*n/N)). re and im
 # are lists of N = 2^k numbers. Returns {re im} of the unscaled transform.
 proc ::spectrum::Fft {re im} {
     set n [llength $re]

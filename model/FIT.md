@@ -59,4 +59,4 @@ The fit stops with a message when:
 - the compress table is missing, garbled, lacks `icc_ma`, has fewer than 4 rows or a pin that does not rise
 - the two lowest rows of the table differ by more than 0.2 dB, or the table never compresses by 1 dB
 - the compression search takes 5000 steps or ends on a bound of its range (an output that falls with drive does this, since S cannot fall)
-- fewer than 3 rows lie below the input 1 dB point.
+- fewer than 3 rows lie below the input 1 dB point
