@@ -39,7 +39,7 @@ The compress table is read at 2.0 GHz. Its small-signal gain g0 is the mean of p
 
     u = g0·|x|·|1 + c3(2.0 GHz)·|x|²|
 
-with c3 interpolated between f1 and f2 as the model does (real and imaginary parts linearly). A_KNEE_V and A_SAT_V are chosen so that the model's S(u) matches the measured output amplitude sqrt(2·50 Ω·Pout) in the least-squares sense in dB over every row. The search first scans a 41 × 41 grid of the knee (1 % to 100 % of the largest u) and of the logarithm of A_SAT_V − A_KNEE_V (1 % to 10 times the largest output), then refines the best point by a pattern search until both steps are below 10⁻⁹ of their range.
+with c3 interpolated between f1 and f2 as the model does (real and imaginary parts linearly). A_KNEE_V and A_SAT_V are chosen so that the model's S(u) matches the measured output amplitude sqrt(2·50 Ω·Pout) in the least-squares sense in dB over every row. The search first scans a 41 × 41 grid of the knee (1 % to 100 % of the largest u) and of the logarithm of A_SAT_V − A_KNEE_V (1 % to 10 times the largest output), then refines the best point by a pattern search until the knee step is below 10⁻⁹ of the largest u and the step of the logarithm below 10⁻⁹.
 
 ### Supply current
 
