@@ -70,6 +70,12 @@ proc bench::deck {name folder edits} {
     if {$core != 1} {
         error "benches/$name.sp includes ../cells/alotone_core.sp $core times, not once"
     }
+
+    # Name inner nets as the flat extraction does (xcore.xbra.e1 is xcore.xbra_e1),
+    # as signoff does for its own decks.
+    if {[flat $netlist]} {
+        set out [lmap line $out {regsub -all {\m(xcore\.x\w+)\.(\w+)} $line {\1_\2}}]
+    }
     foreach {old new} $edits {
         set at [lsearch -all -exact $out $old]
         if {[llength $at] != 1} {
@@ -81,6 +87,16 @@ proc bench::deck {name folder edits} {
     set path [file join $folder $name.sp]
     write_file $path [join $out \n]
     return $path
+}
+
+# A netlist that defines alotone_core alone, with no subcircuits below it
+proc bench::flat {netlist} {
+    set cells [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} [read_file $netlist]]
+    set names [lmap {line name} $cells {string tolower $name}]
+    if {"alotone_core" ni $names} {
+        error "$netlist does not define alotone_core"
+    }
+    return [expr {[llength $names] == 1}]
 }
 
 # Run one deck in its folder; returns its log

@@ -537,8 +537,15 @@ proc ::fit::parse_options {argv} {
 proc ::fit::main {argv} {
     set options [parse_options $argv]
     set folders {}
+    set here [file split [pwd]]
     foreach name {twotone1 twotone2 compress} {
-        set folder [file dirname [file normalize [dict get $options $name]]]
+        set folder [file split [file dirname [file normalize [dict get $options $name]]]]
+
+        # name folders below the working folder relative to it
+        if {[lrange $folder 0 [llength $here]-1] eq $here && [llength $folder] > [llength $here]} {
+            set folder [lrange $folder [llength $here] end]
+        }
+        set folder [file join {*}$folder]
         if {$folder ni $folders} {
             lappend folders $folder
         }
