@@ -5,7 +5,7 @@ CONFIG := signoff/alotone.toml
 CORE_CONFIG := signoff/alotone_core.toml
 BENCHES := function startup sparam stability compress twotone reference quiescent disable bias_z bias_loop
 
-.PHONY: tt test check table ground-sweep bias-ratio crossings layout layout-png model-test clean
+.PHONY: tt test check table ground-sweep bias-ratio crossings layout layout-png model-test plots clean
 
 # every bench at the typical corner
 tt:
@@ -48,6 +48,13 @@ bias-ratio:
 # shortest benches at the crossing corners, outside CI
 crossings:
 	tclsh scripts/crossings.tcl
+
+# datasheet plots from the last sign-off run and the model sweeps
+PLOT_RUN ?= build/signoff/alotone
+PLOT_SWEEP ?= build/model_sweep
+
+plots:
+	tclsh scripts/plots.tcl $(PLOT_RUN) $(PLOT_SWEEP)
 
 # drawn core: helper npn cells, Magic script, EXTBlock
 LAYOUT_DIR := build/layout
