@@ -86,7 +86,7 @@ The crossings of process, supply and temperature outside the configured corners 
 
 ## Use
 
-You need the `signoff` command (the project's sign-off tool), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, netgen, KLayout's Python module in `$PYTHON_EXE`, Icarus Verilog (`iverilog -g2012`), tclsh 8.6 with tcllib, patch and GNU make. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. `bash .ci/run` installs what a fresh machine lacks and runs `make layout` and `make check`.
+You need the `signoff` command (the project's sign-off tool), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, netgen, KLayout's Python module in `$PYTHON_EXE`, Icarus Verilog (`iverilog -g2012`), tclsh 8.6 with tcllib, patch and GNU make. The datasheet's plots need gnuplot (Debian's gnuplot-nox). When it is missing, `scripts/plots.tcl` installs it with apt-get, which needs root, and stops with a message if it still cannot run it. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. `bash .ci/run` installs what a fresh machine lacks and runs `make layout` and `make check`.
 
 | Command | What it does |
 |---|---|
@@ -99,6 +99,7 @@ You need the `signoff` command (the project's sign-off tool), ngspice 45 with th
 | `make crossings` | Writes doc/crossings.md. It is not part of CI. |
 | `make layout-png` | Redraws doc/layout.png. |
 | `make model-test` | Runs the envelope model's testbench in Icarus Verilog (model/README.md). |
+| `make plots` | Draws the datasheet's plots into doc/plots/ from the sign-off run in build/signoff/alotone and the model sweeps of scripts/model_sweeps.tcl in build/model_sweep (`PLOT_RUN` and `PLOT_SWEEP` name other folders). |
 
 ## Files
 
@@ -108,8 +109,8 @@ You need the `signoff` command (the project's sign-off tool), ngspice 45 with th
 | `benches/` | Plain ngspice testbenches, one a bench of `signoff/alotone.toml`, and `harness.sp` with the bond wire, the PTAT references and EN. |
 | `layout/` | The Magic script of the core, the helper npn cells from the kit's KLayout PCell, and the EXTBlock step. |
 | `meas/` | Tcl scripts that turn the spectra and sweep tables written by the benches into figures (see `meas/README.md`). |
-| `scripts/` | The results table, the sweeps, the crossings and the layout picture. |
+| `scripts/` | The results table, the sweeps, the crossings, the layout picture and the datasheet's plots. |
 | `model/` | The real-number envelope model of the amplifier for system simulation and its testbenches (see `model/README.md`). |
-| `tests/` | tcltest cases for the measurement scripts and the model, and in `tests/cases/` the planted faults and the model's test coefficients. |
+| `tests/` | tcltest cases for the measurement scripts, the plot readers and the model, and in `tests/cases/` the planted faults and the model's test coefficients. |
 | `signoff/` | Both sign-off configurations, the locked limits of the specification and of the core, and the pending list. |
-| `doc/` | The derivation of the branch split, the layout guide, the design review table, the sweeps, the crossings and notes on design failures. |
+| `doc/` | The datasheet (`doc/datasheet.md`, with its plots in `doc/plots/`), the derivation of the branch split, the layout guide, the design review table, the sweeps, the crossings and notes on design failures. |

@@ -1,0 +1,174 @@
+# Alotone 2 GHz linear driver amplifier (draft datasheet)
+
+Alotone is a linear driver amplifier IP for 2 GHz radio transceivers on IHP SG13G2. You place it ahead of a power amplifier as its driver, or use it as the last stage of a transmitter whose output level is low enough to need no separate PA. It is a single-ended class-AB npn13G2 cascode that runs from a 1.8 V supply and works between 50 Ω terminations.
+
+Its common-emitter stage uses derivative superposition. Branch A carries the signal. Branch B sits on the same input node at a much lower current density, where its third-order transconductance has the opposite sign, and cancels the IM3 of branch A. An HBT driver normally buys linearity with bias current, so the cancellation is what lets Alotone reach its OIP3 at under 45 mW. Each branch is biased by its own beta-helper current mirror from a PTAT reference current, and a series LC trap on the input node shorts the second harmonic.
+
+The IP consists of the drawn core `alotone_core` and the external networks `alotone_networks`. The networks hold the input and output match, the collector choke, the trap inductor and the supply decoupling, and their inductors are lumped inductors of Q 12. The top cell `alotone` joins the two.
+
+## Block diagram
+
+```
+ VCC ── bond ──┬── Cdec ── VSS            VCC ── Lchoke ──┬── Cp ── VSS
+               │                                          │
+ RFIN ─ Cblk ─ Lser ─┬─ IN ─┬─ CinA ─ QA ─┐               │
+            Rstab, Lsh      │   bias_a    ├─ E ─ QCAS ─ COL ─ Lo ─┬─ Cblk ─ RFOUT
+                     │      ├─ CinB ─ QB ─┘      (VB)             Com
+                    VSS     │   bias_b, RB ∥ CB                   │
+                            CT ─ TRAP ─ LT ─ VSS                 VSS
+ IREFA ─ bias_a   IREFB ─ bias_b   EN ─ cascode_bias ─ VB, ENB (clamps in bias_a, bias_b)
+```
+
+Branch A has 24 npn13G2 units, each with its own rsil ballast of 22.9 Ω, and runs at 12 × IREFA (14.4 mA at 27 °C). Branch B has 14 units over a shared emitter resistor RB with the phase-trim capacitor CB in parallel, and runs at 7 × IREFB (1.05 mA at 27 °C). Both feed the common-base cascode QCAS, whose base VB is held by a divider with 19 pF of decoupling. The trap capacitor CT (2.26 pF) is inside the core and resonates with the external LT at 4.0 GHz. The derivation of the split is in doc/split.md.
+
+## Ports
+
+The first seven ports are those of the top cell `alotone`. IN, COL and TRAP are the core's connections to the external networks, and you only reach them if you build your own networks.
+
+| Port | Direction | Meaning | Level |
+|---|---|---|---|
+| RFIN | input | RF input, AC-coupled | 50 Ω source. The rated two-tone drive gives −3 dBm per tone at RFOUT |
+| RFOUT | output | RF output, AC-coupled | 50 Ω load |
+| VCC | supply | supply of the core and of the collector choke | 1.8 V, 1.71 to 1.89 V |
+| VSS | ground | ground return of the core and the networks | keep its inductance to a few tens of pH (see Ground inductance) |
+| IREFA | input | reference current of bias cell A, sets branch A at 12 × IREFA | 1.2 mA at 27 °C, PTAT, into the pin |
+| IREFB | input | reference current of bias cell B, sets branch B at 7 × IREFB | 0.15 mA at 27 °C, PTAT, into the pin |
+| EN | input | enable, active high | VCC for on, 0 V for off |
+| IN | inout | shared input node of both branches and top of the trap capacitor | about 100 Ω with Rstab at 2 GHz |
+| COL | output | cascode collector | about 22 Ω load at 2 GHz, DC from VCC through the choke |
+| TRAP | inout | bottom of the trap capacitor CT | LT of 0.7 nH to VSS |
+
+## Operating conditions
+
+| Condition | Min | Typical | Max |
+|---|---|---|---|
+| Supply VCC | 1.71 V | 1.8 V | 1.89 V |
+| Temperature | −40 °C | 27 °C | 85 °C |
+| IREFA into the pin | 0.93 mA | 1.2 mA | 1.43 mA |
+| IREFB into the pin | 0.116 mA | 0.15 mA | 0.174 mA |
+| EN high | | VCC | |
+| EN low | | 0 V | |
+| Carrier | | 2.0 GHz | |
+
+The reference currents must be PTAT, that is, proportional to absolute temperature, because the branch split was derived for PTAT branch currents. The minimum and maximum above are the pin currents at the cold and hot corners (doc/notes/mirror-self-heating.md). The testbenches model your bias generator as a PTAT current of 1.185 mA (IREFA) and 0.1325 mA (IREFB) at 27 °C, each with 100 kΩ and 0.5 pF to the generator's rail. The rail is 3.3 V at tt, 3.0 V at the slow corners and 3.6 V at ff_cold. The part of the current that flows through the 100 kΩ brings the pins to 1.2 mA and 0.15 mA at tt. At tt the IREFA pin sits near 1.7 V and the IREFB pin near 1.55 V (doc/notes/reference-generator-impedance.md), and both rise with Vbe in the cold, so your generator must hold its current at these voltages. Note that the ratio of the two references sets the cancellation, but IM3 at tt stays within 0.3 dB when IREFB alone is off by ±20 % (see Bias ratio).
+
+The testbenches feed VCC through a bond wire of 1 nH and 0.2 Ω, with the decoupling of the networks at the pin. Supply, references and EN rise together in 10 ns after a 1 ns delay, and EN is driven to VCC through 1 kΩ. Only this joint rise is simulated, and the startup row holds the time from it to the supply current within 1 % of its final value.
+
+With EN low, the foot switch of the cascode divider turns off, and an npn13G2 inverter drives ENB high, which clamps both reference nodes. The core then draws almost nothing from VCC, while IREFA and IREFB keep flowing into the clamps. The disable rows give the VCC current and the isolation in this state.
+
+## External networks
+
+The networks are in `cells/alotone_networks.sp`. Every inductor is modelled with a series resistance that gives Q 12 at 2 GHz, except the trap inductor, which has Q 12 at 4 GHz, where it works. The capacitors are the kit's cap_cmim, and the values marked "about" are scaled by area from the kit's 1.355 pF for 30 × 30 µm at tt (doc/split.md).
+
+| Element | Between | Value | Series loss |
+|---|---|---|---|
+| Input blocking Cblk | RFIN and Lser | cap_cmim 60 × 60 µm, about 5.4 pF | |
+| Lser | Cblk and IN | 3.2 nH | 3.351 Ω (Q 12 at 2 GHz) |
+| Lsh | IN and VSS | 2.2 nH | 2.304 Ω (Q 12 at 2 GHz) |
+| Rstab | IN and VSS | rppd 2 × 1.2 µm, 190 Ω | |
+| LT | TRAP and VSS | 0.7 nH | 1.466 Ω (Q 12 at 4 GHz) |
+| Collector choke | VCC and COL | 3 nH | 3.14 Ω (Q 12 at 2 GHz) |
+| Cp | COL and VSS | cap_cmim 40 × 40 µm, 2.4 pF | |
+| Lo | COL and the output node | 2.4 nH | 2.51 Ω (Q 12 at 2 GHz) |
+| Com | output node and VSS | cap_cmim 34 × 34 µm, 1.74 pF | |
+| Output blocking Cblk | output node and RFOUT | cap_cmim 80 × 80 µm, about 9.6 pF | |
+| Cdec | VCC and VSS | 3 × cap_cmim 100 × 100 µm, about 15 pF each | |
+
+Rstab sets IN near 100 Ω for stability, Lsh absorbs the trap's reactance at 2 GHz and Lser steps 50 Ω up to IN. Lsh sits 0.1 nH above its resonant value to centre S11 between ss_cold and ff_cold on the extracted core (doc/notes/input-match-s11.md). At the output, Cp cancels the choke at 2 GHz and shorts the collector's harmonics, which otherwise ring up to several volts at the 1 dB point. Lo and Com then step 50 Ω down to about 22 Ω at COL, which sees 26 Ω at 4 GHz and 11 Ω at 6 GHz (doc/notes/collector-harmonic-ringing.md).
+
+If your inductors have a different Q, you must simulate again. The trap's Q sets the trap impedance row directly, and lowering it from 24 to 12 at 4 GHz also moved S11 at ff_cold from −9.86 to −10.21 dB (doc/notes/input-match-s11.md).
+
+## Results
+
+The table below holds every row of the sign-off with its limit (the specification's, section Requirements and check, or the project's own), the figure at tt, the worst corner with its figure, and whether the figure comes from the model, the schematic or the extracted layout, all from the run that it names.
+
+<!-- results begin -->
+<!-- results end -->
+
+Rows on `alotone_core` are simulated on the extraction of the drawn core with the external networks around it. The bias-line rows stay on the schematics of the bias cells, because inside the core CinA and the trap sit in parallel with the bias line and an impedance measured there would read about 10 Ω whatever the bias cell does. The reference row compares the extracted amplifier with the reference build without branch B, which stays a schematic. Rows that are missed, and parts not yet built, are listed in `signoff/pending`.
+
+![S21 and S11 at tt](plots/sparam.png)
+
+*S21 and S11 at tt on the extracted core, 0.1 to 10 GHz. Drawn by scripts/plots.tcl (`make plots`) from sparam.data of the stability bench in the sign-off run, by default build/signoff/alotone.*
+
+![Compression at 2.0 GHz](plots/compression.png)
+
+*Output power and gain against available input power at 2.0 GHz and tt on the extracted core, with the 1 dB point as meas/compress.tcl finds it for the op1db row. Drawn by scripts/plots.tcl from compress.table of the compress bench in the same run.*
+
+![Supply current against drive](plots/supply.png)
+
+*Current into VCC against available input power at 2.0 GHz and tt on the extracted core. The class-AB bias lets the branch currents rise with drive. Drawn by scripts/plots.tcl from compress.table of the compress bench in the same run.*
+
+![IM3 against output power](plots/im3.png)
+
+*IM3 (the worse of the lower and upper products) against output power per tone at 2.0 GHz and tt. The points are two-tone runs of the extracted core and the line is the model fitted at the same corner. Drawn by scripts/plots.tcl from drive_compare.dat and drive_model.dat of the model sweeps, by default build/model_sweep. doc/model_sweeps.md names the commit and netlist of the sweep.*
+
+![Gain and OIP3 against carrier](plots/carrier.png)
+
+*Gain and OIP3 at −3 dBm per output tone from 1.8 to 2.2 GHz at tt. The lines are the model and the points are two-tone runs of the extracted core. The model is fitted at 1.8 and 2.2 GHz, so the points there show the residual of the fit and the point at 2.0 GHz tests its interpolation. Drawn by scripts/plots.tcl from carrier_model.dat and carrier_transistor.dat of the model sweeps.*
+
+### Mismatch
+
+The `im3_mismatch` row runs 30 samples at tt with a fixed seed for each, loading the kit's sections `hbt_typ_mismatch`, `res_typ_mismatch` and `cap_typ_mismatch`. Every npn13G2, rsil, rppd and cap_cmim in the extracted core draws its own deviation, the reference units, helpers and ballasts of both bias cells among them. In `signoff run signoff/alotone.toml` on commit 1870504 the samples gave −58.3 to −54.5 dBc against the limit of −40 dBc.
+
+### Crossings
+
+The configured corners move process, supply and temperature together, and the crossings in doc/crossings.md (commit cf667cd) pull them apart. The shortest bench of each block ran at three crossings, on the extracted core except for the bias-line rows, which stay on the bias cells' schematics. The crossings are fast transistors and passives hot at 1.71 V (ff_hot_low_supply), and slow transistors with fast passives and the reverse, both at 1.8 V and 27 °C. Every row was met at every crossing except one. Bias line A reads 39.1 Ω at 20 MHz against at most 30 Ω where fast HBTs meet slow passives (hbt_fast_passives_slow). IM3 there is −54.8 dBc, so the higher line impedance does not move the linearity. The miss stands in `signoff/pending`. Across the crossings S21 stays between 18.2 and 19.2 dB, IM3 between −63.0 and −54.8 dBc and OIP3 at least +24.4 dBm.
+
+### Bias ratio
+
+doc/bias_ratio.md moves IREFB from 0.8 to 1.2 times its nominal value with IREFA fixed, on the extracted core at tt (commit cf667cd). IM3 stays between −57.12 and −56.77 dBc and OIP3 between +25.39 and +25.57 dBm, so the two references need not track each other closely.
+
+### Ground inductance
+
+doc/ground_sweep.md puts inductance in series with the core's VSS at tt on the extracted core (commit cf667cd).
+
+| Ground inductance | S21 | IM3 | OIP3 |
+|---|---|---|---|
+| 0 | 18.53 dB | −57.02 dBc | +25.52 dBm |
+| 50 pH | 18.13 dB | −52.65 dBc | +23.34 dBm |
+| 200 pH | 16.10 dB | −49.25 dBc | +21.61 dBm |
+
+Already at 50 pH the OIP3 stretch figure of +23 dBm is nearly used up, so your package and board must keep the core's ground within a few tens of picohenries.
+
+### Layout
+
+![Core layout](layout.png)
+
+*The drawn core, made by `make layout-png` from build/layout/alotone_core.gds.*
+
+The core is drawn by one Magic script, `layout/alotone_core.tcl`, and measures 588.9 × 221.5 µm (130,442 µm²). `signoff run signoff/alotone_core.toml` on commit 1870504 gave zero DRC errors with the kit's KLayout deck, an LVS match in netgen and 1.40 pF of extracted wiring capacitance. The mirror reference units sit at the centroid of their branch arrays. doc/layout.md gives the floorplan.
+
+| Port | Layer | Place |
+|---|---|---|
+| IN | TopMetal1 | joined input plates, over CinA |
+| COL | Metal3 | cascode collector bus |
+| VSS | TopMetal2 | ground point between the branches |
+| TRAP, VCC, EN, IREFA, IREFB | Metal4 | left end of their channel trunks |
+
+The extraction carries capacitance only. The metal in the low-ohm emitter paths is counted by hand instead: 0.77 Ω in series with RB, 0.66 Ω with the bias B ballast and 0.88 Ω with each branch A ballast. RB and the bias B ballast are drawn smaller by their metal's share. Note that the paths of the 4.5 mA cascode divider current have not been checked against the kit's electromigration rules, and they must be widened or checked before the core goes into a product.
+
+## Model
+
+`model/alotone.sv` is a real-number SystemVerilog model of the amplifier for the top-level simulation of your radio. It works on the complex envelope at one carrier and gives the small-signal gain S21 with its phase, third-order intermodulation with its phase (so also AM/PM), soft compression towards saturation, the supply current as it rises with drive, the off state and the start-up after EN rises. It runs in Icarus Verilog (`iverilog -g2012`).
+
+The coefficients come from the model bench, which fits them to two-tone runs of the amplifier at 1.8 and 2.2 GHz at one corner. `signoff sim signoff/alotone.toml model --corner tt --samples 0 --out DIR` writes them to `DIR/spec/model/tt/coeffs.svh`, an include file that defines the macro `ALOTONE_COEFFS`. You include it, pass the macro and your carrier to the model, and connect the envelope signals:
+
+```systemverilog
+`include "coeffs.svh"
+
+alotone #(`ALOTONE_COEFFS, .FC_HZ(2.0e9)) u_driver (
+    .x_re(drv_in_re), .x_im(drv_in_im), .en(drv_en),
+    .y_re(drv_out_re), .y_im(drv_out_im), .icc_a(drv_icc));
+```
+
+and compile with the folder of `coeffs.svh` on the include path:
+
+    iverilog -g2012 -I COEFF_DIR -o sim.vvp model/alotone.sv your_bench.sv
+
+Drive x with the envelope of the wave incident at RFIN in volts peak, which is half the EMF of a 50 Ω source, so the available input power is |x|²/(2·50 Ω). The output y is the envelope of the voltage across the 50 Ω load, so y/x is S21 in small signal, and `icc_a` is the current into VCC in amperes. An unknown EN drives all outputs to NaN, and the model stops at time zero on a carrier outside the fit or on bad coefficients. model/README.md gives the equations and every parameter.
+
+The model is valid for one carrier between 1.8 and 2.2 GHz. It is memoryless and has no gain slope within the envelope's bandwidth, so both tones and both IM3 products see the gain at the carrier and the two products are equal. It does not model harmonics, noise, the input match, or drift with bias and temperature, and its coefficients hold only for the corner they were fitted at. The comparison of its OIP3 with the transistors (row `model_oip3`) is still listed in `signoff/pending`.
+
+<!-- model begin -->
+<!-- model end -->
