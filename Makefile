@@ -5,7 +5,7 @@ CONFIG := signoff/alotone.toml
 CORE_CONFIG := signoff/alotone_core.toml
 BENCHES := function startup sparam stability compress twotone reference quiescent disable bias_z bias_loop
 
-.PHONY: tt test check table ground-sweep bias-ratio crossings layout layout-png model-test plots clean
+.PHONY: tt test check table ground-sweep bias-ratio crossings layout layout-png model-test model-sweeps model-coeffs plots clean
 
 # every bench at the typical corner
 tt:
@@ -14,13 +14,13 @@ tt:
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-# measurement tests
+# measurement, fit and model tests
 test:
 	tclsh tests/all.tcl
 
 # tests, then the whole sign-off of the drawn core and of the amplifier
 # Both configurations run even when the first fails, so that one log holds both verdicts.
-check: test
+check: test model-test
 	@mkdir -p build/signoff
 	@git describe --always --dirty=" with uncommitted changes" > build/signoff/check.commit
 	@status=0; \
@@ -28,14 +28,14 @@ check: test
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
-# README results tables from the last sign-off runs, with schematic figures at tt beside them
+# results tables of the README and the datasheet from the last sign-off runs, with schematic figures at tt beside them
 table:
 	@mkdir -p build/table
 	@for bench in sparam twotone compress; do \
 	  echo "== $$bench at tt on the schematic"; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --schematic > build/table/$$bench.txt || exit 1; \
 	done
-	tclsh scripts/results_table.tcl build/signoff/alotone build/signoff/alotone_core build/table README.md
+	tclsh scripts/results_table.tcl build/signoff/alotone build/signoff/alotone_core build/table README.md doc/datasheet.md
 
 # IM3 and S21 against inductance in the core's ground return, on the extracted core
 ground-sweep:
@@ -48,6 +48,14 @@ bias-ratio:
 # shortest benches at the crossing corners, outside CI
 crossings:
 	tclsh scripts/crossings.tcl
+
+# the model over drive and carrier against transistor runs, fitted at tt on the extracted core
+model-sweeps:
+	tclsh scripts/model_sweeps.tcl
+
+# coefficient files for the model's users, one a corner, from the last sign-off run
+model-coeffs:
+	tclsh scripts/model_coeffs.tcl build/signoff/alotone model/coeffs
 
 # datasheet plots from the last sign-off run and the model sweeps
 PLOT_RUN ?= build/signoff/alotone

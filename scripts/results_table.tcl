@@ -1,10 +1,10 @@
 # README results table
 #
-# Usage: tclsh scripts/results_table.tcl RUN CORE_RUN SCHEMATIC_RUNS ?README?
+# Usage: tclsh scripts/results_table.tcl RUN CORE_RUN SCHEMATIC_RUNS ?FILE ...?
 # RUN and CORE_RUN are the folders of finished signoff runs of signoff/alotone.toml
 # and signoff/alotone_core.toml. SCHEMATIC_RUNS holds what `signoff sim --schematic`
 # printed for the benches sparam, twotone and compress at tt, one BENCH.txt each.
-# The tables are written between the results markers of the README, or printed.
+# The tables are written between the results markers of each FILE, or printed.
 
 package require json
 source [file join [file dirname [info script]] simlog.tcl]
@@ -95,6 +95,14 @@ proc row_netlist {name marked tables} {
         }
     }
     set bench [lindex [split $figure .] 0]
+
+    # the model bench fits the model on the configured core and compares the two
+    if {$bench eq "model"} {
+        if {$name eq "model_oip3"} {
+            return "model against the extracted core"
+        }
+        return "model fitted on the extracted core"
+    }
     set cell ""
     foreach table $tables {
         if {[dict get $table kind] eq "spec" && [dict get $table name] eq $name && [dict exists $table cell]} {
@@ -186,10 +194,11 @@ proc results_table {folder tables pending} {
 }
 
 proc main {argv} {
-    if {[llength $argv] < 3 || [llength $argv] > 4} {
-        error "usage: tclsh scripts/results_table.tcl RUN CORE_RUN SCHEMATIC_RUNS ?README?"
+    if {[llength $argv] < 3} {
+        error "usage: tclsh scripts/results_table.tcl RUN CORE_RUN SCHEMATIC_RUNS ?FILE ...?"
     }
-    lassign $argv folder core_folder schematic_folder readme
+    lassign $argv folder core_folder schematic_folder
+    set files [lrange $argv 3 end]
     set pending [read_pending signoff/pending]
 
     # rows of the amplifier
@@ -247,23 +256,30 @@ proc main {argv} {
             and on the extracted core (the run above):" \
         "" [join $side \n]] \n]
 
-    if {$readme eq ""} {
+    if {[llength $files] == 0} {
         puts $block
         return
     }
-    set text [read_file $readme]
+    foreach file $files {
+        write_block $file $block
+    }
+}
+
+# Put block between the results markers of a file
+proc write_block {file block} {
+    set text [read_file $file]
     set begin "<!-- results begin -->"
     set end "<!-- results end -->"
     set first [string first $begin $text]
     set last [string first $end $text]
     if {$first < 0 || $last < $first} {
-        error "$readme: no results markers"
+        error "$file: no results markers"
     }
     set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$block\n[string range $text $last end]"
-    set channel [open $readme w]
+    set channel [open $file w]
     puts -nonewline $channel $text
     close $channel
-    puts "results: tables written into $readme"
+    puts "results: tables written into $file"
 }
 
 if {[catch {main $argv} message]} {
