@@ -50,8 +50,9 @@ crossings:
 	tclsh scripts/crossings.tcl
 
 # the model over drive and carrier against transistor runs, fitted at tt on the extracted core
+# MODEL_RUN=build/signoff/alotone/spec/model/tt takes the fit from the last make check.
 model-sweeps:
-	tclsh scripts/model_sweeps.tcl
+	tclsh scripts/model_sweeps.tcl $(MODEL_RUN)
 
 # coefficient files for the model's users, one a corner, from the last sign-off run
 model-coeffs:

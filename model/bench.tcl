@@ -101,6 +101,7 @@ proc bench::flat {netlist} {
 
 # Run one deck in its folder; returns its log
 proc bench::ngspice {deck} {
+    set deck [file normalize $deck]
     set folder [file dirname $deck]
     set log [file rootname $deck].log
     say "running ngspice on [file tail $folder]/[file tail $deck]"

@@ -84,6 +84,10 @@ The ground return matters. `make ground-sweep` puts inductance in series with VS
 
 The crossings of process, supply and temperature outside the configured corners are in doc/crossings.md. Bias line A misses its 20 MHz row at the crossing of fast transistors with slow passives, and stands in `signoff/pending`.
 
+## Model
+
+`model/alotone.sv` is a real-number complex-envelope model of the amplifier for the radio's top-level simulations, run in Icarus Verilog (model/README.md). The model bench of `signoff/alotone.toml` (`model/bench.tcl`) runs two-tone transistor runs at 1.8 and 2.2 GHz, the compress, disable and startup benches on the extracted core at each corner, fits the coefficients with `model/fit.tcl`, and then runs the model on the specification's two-tone drive at 2.0 GHz. Nothing is fitted at 2.0 GHz, so the row `model_oip3` compares a prediction of the model with a two-tone run of the transistors there. Two rows of the project hold the model's own gain and OIP3, so a slip in the circuit moves a figure of the model, and the planted fault `tests/cases/fault_bias_b_to_branch_a.patch` (bias B wired to branch A's base, in the cell and the layout script alike) is caught by the model's OIP3 row. `make model-sweeps` compares the model with transistor runs over drive and carrier (doc/model_sweeps.md), and `make model-coeffs` copies each corner's fitted coefficients from the last sign-off run into `model/coeffs/`.
+
 ## Use
 
 You need the `signoff` command (the project's sign-off tool), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, netgen, KLayout's Python module in `$PYTHON_EXE`, Icarus Verilog (`iverilog -g2012`), tclsh 8.6 with tcllib, patch and GNU make. The datasheet's plots need gnuplot (Debian's gnuplot-nox). When it is missing, `scripts/plots.tcl` installs it with apt-get, which needs root, and stops with a message if it still cannot run it. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. `bash .ci/run` installs what a fresh machine lacks and runs `make layout` and `make check`.
@@ -92,13 +96,15 @@ You need the `signoff` command (the project's sign-off tool), ngspice 45 with th
 |---|---|
 | `make` | Runs every bench at the typical corner (`signoff sim`, one bench at a time) and prints each row. |
 | `make layout` | Draws the core into `build/layout/alotone_core.gds`. |
-| `make check` | Runs the measurement tests (`tclsh tests/all.tcl`), then `signoff run signoff/alotone_core.toml` (DRC, LVS, extraction, S21 at every corner and the planted layout fault) and `signoff run signoff/alotone.toml` (every row at every corner, the 30-sample mismatch run and the planted circuit fault). This is the test command of CI. |
-| `make table` | Writes the results tables above from the last two `signoff run` folders and from `signoff sim --schematic` of sparam, twotone and compress at tt. |
+| `make check` | Runs the measurement, fit and model tests (`tclsh tests/all.tcl` and `make model-test`), then `signoff run signoff/alotone_core.toml` (DRC, LVS, extraction, S21 at every corner and the planted layout fault) and `signoff run signoff/alotone.toml` (every row at every corner, the model bench, the 30-sample mismatch run and the two planted circuit faults). This is the test command of CI. |
+| `make table` | Writes the results tables above and those of doc/datasheet.md from the last two `signoff run` folders and from `signoff sim --schematic` of sparam, twotone and compress at tt. |
 | `make ground-sweep` | Writes doc/ground_sweep.md. |
 | `make bias-ratio` | Writes doc/bias_ratio.md. |
 | `make crossings` | Writes doc/crossings.md. It is not part of CI. |
 | `make layout-png` | Redraws doc/layout.png. |
-| `make model-test` | Runs the envelope model's testbench in Icarus Verilog (model/README.md). |
+| `make model-test` | Runs the envelope model's testbench in Icarus Verilog (model/README.md). `make check` runs it too. |
+| `make model-sweeps` | Fits the model at tt through `signoff sim`, runs transistor two-tones at 2.0 GHz over drive and the model over drive and carrier, and writes doc/model_sweeps.md and the plot data in build/model_sweep. |
+| `make model-coeffs` | Copies the coefficient file of every corner from the last `signoff run` into `model/coeffs/CORNER.svh`. |
 | `make plots` | Draws the datasheet's plots into doc/plots/ from the sign-off run in build/signoff/alotone and the model sweeps of scripts/model_sweeps.tcl in build/model_sweep (`PLOT_RUN` and `PLOT_SWEEP` name other folders). |
 
 ## Files
@@ -110,7 +116,7 @@ You need the `signoff` command (the project's sign-off tool), ngspice 45 with th
 | `layout/` | The Magic script of the core, the helper npn cells from the kit's KLayout PCell, and the EXTBlock step. |
 | `meas/` | Tcl scripts that turn the spectra and sweep tables written by the benches into figures (see `meas/README.md`). |
 | `scripts/` | The results table, the sweeps, the crossings, the layout picture and the datasheet's plots. |
-| `model/` | The real-number envelope model of the amplifier for system simulation and its testbenches (see `model/README.md`). |
+| `model/` | The real-number envelope model of the amplifier for system simulation, its testbenches, the fit, the model bench, and in `model/coeffs/` the fitted coefficients of each corner (see `model/README.md`). |
 | `tests/` | tcltest cases for the measurement scripts, the plot readers and the model, and in `tests/cases/` the planted faults and the model's test coefficients. |
 | `signoff/` | Both sign-off configurations, the locked limits of the specification and of the core, and the pending list. |
 | `doc/` | The datasheet (`doc/datasheet.md`, with its plots in `doc/plots/`), the derivation of the branch split, the layout guide, the design review table, the sweeps, the crossings and notes on design failures. |

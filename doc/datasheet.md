@@ -1,4 +1,4 @@
-# Alotone 2 GHz linear driver amplifier (draft datasheet)
+# Alotone 2 GHz linear driver amplifier
 
 Alotone is a linear driver amplifier IP for 2 GHz radio transceivers on IHP SG13G2. You place it ahead of a power amplifier as its driver, or use it as the last stage of a transmitter whose output level is low enough to need no separate PA. It is a single-ended class-AB npn13G2 cascode that runs from a 1.8 V supply and works between 50 Ω terminations.
 
@@ -152,7 +152,7 @@ The extraction carries capacitance only. The metal in the low-ohm emitter paths 
 
 `model/alotone.sv` is a real-number SystemVerilog model of the amplifier for the top-level simulation of your radio. It works on the complex envelope at one carrier and gives the small-signal gain S21 with its phase, third-order intermodulation with its phase (so also AM/PM), soft compression towards saturation, the supply current as it rises with drive, the off state and the start-up after EN rises. It runs in Icarus Verilog (`iverilog -g2012`).
 
-The coefficients come from the model bench, which fits them to two-tone runs of the amplifier at 1.8 and 2.2 GHz at one corner. `signoff sim signoff/alotone.toml model --corner tt --samples 0 --out DIR` writes them to `DIR/spec/model/tt/coeffs.svh`, an include file that defines the macro `ALOTONE_COEFFS`. You include it, pass the macro and your carrier to the model, and connect the envelope signals:
+The coefficients of each corner are in `model/coeffs/CORNER.svh` (tt, ss_cold, ss_hot and ff_cold), copied from the sign-off run that the results table names. The model bench fitted them to runs of the extracted core at that corner: two-tone runs at 1.8 and 2.2 GHz for the gain and the cubic, the compress run at 2.0 GHz for the compression and the supply current, and the disable and startup runs for the off current and the start-up time. To fit them again, `signoff sim signoff/alotone.toml model --corner CORNER --samples 0 --out DIR` writes `DIR/spec/model/CORNER/coeffs.svh`. Each file is an include file that defines the macro `ALOTONE_COEFFS`. You include it, pass the macro and your carrier to the model, and connect the envelope signals:
 
 ```systemverilog
 `include "coeffs.svh"
@@ -166,9 +166,13 @@ and compile with the folder of `coeffs.svh` on the include path:
 
     iverilog -g2012 -I COEFF_DIR -o sim.vvp model/alotone.sv your_bench.sv
 
+To use a corner's file from `model/coeffs/`, copy it to `coeffs.svh` in your include folder, or include it by its own name.
+
 Drive x with the envelope of the wave incident at RFIN in volts peak, which is half the EMF of a 50 Ω source, so the available input power is |x|²/(2·50 Ω). The output y is the envelope of the voltage across the 50 Ω load, so y/x is S21 in small signal, and `icc_a` is the current into VCC in amperes. An unknown EN drives all outputs to NaN, and the model stops at time zero on a carrier outside the fit or on bad coefficients. model/README.md gives the equations and every parameter.
 
-The model is valid for one carrier between 1.8 and 2.2 GHz. It is memoryless and has no gain slope within the envelope's bandwidth, so both tones and both IM3 products see the gain at the carrier and the two products are equal. It does not model harmonics, noise, the input match, or drift with bias and temperature, and its coefficients hold only for the corner they were fitted at. The comparison of its OIP3 with the transistors (row `model_oip3`) is still listed in `signoff/pending`.
+The model is valid for one carrier between 1.8 and 2.2 GHz. It is memoryless and has no gain slope within the envelope's bandwidth, so both tones and both IM3 products see the gain at the carrier and the two products are equal. The single cubic is that of the worse IM3 product of the transistors, so the model never reports the better side. It does not model harmonics, noise, the input match, or drift with bias and temperature, and its coefficients hold only for the corner they were fitted at. Its gain is interpolated in dB between 1.8 and 2.2 GHz, where the amplifier's gain is lower than at 2.0 GHz, so the model's gain at 2.0 GHz reads about 0.4 dB under that of the transistors (rows `model_gain` and `s21` in the table above).
+
+The row `model_oip3` holds the model's OIP3 at 2.0 GHz within 1.5 dB of a two-tone run of the transistors at the specification's drive, at tt. Nothing is fitted at 2.0 GHz, so this is a prediction. Over drive and carrier the model was compared with further transistor runs by `make model-sweeps`:
 
 <!-- model begin -->
 <!-- model end -->
