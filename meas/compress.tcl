@@ -50,8 +50,8 @@ proc read_table {path} {
     return $rows
 }
 
-proc main {argv} {
-    set rows [read_table [spectrum::input_path $argv compress.table]]
+# Small-signal gain: the mean gain of the two lowest rows, which must agree
+proc small_signal_gain {rows} {
     set gains [lmap r $rows {expr {[lindex $r 1] - [lindex $r 0]}}]
     lassign $gains g0 g1
     if {abs($g0 - $g1) > 0.2} {
@@ -59,7 +59,14 @@ proc main {argv} {
             the sweep does not start in the small-signal region" \
             [expr {$g1 - $g0}]]
     }
-    set gss [expr {($g0 + $g1) / 2.0}]
+    return [expr {($g0 + $g1) / 2.0}]
+}
+
+# Every column interpolated at the 1 dB point, where the gain first reaches
+# the small-signal gain less 1 dB
+proc one_db_point {rows} {
+    set gains [lmap r $rows {expr {[lindex $r 1] - [lindex $r 0]}}]
+    set gss [small_signal_gain $rows]
     set target [expr {$gss - 1.0}]
     for {set i 1} {$i < [llength $rows]} {incr i} {
         if {[lindex $gains $i] <= $target} {
@@ -76,8 +83,12 @@ proc main {argv} {
     set t [expr {($ga - $target) / ($ga - $gb)}]
     set ra [lindex $rows [expr {$i - 1}]]
     set rb [lindex $rows $i]
-    set at [lmap a $ra b $rb {expr {$a + $t * ($b - $a)}}]
-    lassign $at pin pout vce_min vce_peak vcb_peak vbcas icc
+    return [lmap a $ra b $rb {expr {$a + $t * ($b - $a)}}]
+}
+
+proc main {argv} {
+    set rows [read_table [spectrum::input_path $argv compress.table]]
+    lassign [one_db_point $rows] pin pout vce_min vce_peak vcb_peak vbcas icc
     puts [format "op1db_dbm = %.4f" $pout]
     puts [format "ip1db_dbm = %.4f" $pin]
     puts [format "vce_in_peak_v = %.4f" $vce_peak]
@@ -88,7 +99,9 @@ proc main {argv} {
     puts [format "icc_1db_ma = %.4f" $icc]
 }
 
-if {[catch {main $argv} msg]} {
-    puts stderr "compress: $msg"
-    exit 1
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {main $argv} msg]} {
+        puts stderr "compress: $msg"
+        exit 1
+    }
 }

@@ -1,6 +1,7 @@
 # Alotone model coefficient fit
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas spectrum.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas compress.tcl]
 
 namespace eval ::fit {
     variable parameters {
@@ -10,8 +11,6 @@ namespace eval ::fit {
     variable r0 50.0
     variable bin_hz 10e6
     variable compress_hz 2.0e9
-    variable compress_columns [list pin_dbm pout_dbm vce_in_min_v vce_in_peak_v \
-        vcb_cas_peak_v vbcas_v icc_ma]
     variable number_re {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -133,53 +132,6 @@ proc ::fit::carrier_gain {tones c3} {
     cscale [cadd $g1 $g2] 0.5
 }
 
-# Read a compress table with the supply current column. Returns its rows.
-proc ::fit::read_table {path} {
-    variable compress_columns
-    set where "compress table $path"
-    if {![file exists $path]} {
-        error "$where: missing"
-    }
-    if {[catch {open $path r} fh]} {
-        error "$where: cannot open: $fh"
-    }
-    set lines [split [read $fh] \n]
-    close $fh
-    set header {}
-    set rows {}
-    set lineno 0
-    foreach line $lines {
-        incr lineno
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {$header eq ""} {
-            if {$words ne $compress_columns} {
-                error "$where: line $lineno: header is \"[join $words]\",\
-                       want \"[join $compress_columns]\""
-            }
-            set header $words
-            continue
-        }
-        if {[llength $words] != [llength $compress_columns]} {
-            error "$where: line $lineno: garbled row \"$line\""
-        }
-        set row [lmap word $words {number $word "$where: line $lineno"}]
-        if {[llength $rows] > 0 && [lindex $row 0] <= [lindex $rows end 0]} {
-            error "$where: line $lineno: pin_dbm does not rise"
-        }
-        lappend rows $row
-    }
-    if {$header eq ""} {
-        error "$where: empty"
-    }
-    if {[llength $rows] < 4} {
-        error "$where: [llength $rows] rows, at least 4 are needed"
-    }
-    return $rows
-}
-
 # Envelope amplitude (V peak) of a power in dBm into 50 ohm
 proc ::fit::amplitude {dbm} {
     variable r0
@@ -287,36 +239,15 @@ proc ::fit::interpolate_c3 {f1 c3_1 f2 c3_2 fc} {
 # the table's frequency. Returns a dict: g0_db ip1db_dbm knee sat rms_db
 # i0 k2 rows_k2.
 proc ::fit::compress {path c3} {
-    set rows [read_table $path]
-    set gains [lmap row $rows {expr {[lindex $row 1] - [lindex $row 0]}}]
-
-    # take the small-signal gain from the two lowest rows
-    lassign $gains ga gb
-    if {abs($ga - $gb) > 0.2} {
-        error [format "compress table %s: the gain of the two lowest rows differs\
-            by %.3f dB, so the sweep does not start in the small-signal region" \
-            $path [expr {$gb - $ga}]]
+    # read the table and its 1 dB point as meas/compress.tcl does
+    if {[catch {
+        set rows [::read_table $path]
+        set g0_db [::small_signal_gain $rows]
+        set ip1db [lindex [::one_db_point $rows] 0]
+    } message]} {
+        error "compress table $path: $message"
     }
-    set g0_db [expr {($ga + $gb) / 2.0}]
     set g0 [expr {pow(10.0, $g0_db / 20.0)}]
-
-    # find the input 1 dB point
-    set target [expr {$g0_db - 1.0}]
-    set count [llength $rows]
-    for {set i 1} {$i < $count} {incr i} {
-        if {[lindex $gains $i] <= $target} {
-            break
-        }
-    }
-    if {$i == $count} {
-        error [format "compress table %s: the sweep never compresses by 1 dB\
-            (small-signal gain %.3f dB, last gain %.3f dB)" \
-            $path $g0_db [lindex $gains end]]
-    }
-    set before [expr {$i - 1}]
-    set weight [expr {([lindex $gains $before] - $target) / ([lindex $gains $before] - [lindex $gains $i])}]
-    set pin_a [lindex $rows $before 0]
-    set ip1db [expr {$pin_a + $weight * ([lindex $rows $i 0] - $pin_a)}]
 
     # fit the compression on every row
     set drive {}

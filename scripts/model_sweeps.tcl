@@ -8,6 +8,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model bench.tcl]
 source [file join $root scripts simlog.tcl]
+source [file join $root scripts markers.tcl]
 fconfigure stdout -buffering line
 cd $root
 
@@ -311,22 +312,10 @@ proc main {argv} {
     say "written $record and the data in $out"
 
     # the datasheet's part
-    set block "From $record (commit $commit, fitted at tt on $netlist). Levels are per tone at 2.0 GHz.\n\n$compare\n"
+    set block "From $record, on commit $commit. The model was fitted at tt on $netlist.\
+        Levels are per tone at 2.0 GHz.\n\n$compare\n"
     set sheet doc/datasheet.md
-    set channel [open $sheet r]
-    set sheet_text [read $channel]
-    close $channel
-    set begin "<!-- model begin -->"
-    set end "<!-- model end -->"
-    set first [string first $begin $sheet_text]
-    set last [string first $end $sheet_text]
-    if {$first < 0 || $last < $first} {
-        error "$sheet: no model markers"
-    }
-    set sheet_text "[string range $sheet_text 0 [expr {$first + [string length $begin] - 1}]]\n$block[string range $sheet_text $last end]"
-    set channel [open $sheet w]
-    puts -nonewline $channel $sheet_text
-    close $channel
+    replace_marked $sheet model [string trimright $block \n]
     say "written the model part of $sheet"
 }
 

@@ -8,6 +8,7 @@
 
 package require json
 source [file join [file dirname [info script]] simlog.tcl]
+source [file join [file dirname [info script]] markers.tcl]
 
 proc read_file {path} {
     set channel [open $path r]
@@ -261,25 +262,9 @@ proc main {argv} {
         return
     }
     foreach file $files {
-        write_block $file $block
+        replace_marked $file results $block
+        puts "results: tables written into $file"
     }
-}
-
-# Put block between the results markers of a file
-proc write_block {file block} {
-    set text [read_file $file]
-    set begin "<!-- results begin -->"
-    set end "<!-- results end -->"
-    set first [string first $begin $text]
-    set last [string first $end $text]
-    if {$first < 0 || $last < $first} {
-        error "$file: no results markers"
-    }
-    set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$block\n[string range $text $last end]"
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-    puts "results: tables written into $file"
 }
 
 if {[catch {main $argv} message]} {
