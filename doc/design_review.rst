@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Alotone was reviewed before design work by reviewers who had no part in it, and a second reading of the plan and the specification followed. The table keeps every finding that held, with its fix and the test or run that now covers it. Figures marked *run 1870504* come from ``signoff run signoff/alotone.toml`` and ``signoff run signoff/alotone_core.toml`` on commit 1870504, with every row on ``alotone_core`` simulated on the extracted core at every corner. Figures marked *run 4e7690f* come from the earlier run of the schematic with estimated wire loads, and are kept where no later run repeats them. Figures marked *sim* come from ``signoff sim signoff/alotone.toml BENCH --corner CORNER`` on the commit named. Scratch runs are named as such.
+The plan of Alotone was reviewed before design work by reviewers who had no part in it, and a second reading of the plan and the specification followed. The table keeps every finding that held, with its fix and the test or run that now covers it. Figures marked *run 1870504* come from ``signoff run signoff/alotone.toml`` and ``signoff run signoff/alotone_core.toml`` on commit 1870504, with every row on ``alotone_core`` simulated on the extracted core at every corner. Figures marked *run 3aea77f* come from the same two runs on commit 3aea77f, which added the model bench and the second circuit fault. Figures marked *run 4e7690f* come from the earlier run of the schematic with estimated wire loads, and are kept where no later run repeats them. Figures marked *sim* come from ``signoff sim signoff/alotone.toml BENCH --corner CORNER`` on the commit named. Scratch runs are named as such.
 
 Plan review
 -----------
@@ -111,9 +111,9 @@ Second reading of the plan
    * - S4
      - A model with one constant c3 only repeats its gain curve over frequency.
      - major
-     - The model fits a complex c3(f) at 1.8, 2.0 and 2.2 GHz and is held to 1.5 dB at all three.
-     - Not built yet: ``model`` in ``signoff/pending``.
-     - none
+     - The model fits a complex G and c3 at 1.8 and 2.2 GHz and interpolates them, |G| in dB with its phase and c3 in its real and imaginary parts (R14).
+     - ``make model-sweeps``: gain and OIP3 of the model from 1.8 to 2.2 GHz against transistor two-tones at 1.8, 2.0 and 2.2 GHz (doc/model_sweeps.md).
+     - run 3aea77f at tt: OIP3 +28.3, +25.5 and +23.3 dBm (transistors) at 1.8, 2.0 and 2.2 GHz, the model within 0.14 dB at all three.
 
 Review of the drawn-core plan and the first cut
 -----------------------------------------------
@@ -137,9 +137,9 @@ Review of the drawn-core plan and the first cut
    * - R12
      - A circuit fault inside the drawn core changes nothing that is simulated, because rows read the extraction.
      - major
-     - The circuit fault sits in the external networks (trap inductor at 7 nH, ``tests/cases/fault_trap_inductor.patch``). The layout fault patches the layout script and rebuilds with ``make layout`` (one branch A emitter link left out, ``tests/cases/fault_layout_ballast_open.patch``).
+     - The first circuit fault sits in the external networks (trap inductor at 7 nH, ``tests/cases/fault_trap_inductor.patch``). The second, which moves the model, patches the core's cell and its layout script alike and rebuilds with ``make layout`` (bias B's ballast wired to branch A's base, ``tests/cases/fault_bias_b_to_branch_a.patch``). The layout fault patches the layout script alone (one branch A emitter link left out, ``tests/cases/fault_layout_ballast_open.patch``).
      - faults group of both ``signoff run`` configurations.
-     - run 1870504: trap fault caught by ``trap_impedance`` (159 to 163 Ω at every corner). Layout fault caught by LVS (57 nets in the layout, 56 in the schematic).
+     - run 3aea77f: trap fault caught by ``trap_impedance`` (159 to 163 Ω at every corner). Bias B fault caught by ``model_oip3_target`` (model OIP3 +14.2 to +18.1 dBm at every corner). run 1870504: layout fault caught by LVS (57 nets in the layout, 56 in the schematic).
    * - R13
      - Bias-line rows measured inside the core read CinA and the trap, about 10 Ω whatever the bias cell does.
      - major
@@ -149,9 +149,9 @@ Review of the drawn-core plan and the first cut
    * - R14
      - The model rows can fail only through their own fit.
      - major
-     - Waits for the model: fit at 1.8 and 2.2 GHz, compare at 2.0 GHz, and a circuit fault that moves the model's own rows.
-     - Not built yet: ``model`` and ``fault_circuit_model`` in ``signoff/pending``.
-     - none
+     - The model bench fits G and c3 from two-tone runs at 1.8 and 2.2 GHz and compares the model with a two-tone run at 2.0 GHz on the specification's drive, so ``model_oip3`` is a prediction. The rows ``model_gain`` (at least 12 dB) and ``model_oip3_target`` (at least +20 dBm) hold the model's own figures at every corner. The bench includes ``$SIGNOFF_NETLIST`` right after the title line, drops the decks' own include of the core, and fails on "redefinition" in an ngspice log.
+     - model bench at every corner, and the bias B fault of R12.
+     - run 3aea77f: OIP3 error 0.14 dB at tt (0.20, 0.67 and 1.12 dB at ss_cold, ss_hot and ff_cold, printed but not judged). Model gain 16.3 to 19.6 dB, model OIP3 +21.6 to +25.4 dBm. Under the bias B fault the model's OIP3 fell to +14.2 to +18.1 dBm.
    * - R15
      - RB is as small as its wiring, and the extraction carries no wire resistance.
      - medium
