@@ -231,7 +231,7 @@ The row `model_oip3` holds the model's OIP3 at 2.0 GHz within 1.5 dB of a two-to
 Over drive and carrier the model was compared with further transistor runs by `make model-sweeps` (table below). From the specification's drive of −3 dBm per output tone up to +4 dBm per tone, the model's OIP3 stays within 1.5 dB of the transistors'. Below −3 dBm per tone it reads high, by 2.7 dB at −8 dBm and by 4.4 dB at −23 dBm, because the transistors' IM3 rises by only 31 dB over those 20 dB where the model's cubic rises by 40 dB (doc/notes/model-low-drive.md). There the transistors' IM3 is −61 dBc or lower, so use the model for drive at or above −3 dBm per tone, and do not take its IM3 at low drive as a bound. From 1.8 to 2.2 GHz the model's OIP3 at −3 dBm per tone is within 0.14 dB of the transistors' at 1.8, 2.0 and 2.2 GHz (doc/model_sweeps.md). The plots of IM3 against output power and of gain and OIP3 against carrier in Results show the same runs.
 
 <!-- model begin -->
-From doc/model_sweeps.md, on commit 20028b2 with uncommitted changes. The model was fitted at tt on alotone_core extracted from build/layout/alotone_core.gds (the netlist of build/signoff/alotone/spec/model/tt). Levels are per tone at 2.0 GHz.
+From doc/model_sweeps.md, on commit 9e7ad60. The model was fitted at tt on alotone_core extracted from build/layout/alotone_core.gds (the netlist of build/signoff/alotone/spec/model/tt). Levels are per tone at 2.0 GHz.
 
 | Input (dBm) | Output, transistors (dBm) | IM3, transistors (dBc) | OIP3, transistors (dBm) | IM3, model (dBc) | OIP3, model (dBm) | Model - transistors (dB) |
 |---|---|---|---|---|---|---|

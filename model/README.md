@@ -120,6 +120,8 @@ The model is memoryless and valid at one carrier between 1.8 and 2.2 GHz. Within
 
 ## Fitted coefficients
 
+The fitted coefficients of every corner of the sign-off are kept in `model/coeffs/CORNER.svh` (tt, ss_cold, ss_hot and ff_cold). `make model-coeffs` copies them from the model bench's run folders of the last `signoff run signoff/alotone.toml`, and each file names the commit of that run in its first line.
+
 The coefficients of one corner come from transistor runs of that corner. `model/fit.tcl` takes two two-tone spectra at the edges of the band, the compress table at 2.0 GHz and two numbers from the disable and startup benches, and writes `coeffs.svh` with the macro `ALOTONE_COEFFS`. The gain and the cubic are solved in closed form at each edge of the band, and the compression and the supply current are fitted to the compress table.
 
 ```
