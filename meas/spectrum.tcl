@@ -1,7 +1,7 @@
 # Spectra from ngspice fft, read by bin
 
 namespace eval ::spectrum {
-    namespace export read amplitude phasor dbm tone_dbm from_samples
+    namespace export read amplitude phasor dbm volts tone_dbm gain_db from_samples
     variable r0 50.0
     # Relative tolerance of the record length from the frequency labels.
     # wrdata prints 9 significant digits (11 with numdgt=10), so rounding
@@ -25,7 +25,6 @@ proc ::spectrum::Number {field where} {
 #   bins   number of rows (bins 0 .. N/2)
 #   f1     frequency label of bin 1 as ngspice wrote it (Hz)
 #   names  the vector names in file order
-#   mag    dict: vector name -> list of magnitudes, index = bin
 #   phasor dict: vector name -> list of {re im} pairs, index = bin
 proc ::spectrum::read {path {points 2048} {record 100e-9}} {
     variable record_tol
@@ -70,7 +69,6 @@ proc ::spectrum::read {path {points 2048} {record 100e-9}} {
         lappend names $name
     }
     set freq {}
-    set mags [lrepeat $nvec {}]
     set phasors [lrepeat $nvec {}]
     foreach line [lrange $lines $lineno end] {
         incr lineno
@@ -90,7 +88,6 @@ proc ::spectrum::read {path {points 2048} {record 100e-9}} {
         for {set v 0} {$v < $nvec} {incr v} {
             set re [lindex $nums [expr {1 + 2 * $v}]]
             set im [lindex $nums [expr {2 + 2 * $v}]]
-            lset mags $v end+1 [expr {hypot($re, $im)}]
             lset phasors $v end+1 [list $re $im]
         }
     }
@@ -126,20 +123,18 @@ proc ::spectrum::read {path {points 2048} {record 100e-9}} {
                (fft zero-padded a record that was not $n points, or the\
                linearize step is wrong)"
     }
-    set magdict [dict create]
     set phasordict [dict create]
-    foreach name $names m $mags p $phasors {
-        dict set magdict $name $m
+    foreach name $names p $phasors {
         dict set phasordict $name $p
     }
     return [dict create file $path points $n bins $bins f1 $f1 \
-                names $names mag $magdict phasor $phasordict]
+                names $names phasor $phasordict]
 }
 
 # Fail unless spec holds vector vec and bin index bin.
 proc ::spectrum::CheckBin {spec vec bin} {
     set where "spectrum file [dict get $spec file]"
-    if {![dict exists $spec mag $vec]} {
+    if {![dict exists $spec phasor $vec]} {
         error "$where: no vector \"$vec\" (has: [dict get $spec names])"
     }
     if {![string is integer -strict $bin] || $bin < 0
@@ -151,8 +146,8 @@ proc ::spectrum::CheckBin {spec vec bin} {
 
 # Peak amplitude (V) of vector vec at bin index bin.
 proc ::spectrum::amplitude {spec vec bin} {
-    CheckBin $spec $vec $bin
-    return [lindex [dict get $spec mag $vec] $bin]
+    lassign [phasor $spec $vec $bin] re im
+    return [expr {hypot($re, $im)}]
 }
 
 # Complex phasor {re im} of vector vec at bin index bin. A cosine of
@@ -170,8 +165,21 @@ proc ::spectrum::dbm {amp} {
     return [expr {10.0 * log10($a * $a / (2.0 * $r0) / 1e-3)}]
 }
 
+# Peak amplitude (V) of a sine of p dBm into 50 ohm, the inverse of dbm
+proc ::spectrum::volts {p} {
+    variable r0
+    return [expr {sqrt(2.0 * $r0 * 1e-3 * pow(10.0, $p / 10.0))}]
+}
+
 proc ::spectrum::tone_dbm {spec vec bin} {
     return [dbm [amplitude $spec $vec $bin]]
+}
+
+# Transducer gain (dB) at bin: the output tone of vector out against the
+# power available from the source EMF of vector emf, |emf|^2/(8*50), which
+# is the power of a tone of amplitude emf/2 into 50 ohm
+proc ::spectrum::gain_db {spec bin} {
+    return [expr {[tone_dbm $spec out $bin] - [dbm [expr {[amplitude $spec emf $bin] / 2.0}]]}]
 }
 
 # Iterative radix-2 FFT, forward (exp(-j*2*pi*k*n/N)). re and im

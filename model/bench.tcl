@@ -255,7 +255,7 @@ proc bench::main {} {
     set transistor [measure twotone.tcl [dict get $runs twotone_2.0]]
     set spec [spectrum::read [dict get $runs twotone_2.0]]
     set x1 [expr {[spectrum::amplitude $spec emf 199] / 2.0}]
-    set transistor_gain [expr {[spectrum::tone_dbm $spec out 199] - [spectrum::dbm $x1]}]
+    set transistor_gain [spectrum::gain_db $spec 199]
 
     # model at the carrier
     set binary [compile $carrier $coeffs [file join $dir model]]

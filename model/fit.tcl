@@ -8,10 +8,8 @@ namespace eval ::fit {
         F1_HZ F2_HZ G1_RE G1_IM G2_RE G2_IM C3_1_RE C3_1_IM C3_2_RE C3_2_IM
         A_KNEE_V A_SAT_V I0_A K2_A_PER_V2 IOFF_A TSTART_S
     }
-    variable r0 50.0
     variable bin_hz 10e6
     variable compress_hz 2.0e9
-    variable number_re {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # Complex arithmetic on {re im} pairs
@@ -49,15 +47,6 @@ proc ::fit::cabs2 {a} {
 }
 proc ::fit::carg_deg {a} {
     expr {atan2([lindex $a 1], [lindex $a 0]) * 180.0 / acos(-1.0)}
-}
-
-# Parse a number, or fail naming where it came from
-proc ::fit::number {text where} {
-    variable number_re
-    if {![regexp $number_re $text] || abs(double($text)) > 1e300} {
-        error "$where: not a number: \"$text\""
-    }
-    return [expr {double($text)}]
 }
 
 # Print a progress line. Never print " = ", because the bench output is
@@ -130,12 +119,6 @@ proc ::fit::carrier_gain {tones c3} {
         set g2 [ToneGain $x2 $x1 $p2 $c3]
     }
     cscale [cadd $g1 $g2] 0.5
-}
-
-# Envelope amplitude (V peak) of a power in dBm into 50 ohm
-proc ::fit::amplitude {dbm} {
-    variable r0
-    expr {sqrt(2.0 * $r0 * 1e-3 * pow(10.0, $dbm / 10.0))}
 }
 
 # Output envelope of the model's compression for an undistorted amplitude a
@@ -253,10 +236,10 @@ proc ::fit::compress {path c3} {
     set drive {}
     set measured {}
     foreach row $rows {
-        set x [amplitude [lindex $row 0]]
+        set x [spectrum::volts [lindex $row 0]]
         set cubic [cabs [cadd {1.0 0.0} [cscale $c3 [expr {$x * $x}]]]]
         lappend drive [expr {$g0 * $x * $cubic}]
-        lappend measured [amplitude [lindex $row 1]]
+        lappend measured [spectrum::volts [lindex $row 1]]
     }
     lassign [fit_compression $drive $measured] knee sat rms
 
@@ -269,7 +252,7 @@ proc ::fit::compress {path c3} {
         if {[lindex $row 0] > $ip1db} {
             break
         }
-        set x2 [expr {[amplitude [lindex $row 0]] ** 2}]
+        set x2 [expr {[spectrum::volts [lindex $row 0]] ** 2}]
         set sxy [expr {$sxy + ([lindex $row 6] * 1e-3 - $i0) * $x2}]
         set sxx [expr {$sxx + $x2 * $x2}]
         incr used
@@ -417,7 +400,7 @@ proc ::fit::read_coeffs {path} {
             if {[dict exists $coeffs $name]} {
                 error "$where: line $lineno: $name given twice"
             }
-            dict set coeffs $name [number $value "$where: line $lineno: $name"]
+            dict set coeffs $name [spectrum::Number $value "$where: line $lineno: $name"]
         }
     }
     foreach name $parameters {
@@ -451,7 +434,7 @@ proc ::fit::parse_options {argv} {
         }
     }
     foreach name {f1 f2 ioff_ua tstart_ns} {
-        dict set options $name [number [dict get $options $name] "option -$name"]
+        dict set options $name [spectrum::Number [dict get $options $name] "option -$name"]
     }
     if {![regexp {^\w+$} [dict get $options corner]]} {
         error "option -corner: \"[dict get $options corner]\" is not a corner name"

@@ -26,10 +26,6 @@ proc say {message} {
     puts "model-sweeps: $message"
 }
 
-proc dbm_of {amplitude} {
-    return [spectrum::dbm $amplitude]
-}
-
 # Fit the model at tt through signoff
 proc fit_run {} {
     global config out
@@ -94,7 +90,7 @@ proc measured {path centre} {
     set figures [twotone_products $spec $centre]
     set x [expr {[spectrum::amplitude $spec emf [expr {$centre - 1}]] / 2.0}]
     dict set figures x_v $x
-    dict set figures pin_dbm [dbm_of $x]
+    dict set figures pin_dbm [spectrum::dbm $x]
     return $figures
 }
 
@@ -129,9 +125,7 @@ proc transistor_drive {fit} {
 }
 
 # The model at the transistors' input levels
-proc model_drive {coeffs transistors} {
-    global out
-    set binary [bench::compile 2.0e9 $coeffs [file join $out model_2.0]]
+proc model_drive {binary transistors} {
     set results {}
     set index 0
     foreach run $transistors {
@@ -142,12 +136,10 @@ proc model_drive {coeffs transistors} {
 }
 
 # The model over input level, 20 dB below the specification's drive to the 1 dB point
-proc model_sweep {coeffs start_dbm stop_dbm} {
-    global out
-    set binary [bench::compile 2.0e9 $coeffs [file join $out model_2.0]]
+proc model_sweep {binary start_dbm stop_dbm} {
     set results {}
     for {set pin [expr {round($start_dbm)}]} {$pin <= $stop_dbm} {incr pin} {
-        set x [expr {sqrt(2 * 50 * 1e-3 * pow(10, $pin / 10.0))}]
+        set x [spectrum::volts $pin]
         lappend results [measured [bench::model_run $binary 2 $x sweep_$pin] 200]
     }
     return $results
@@ -161,8 +153,7 @@ proc model_carriers {coeffs guess} {
         set centre [expr {round($ghz * 100)}]
         set binary [bench::compile [expr {$ghz * 1e9}] $coeffs [file join $out model_$ghz]]
         set spec [spectrum::read [bench::model_run $binary 1 1e-3 gain]]
-        set gain [expr {[spectrum::tone_dbm $spec out $centre]
-                        - [dbm_of [expr {[spectrum::amplitude $spec emf $centre] / 2.0}]]}]
+        set gain [spectrum::gain_db $spec $centre]
         set figures [twotone_figures [bench::model_twotone $binary $guess $centre] $centre]
         dict set figures gain_db $gain
         lappend results $ghz $figures
@@ -177,9 +168,7 @@ proc transistor_carriers {fit} {
         set centre [expr {round($ghz * 100)}]
         set path [file join $fit twotone_$ghz twotone.spectrum]
         set figures [twotone_figures $path $centre]
-        set spec [spectrum::read $path]
-        set x [expr {[spectrum::amplitude $spec emf [expr {$centre - 1}]] / 2.0}]
-        dict set figures gain_db [expr {[spectrum::tone_dbm $spec out [expr {$centre - 1}]] - [dbm_of $x]}]
+        dict set figures gain_db [spectrum::gain_db [spectrum::read $path] [expr {$centre - 1}]]
         lappend results $ghz $figures
     }
     return $results
@@ -220,10 +209,11 @@ proc main {argv} {
     # sweeps
     say "transistor two-tone runs at 2.0 GHz"
     set transistors [transistor_drive $fit]
-    set models [model_drive $coeffs $transistors]
+    set binary [bench::compile 2.0e9 $coeffs [file join $out model_2.0]]
+    set models [model_drive $binary $transistors]
     set spec_pin [dict get [lindex $transistors 3] pin_dbm]
     say "model over input level"
-    set sweep [model_sweep $coeffs [expr {$spec_pin - 20}] $ip1db]
+    set sweep [model_sweep $binary [expr {$spec_pin - 20}] $ip1db]
     say "model over carrier"
     set model_f [model_carriers $coeffs [dict get [lindex $transistors 3] x_v]]
     set transistor_f [transistor_carriers $fit]

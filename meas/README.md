@@ -11,12 +11,14 @@ file in place of the fixed name in `SIGNOFF_DIR`; the tests do this.
 |---|---|---|
 | `twotone.tcl` | `twotone.spectrum`, vector `out` | `im3_dbc`, `oip3_dbm`, `pout_tone_dbm` |
 | `gain.tcl` | `gain.spectrum`, vectors `out` and `emf` | `gain_db` |
-| `compress.tcl` | `compress.table` | `op1db_dbm`, `ip1db_dbm`, `vce_in_peak_v`, `vcb_cas_peak_v`, `vce_in_min_v`, `vbcas_v` |
+| `compress.tcl` | `compress.table` | `op1db_dbm`, `ip1db_dbm`, `vce_in_peak_v`, `vcb_cas_peak_v`, `vce_in_min_v`, `vbcas_v`, `icc_1db_ma` |
 
 `spectrum.tcl` is the library that the first two share:
 `spectrum::read FILE ?POINTS? ?RECORD?` (defaults 2048 and 100e-9),
 `spectrum::amplitude SPEC VECTOR BIN` (peak volts), `spectrum::dbm AMPLITUDE` and
-`spectrum::tone_dbm SPEC VECTOR BIN` (P = A²/(2·50 Ω), in dBm). It also holds
+`spectrum::tone_dbm SPEC VECTOR BIN` (P = A²/(2·50 Ω), in dBm), its inverse
+`spectrum::volts DBM`, and `spectrum::gain_db SPEC BIN` (vector `out` against
+the power available from vector `emf`, as the gain definition below). It also holds
 `spectrum::phasor SPEC VECTOR BIN` and `spectrum::from_samples SAMPLES SPECTRUM`,
 which the model fit and the model's testbenches use (see the sections below).
 
