@@ -26,5 +26,13 @@ xq17 COL VB E VSS npn13G2 Nx=1
 xq18 COL VB E VSS npn13G2 Nx=1
 xq19 COL VB E VSS npn13G2 Nx=1
 xq20 COL VB E VSS npn13G2 Nx=1
+xq21 COL VB E VSS npn13G2 Nx=1
+xq22 COL VB E VSS npn13G2 Nx=1
+xq23 COL VB E VSS npn13G2 Nx=1
+xq24 COL VB E VSS npn13G2 Nx=1
+xq25 COL VB E VSS npn13G2 Nx=1
+xq26 COL VB E VSS npn13G2 Nx=1
+xq27 COL VB E VSS npn13G2 Nx=1
+xq28 COL VB E VSS npn13G2 Nx=1
 
 .ends cascode

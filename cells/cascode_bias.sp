@@ -1,17 +1,49 @@
-* Cascode base bias and enable
+* Cascode base regulator and enable
 
 .subckt cascode_bias VB ENB EN VCC VSS
 
-* divider
-* 68 ohm over 305 ohm puts VB near 0.82 VCC with 55 ohm Thevenin and 4.5 mA.
-* Near the 1 dB point the collector swings below VB and the cascode's
-* base-collector junctions draw current from VB at every corner, most at tt.
-* This divider holds the sag to 19 mV there, where 0.22 k gave 47 mV.
-xrt VCC VB VSS rppd w=16u l=3.86u
-xrbot VB FOOT VSS rppd w=16u l=18.56u
+* feed resistor
+* 0.23 kOhm sets about 1.3 mA at tt, which covers the current that the
+* cascode bases draw at the 1 dB point. Its 3 um width carries 3.6 mA, enough
+* for the surge while VB charges at power-up.
+xrf VCC VB VSS rppd w=3u l=2.35u
+
+* shunt devices
+* Two units keep each near 0.6 mA at rest, with room to sink reversed base
+* current under avalanche.
+xqs1 VB DRIVE FOOT VSS npn13G2 Nx=1
+xqs2 VB DRIVE FOOT VSS npn13G2 Nx=1
+
+* compensation
+* The base-to-VB capacitor opens a fast path round the shunt devices alone,
+* which splits the poles. 15 x 15 um (about 0.34 pF) gives about 70 deg at tt.
+xcm DRIVE VB cap_cmim w=15u l=15u
+
+* VB sense divider
+* The tap at 0.74 VB meets the reference tap when VB is 0.834 VCC, the
+* setpoint of the old divider. About 30 uA each.
+xr1 VB SENSE VSS rppd w=1u l=47.75u
+xr2 SENSE FOOT VSS rppd w=1u l=140u
+
+* VCC reference divider
+* A tap at 0.62 VCC leaves the tail 0.2 V at ss_cold and keeps the
+* reference device out of saturation at ss_hot.
+xr3 VCC REF VSS rppd w=1u l=88u
+xr4 REF FOOT VSS rppd w=1u l=143u
+
+* error amplifier
+* The 9.6 k tail gives about 35 uA at tt. The load returns to VB rather
+* than VCC because its current then follows the tail's over temperature,
+* which holds the pair's imbalance, and so VB, within 12 mV of the old
+* divider at every corner.
+xqa VCC SENSE TAIL VSS npn13G2 Nx=1
+xqb DRIVE REF TAIL VSS npn13G2 Nx=1
+xrt TAIL FOOT VSS rppd w=0.5u l=18u
+xrl VB DRIVE VSS rppd w=0.5u l=59u
 
 * foot switch
-* Four units share the divider current. One unit, at twice ikf, left 27 mV of sag.
+* Four units keep the saturated foot within a few mV while it returns
+* the whole regulator current.
 xqft FOOT ENS VSS VSS npn13G2 Nx=4
 xrft EN ENS VSS rppd w=0.5u l=60u
 
