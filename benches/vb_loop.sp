@@ -26,8 +26,11 @@ save xcore.vb
 op
 
 * impedance at VB with the loop closed, then nulled
+* The test current is 1 A, so the voltage at VB reads in ohms.
 ac dec 100 1meg 20g
 let zclosed = v(xcore.vb)
+meas ac zvb_2g_ohm find vm(xcore.vb) at=2e9
+meas ac zvb_4g_ohm find vm(xcore.vb) at=4e9
 alter cnull c=1
 ac dec 100 1meg 20g
 let znull = v(xcore.vb)

@@ -2,10 +2,11 @@
 
 .subckt cascode E COL VB VSS
 
-* 20 units at about 0.8 mA each at rest
-* At the 1 dB point they average about 1.5 mA, two thirds of ikf, and their
-* base-collector junctions conduct at the collector's trough. More units add
-* junction area and raise the sag of VB (56.6 mV with 30 units at tt).
+* 28 units at about 0.6 mA each at rest
+* At the 1 dB point a unit peaks at 2.8 mA at tt and 3.0 mA at ff_cold, under
+* the kit's ICMAX of 3.5 mA, where 20 units reached 4.4 mA. The base-collector
+* junctions conduct at the collector's trough and draw up to 0.3 mA from VB
+* there, which the shunt regulator in cascode_bias sources.
 xq1 COL VB E VSS npn13G2 Nx=1
 xq2 COL VB E VSS npn13G2 Nx=1
 xq3 COL VB E VSS npn13G2 Nx=1
