@@ -2,8 +2,14 @@
 
 source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 
+# Columns of the table. The bench writes the branch and cascode currents
+# after the base columns; the fit and the plots read the base columns alone.
+set compress_base_columns {pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma}
+set compress_current_columns {icol_ma icas_unit_peak_ma ia_ma ia_unit_peak_ma ib_ma icore_ma}
+
 proc read_table {path} {
-    set columns {pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma}
+    set columns $::compress_base_columns
+    set full [concat $columns $::compress_current_columns]
     set where "table $path"
     if {![file exists $path]} {
         error "$where: missing"
@@ -22,8 +28,11 @@ proc read_table {path} {
             continue
         }
         if {$header eq ""} {
-            if {$words ne $columns} {
-                error "$where: line $lineno: header is \"$line\", want \"$columns\""
+            if {$words eq $full} {
+                set columns $full
+            } elseif {$words ne $columns} {
+                error "$where: line $lineno: header is \"$line\", want \"$columns\"\
+                    or \"$full\""
             }
             set header $words
             continue
@@ -88,7 +97,8 @@ proc one_db_point {rows} {
 
 proc main {argv} {
     set rows [read_table [spectrum::input_path $argv compress.table]]
-    lassign [one_db_point $rows] pin pout vce_min vce_peak vcb_peak vbcas icc
+    lassign [one_db_point $rows] pin pout vce_min vce_peak vcb_peak vbcas icc \
+        icol icas_peak ia ia_peak ib icore
     puts [format "op1db_dbm = %.4f" $pout]
     puts [format "ip1db_dbm = %.4f" $pin]
     puts [format "vce_in_peak_v = %.4f" $vce_peak]
@@ -97,6 +107,17 @@ proc main {argv} {
     puts [format "vbcas_v = %.4f" $vbcas]
     puts [format "vbcas_sag_v = %.4f" [expr {[lindex $rows 0 5] - $vbcas}]]
     puts [format "icc_1db_ma = %.4f" $icc]
+
+    # current figures, where the table has them
+    if {[llength [lindex $rows 0]] == 7} {
+        return
+    }
+    puts [format "icol_1db_ma = %.4f" $icol]
+    puts [format "icas_unit_peak_ma = %.4f" $icas_peak]
+    puts [format "ia_1db_ma = %.4f" $ia]
+    puts [format "ia_unit_peak_ma = %.4f" $ia_peak]
+    puts [format "ib_1db_ma = %.4f" $ib]
+    puts [format "icore_1db_ma = %.4f" $icore]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

@@ -2,7 +2,8 @@
 
 source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 
-# Return a dict of im3_dbc, oip3_dbm and pout_tone_dbm for one spectrum.
+# Return a dict of im3_dbc, oip3_dbm, pout_tone_dbm and both products' IM3
+# (im3_lower_dbc, im3_upper_dbc) for one spectrum.
 # centre is the carrier's bin on the 10 MHz grid. Sweeps that set no level
 # use this directly.
 proc twotone_products {spec {centre 200}} {
@@ -20,7 +21,8 @@ proc twotone_products {spec {centre 200}} {
         set ptone $p_hi
     }
     return [dict create im3_dbc $im3 oip3_dbm [expr {$ptone - $im3 / 2.0}] \
-        pout_tone_dbm [expr {min($p_lo, $p_hi)}]]
+        pout_tone_dbm [expr {min($p_lo, $p_hi)}] \
+        im3_lower_dbc $im3_lo im3_upper_dbc $im3_hi]
 }
 
 # The same, after checking that both output tones are within 0.2 dB of
@@ -41,7 +43,7 @@ proc twotone_figures {path {centre 200} {target_dbm -3.0}} {
 
 proc main {argv} {
     set figures [twotone_figures [spectrum::input_path $argv twotone.spectrum]]
-    foreach name {im3_dbc oip3_dbm pout_tone_dbm} {
+    foreach name {im3_dbc oip3_dbm pout_tone_dbm im3_lower_dbc im3_upper_dbc} {
         puts [format "%s = %.4f" $name [dict get $figures $name]]
     }
 }

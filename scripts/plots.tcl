@@ -113,8 +113,13 @@ proc plots::read_sparam {path} {
     return $result
 }
 
+# The bench's tables carry six current columns after the seven read here.
 proc plots::read_compress {path} {
-    set rows [read_table $path {pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma}]
+    set base {pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma}
+    set currents {icol_ma icas_unit_peak_ma ia_ma ia_unit_peak_ma ib_ma icore_ma}
+    if {[catch {read_table $path [concat $base $currents]} rows]} {
+        set rows [read_table $path $base]
+    }
     if {[llength $rows] < 4} {
         error "$path: [llength $rows] rows, at least 4 are needed"
     }

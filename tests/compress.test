@@ -34,6 +34,16 @@ test compress-1.4 {soft limiter: supply current interpolated at the 1 dB point} 
     near [figure $r icc_1db_ma] [expr {20.0 + 0.1 * $u}] 2e-3
 } -result ok
 
+test compress-1.5 {soft limiter: branch and cascode currents interpolated at the 1 dB point} -body {
+    set r [run_meas compress.tcl [file join $cases compress_softlimit.table]]
+    list [near [figure $r icol_1db_ma] [expr {15.0 + 0.3 * $u}] 5e-3] \
+         [near [figure $r icas_unit_peak_ma] [expr {0.8 + 0.06 * $u}] 2e-3] \
+         [near [figure $r ia_1db_ma] [expr {14.0 + 0.25 * $u}] 2e-3] \
+         [near [figure $r ia_unit_peak_ma] [expr {0.9 + 0.05 * $u}] 2e-3] \
+         [near [figure $r ib_1db_ma] [expr {1.0 + 0.02 * $u}] 2e-3] \
+         [near [figure $r icore_1db_ma] [expr {2.0 + 0.004 * $u}] 2e-3]
+} -result {ok ok ok ok ok ok}
+
 test compress-2.1 {a sweep that never compresses by 1 dB fails} -body {
     failure [run_meas compress.tcl [file join $cases compress_never.table]]
 } -match glob -result {failed: compress: the sweep never reaches 1 dB*}
@@ -57,6 +67,11 @@ test compress-2.5 {a table without the header fails} -body {
 test compress-2.6 {a table without the supply current column fails} -body {
     failure [run_meas compress.tcl [file join $cases compress_no_icc.table]]
 } -match glob -result {failed: compress: *header is*want*icc_ma*}
+
+test compress-2.7 {a table of the base columns alone gives no current figures} -body {
+    set r [run_meas compress.tcl [file join $cases compress_base.table]]
+    list [near [figure $r op1db_dbm] $op1db 0.05] [catch {figure $r icas_unit_peak_ma}]
+} -result {ok 1}
 
 test compress-3.1 {reads compress.table in SIGNOFF_DIR} -setup {
     set dir [scratch_dir]

@@ -32,6 +32,13 @@ test twotone-2.2 {upper product worse: reported against the 2.01 GHz tone} -body
          [near [figure $r pout_tone_dbm] -3.1 0.001]
 } -result {ok ok ok}
 
+test twotone-2.4 {both products printed in either order} -body {
+    set lower [run_meas twotone.tcl [file join $cases twotone_lower_worse.spectrum]]
+    set upper [run_meas twotone.tcl [file join $cases twotone_upper_worse.spectrum]]
+    list [near [figure $lower im3_lower_dbc] -45.0 0.001] [near [figure $lower im3_upper_dbc] -52.0 0.001] \
+         [near [figure $upper im3_lower_dbc] -52.0 0.001] [near [figure $upper im3_upper_dbc] -45.0 0.001]
+} -result {ok ok ok ok}
+
 test twotone-2.3 {another carrier and level: bins and target follow the arguments} -body {
     source [file join $::root meas twotone.tcl]
     set f [twotone_figures [file join $cases twotone_1g8_lower_worse.spectrum] 180 0.0]

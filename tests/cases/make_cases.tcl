@@ -101,15 +101,18 @@ std $dir/gain_x2.spectrum [list out [dict create 200 0.4] emf [dict create 200 $
 # linear in pin.
 proc limiter_table {path psat pins} {
     set fh [open $path w]
-    puts $fh "pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma"
+    puts $fh "pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma\
+        icol_ma icas_unit_peak_ma ia_ma ia_unit_peak_ma ib_ma icore_ma"
     set g [expr {pow(10, 1.9)}]
     foreach pin $pins {
         set p [expr {pow(10, $pin / 10.0)}]
         set pout [expr {10 * log10($g * $p / (1 + $g * $p / $psat))}]
         set u [expr {$pin + 40}]
-        puts $fh [format "%.3f %.6f %.6f %.6f %.6f %.6f %.6f" $pin $pout \
-            [expr {0.6 - 0.005 * $u}] [expr {0.8 + 0.01 * $u}] \
-            [expr {1.0 + 0.02 * $u}] [expr {1.45 - 0.001 * $u}] [expr {20.0 + 0.1 * $u}]]
+        puts $fh [format "%.3f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f" \
+            $pin $pout [expr {0.6 - 0.005 * $u}] [expr {0.8 + 0.01 * $u}] \
+            [expr {1.0 + 0.02 * $u}] [expr {1.45 - 0.001 * $u}] [expr {20.0 + 0.1 * $u}] \
+            [expr {15.0 + 0.3 * $u}] [expr {0.8 + 0.06 * $u}] [expr {14.0 + 0.25 * $u}] \
+            [expr {0.9 + 0.05 * $u}] [expr {1.0 + 0.02 * $u}] [expr {2.0 + 0.004 * $u}]]
     }
     close $fh
 }
@@ -126,6 +129,16 @@ close $fh
 lset lines 20 "-21.000 -2.0 0.505 x 1.38 1.431 21.9"
 set fh [open $dir/compress_garbled.table w]
 puts $fh [join $lines \n]
+close $fh
+
+# a table of the base columns alone, as the fit and the plots accept
+set fh [open $dir/compress_softlimit.table r]
+set lines [split [read -nonewline $fh] \n]
+close $fh
+set fh [open $dir/compress_base.table w]
+foreach line $lines {
+    puts $fh [join [lrange [regexp -all -inline {\S+} $line] 0 6] " "]
+}
 close $fh
 
 # a table without the supply current column
