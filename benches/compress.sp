@@ -112,6 +112,9 @@ end
 * The gain 50 ns after the drive returns is compared with the first step's,
 * at the same drive.
 meas tran od_vcb max vcb from=1051n to=1100n
+let vce_cas = v(col) - v(xcore.e)
+meas tran od_vce max vce_cas from=1051n to=1100n
+meas tran od_vcemax_1db max vce_cas from=30n to=1050n
 meas tran od_icolmax max vmcol#branch from=1051n to=1100n
 meas tran od_vb avg xcore.vb from=1080n to=1100n
 meas tran ss_ci integ vcos from=30n to=50n
@@ -125,6 +128,8 @@ let recovery_db = abs(gain_after - gain_before)
 let vb_overdrive_shift_v = od_vb - ss_vb
 let icas_unit_overdrive_ma = od_icolmax/ncas*1e3
 echo "vcb_overdrive_v = $&od_vcb"
+echo "vce_cas_overdrive_v = $&od_vce"
+echo "vce_cas_sweep_peak_v = $&od_vcemax_1db"
 echo "recovery_db = $&recovery_db"
 echo "vb_overdrive_shift_v = $&vb_overdrive_shift_v"
 echo "icas_unit_overdrive_peak_ma = $&icas_unit_overdrive_ma"
