@@ -5,7 +5,7 @@ CONFIG := signoff/alotone.toml
 CORE_CONFIG := signoff/alotone_core.toml
 BENCHES := function startup sparam stability compress twotone reference quiescent disable bias_z bias_loop
 
-.PHONY: tt test check table ground-sweep bias-ratio crossings layout layout-png model-test model-sweeps model-coeffs plots clean
+.PHONY: tt test check check-run table ground-sweep bias-ratio crossings layout layout-png model-test model-sweeps model-coeffs plots clean
 
 # every bench at the typical corner
 tt:
@@ -19,10 +19,15 @@ test:
 	tclsh tests/all.tcl
 
 # tests, then the whole sign-off of the drawn core and of the amplifier
-# Both configurations run even when the first fails, so that one log holds both verdicts.
-check: test model-test
+# GNU time records the wall and CPU seconds of the whole check for the README.
+check:
 	@mkdir -p build/signoff
 	@git describe --always --dirty=" with uncommitted changes" > build/signoff/check.commit
+	@rm -f build/signoff/check.time
+	@/usr/bin/time -f "%e %U %S" -o build/signoff/check.time $(MAKE) --no-print-directory check-run
+
+# Both configurations run even when the first fails, so that one log holds both verdicts.
+check-run: test model-test
 	@status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
