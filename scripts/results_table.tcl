@@ -194,6 +194,59 @@ proc results_table {folder tables pending} {
     return [list [dict get $report verdict] $table $values $report]
 }
 
+# The value of a row at tt
+proc tt_value {values row} {
+    if {[dict exists $values $row]} {
+        foreach entry [dict get $values $row] {
+            lassign $entry where value
+            if {$where eq "tt"} {
+                return $value
+            }
+        }
+    }
+    error "no value of row $row at tt"
+}
+
+# A figure that a bench's post script printed at tt in a sign-off run
+proc post_figure {folder bench name} {
+    set path [file join $folder spec $bench tt post.log]
+    set found [regexp -all -inline -line "^$name = (\\S+)\$" [read_file $path]]
+    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+        error "$path: no single figure $name"
+    }
+    return [lindex $found 1]
+}
+
+# Wall and CPU time of make check, as GNU time wrote them
+proc check_time {folder} {
+    set path [file join $folder check.time]
+    set last [lindex [split [string trim [read_file $path]] \n] end]
+    if {![regexp {^([0-9.]+) ([0-9.]+) ([0-9.]+)$} $last -> wall user system]} {
+        error "$path: unparsed line \"$last\""
+    }
+    return [list $wall [expr {$user + $system}]]
+}
+
+proc key_figures {folder values core_figures check_folder} {
+    set power [tt_value $values quiescent_power]
+    set oip3 [tt_value $values oip3_stretch]
+    set merit [expr {$oip3 - 10.0 * log10($power)}]
+    set lower [post_figure $folder twotone im3_lower_dbc]
+    set upper [post_figure $folder twotone im3_upper_dbc]
+    lassign [check_time $check_folder] wall cpu
+    set rows [list "| Figure | Value |" "|---|---|" \
+        "| Quiescent power | [format %.2f $power] mW |" \
+        "| OIP3 | [format %+.2f $oip3] dBm |" \
+        "| OIP3 over quiescent power | [format %.1f $merit] dB |" \
+        "| IM3, lower product (1.97 GHz) | [format %.2f $lower] dBc |" \
+        "| IM3, upper product (2.03 GHz) | [format %.2f $upper] dBc |" \
+        "| Core area | [format %.0f [dict get $core_figures alotone_core.area_um2]] um2 |" \
+        "| Core wiring capacitance | [format %.0f [dict get $core_figures alotone_core.wiring_fF]] fF |" \
+        "| make check, wall time | [format %.1f [expr {$wall / 60.0}]] min |" \
+        "| make check, CPU time | [format %.1f [expr {$cpu / 60.0}]] CPU-minutes |"]
+    return $rows
+}
+
 proc main {argv} {
     if {[llength $argv] < 3} {
         error "usage: tclsh scripts/results_table.tcl RUN CORE_RUN SCHEMATIC_RUNS ?FILE ...?"
@@ -245,6 +298,9 @@ proc main {argv} {
         lappend side "| $label | [format %.2f $schematic] $unit | [format %.2f $extracted] $unit |"
     }
 
+    # key figures at tt: power, OIP3 over power, both IM3 products, core, CPU
+    set key [key_figures $folder $values $figures [file dirname $folder]]
+
     # name the commit that make check ran, not the one checked out now
     set commit [string trim [read_file [file join [file dirname $folder] check.commit]]]
     set block [join [list \
@@ -255,7 +311,9 @@ proc main {argv} {
         "" [join $core_table \n] "" \
         "The same figures at tt on the schematic (`signoff sim signoff/alotone.toml BENCH --corner tt --schematic`)\
             and on the extracted core (the run above):" \
-        "" [join $side \n]] \n]
+        "" [join $side \n] "" \
+        "Key figures at tt from the same runs, and the cost of the whole \`make check\`:" \
+        "" [join $key \n]] \n]
 
     if {[llength $files] == 0} {
         puts $block
