@@ -457,6 +457,11 @@ foreach {x y} $emitters {
     label xbra_e[incr unit] c m2
 }
 
+# label the high-current nets that the current-density check follows
+pinlabel E m1 [expr {$xa0 + 10}] [expr {$ya1 + 5.0}] [expr {$xa0 + 11}] [expr {$ya1 + 5.8}]
+pinlabel VB m1 [expr {$xvb - 0.5}] [expr {$yc - 5.0}] [expr {$xvb + 0.5}] [expr {$yc - 4.0}]
+pinlabel xbrb_eb m6 [expr {$xm - 1.0}] [expr {$ya1 + 3.0}] [expr {$xm + 1.0}] [expr {$ya1 + 4.0}]
+
 # write the GDS
 # Magic renames the top cell after a path in gds write, so it writes from the folder.
 select top cell
