@@ -902,6 +902,10 @@ def report(rows, contact_ratio, violations):
             row["ratio"]))
     print("%-10s %-6s %9s  %-30s  %-28s  %-24s %7.3f" % ("contacts", "", "", "", "", "", contact_ratio))
     print("")
+    for row in rows:
+        print("net %s: wire ratio %.4f, cut ratio %.4f" % (
+            row["name"], row["wire"]["ratio"], row["cuts"]["ratio"] if row["cuts"] else 0.0))
+    print("")
     for net, text, ratio in sorted(violations, key=lambda v: -v[2]):
         print("over: %-10s %s (ratio %.3f)" % (net, text, ratio))
     if violations:
