@@ -84,4 +84,30 @@ Bias B's reference ballast rr has 0.66 Ω of wiring: 0.13 Ω in the two emitter 
 
 ## Current density
 
-The cascode divider draws 4.5 mA from VCC through VB to the foot switch. That current runs on 0.5 µm Metal3 drops and Metal4 trunks and through single 0.7 µm via stacks at each pin. These paths have not been checked against the kit's electromigration rules, and they must be widened or checked before the core goes into a product.
+The wires and vias of the high-current nets are checked against the kit's DC limits (SG13G2 Process Specification, Section 2.15, 11 years at 105 °C) by the bench `density` (`layout/density.tcl`), whose row `current_density` must report no violation at every corner. The bench simulates the compress sweep on the extracted core, takes the DC currents at the output 1 dB point (`icol_ma`, `ia_ma`, `ib_ma` and `icore_ma` of `compress.table`), and runs `layout/density.py` on `build/layout/alotone_core.gds`. You can run the geometry alone on a currents file of `name = value` lines:
+
+```
+$PYTHON_EXE layout/density.py --gds build/layout/alotone_core.gds --currents currents.txt
+```
+
+The check finds every net by its label (`COL`, `E`, `VSS`, `VCC`, `VB`, `xbrb_eb` and `xbra_e1` to `xbra_e24`) and every device from the instances in the GDS. A cascode unit is an npn13G2 with its emitter on E and its collector on COL, a branch A unit has its collector on E and its emitter on an `xbra_e` net, and a branch B unit has its collector on E and its emitter on `xbrb_eb`. Each net's metal is cut into horizontal bands, meshed, and solved for the currents that enter at the device terminals and the port labels, with the sheet and via resistances given above (Metal1 0.110 Ω/sq). The current through each wire is judged at its chord across the current, and each via cluster's current is divided by its cuts. Current is shared equally among the units of a branch and of the cascode.
+
+VCC and the VB source path (VB, and the foot net one resistor below it) carry the core's supply current `icore_ma` from their feed to each load in turn, unless the resistor's body at 2 V allows less, so every piece of them is judged at that current. The beta helpers' collectors on VCC carry only base currents and are not judged. The contacts of every resistor head on a judged net are checked at 0.3 mA a contact.
+
+The figures below are from `signoff sim signoff/alotone.toml density --corner tt` on commit 9b01e54. The other corners were not run. The layout breaks the limits in 70 places, as found in the design review (R20 and R21).
+
+| Net | Current at tt (mA) | Narrowest carrying metal | Worst cut cluster | Worst ratio |
+|---|---|---|---|---|
+| COL | 29.19 | Metal3 2.0 µm (12.9 mA) | Via2, 1332 cuts | 3.23 |
+| E | 29.51 | Metal3 0.5 µm strap between the rows (12.1 mA) | Via2, 4 cuts (12.1 mA) | 12.09 |
+| xbrb_eb | 5.32 | TopMetal1 6.0 µm (2.1 mA) | Via1, 18 cuts (5.3 mA) | 0.74 |
+| xbra_e1 to xbra_e24 | 1.01 each | Metal2 1.4 µm | Via1, 5 cuts | 0.50 |
+| VSS | 34.38 | Metal4 0.5 µm trunk from the foot switch (4.9 mA) | Via3, 4 cuts (4.9 mA) | 4.88 |
+| VCC | 4.88 | Metal4 0.5 µm trunk (4.9 mA) | Via2, 4 cuts (4.9 mA) | 4.88 |
+| VB | 4.88 | Metal2 0.24 µm strap below rt (4.9 mA) | Via3, 4 cuts (4.9 mA) | 8.13 |
+| VB foot | 4.88 | Metal2 0.24 µm strap below rbot (4.9 mA) | Via3, 4 cuts (4.9 mA) | 8.32 |
+| Resistor contacts | | | | 0.81 |
+
+The worst violations are the strap between branch A's rows, the 0.24 µm Metal2 straps and 0.5 µm trunks of the divider path, the Metal1 collector bar of the Nx = 4 foot switch (3.7 mA on 0.44 µm), the cascode drops and the COL bus. The check takes about 8 s for the geometry.
+
+The planted fault `tests/cases/fault_layout_narrow_strap.patch` draws one branch A emitter link at 0.2 µm. With it applied, `make layout` and `signoff run signoff/alotone_core.toml` still pass DRC, LVS and extraction, and the check reports that link at a ratio of 1.81 for an `ia_ma` of 26 mA (one more violation than without it).
