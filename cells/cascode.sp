@@ -2,10 +2,8 @@
 
 .subckt cascode E COL VB VSS
 
-* 20 units at about 0.8 mA each at rest
-* At the 1 dB point they average about 1.5 mA, two thirds of ikf, and their
-* base-collector junctions conduct at the collector's trough. More units add
-* junction area and raise the sag of VB (56.6 mV with 30 units at tt).
+* 28 units so that no unit's peak collector current at the 1 dB point reaches
+* the kit's ICMAX of 3.5 mA at any corner
 xq1 COL VB E VSS npn13G2 Nx=1
 xq2 COL VB E VSS npn13G2 Nx=1
 xq3 COL VB E VSS npn13G2 Nx=1
@@ -26,5 +24,13 @@ xq17 COL VB E VSS npn13G2 Nx=1
 xq18 COL VB E VSS npn13G2 Nx=1
 xq19 COL VB E VSS npn13G2 Nx=1
 xq20 COL VB E VSS npn13G2 Nx=1
+xq21 COL VB E VSS npn13G2 Nx=1
+xq22 COL VB E VSS npn13G2 Nx=1
+xq23 COL VB E VSS npn13G2 Nx=1
+xq24 COL VB E VSS npn13G2 Nx=1
+xq25 COL VB E VSS npn13G2 Nx=1
+xq26 COL VB E VSS npn13G2 Nx=1
+xq27 COL VB E VSS npn13G2 Nx=1
+xq28 COL VB E VSS npn13G2 Nx=1
 
 .ends cascode

@@ -35,6 +35,13 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent $x $y
 }
 
+# Substrate tie bar: p+ Activ with contacts under Metal1
+proc ptap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
 # pins and channel trunks
 set pins {}
 proc pin {net x y} {
@@ -116,6 +123,7 @@ proc resrow {type w l n x ytop net1 net2} {
     set xs [expr {$x + $hw}]
     for {set i 0} {$i < $n} {incr i} {
         place $cell [expr {$xs + $i * $pitch}] $y
+        lappend ::guards [expr {$xs + $i * $pitch}] [expr {$y - $hh}]
     }
     # join neighbours bottom to bottom, then top to top
     for {set i 0} {$i < $n - 1} {incr i} {
@@ -170,7 +178,12 @@ set ya1 142.0
 set xb0 290.0
 set pitchB 8.0
 set xm [expr {$xb0 + 7.5 * $pitchB}]
-set yc [expr {$ya1 + 13.0}]
+set cascode_units 28
+set pitchC 7.2
+set xc0 70.0
+set xcl [expr {$xc0 + ($cascode_units - 1) * $pitchC}]
+set yc [expr {$ya1 + 16.0}]
+set xvb 63.5
 set xref [expr {$xa0 + 6 * $pitchA}]
 
 # place the device row of the cascode bias and both bias cells
@@ -186,6 +199,10 @@ npn $cellA $x [expr {$rowtop - 3.8}] ENB ENI VSS
 set x [expr {$x + 5.0}]
 set x [resrow rppd 0.5 20 9 $x $rowtop EN ENI]
 set x [resrow rppd 0.5 19 2 $x $rowtop VCC ENB]
+
+# keep room for the VB shunt regulator
+set xregulator $x
+set x [expr {$x + 62.0}]
 
 set x [expr {$x + 4.5}]
 npn $cellA $x [expr {$rowtop - 3.8}] IREFA IREFA RC_A
@@ -221,6 +238,18 @@ set x [expr {$x + 3.0}]
 npn $cellA $x [expr {$rowtop - 3.8}] IREFB ENBC_B VSS
 set x [expr {$x + 5.0}]
 set x [resrow rppd 0.5 20 2 $x $rowtop ENB ENBC_B]
+set xrowend $x
+
+# ring the device row with ptap
+ptap 1.2 3.4 [expr {$xrowend + 2.0}] 4.2
+ptap 1.2 31.8 [expr {$xrowend + 2.0}] 32.6
+ptap 1.2 3.4 2.0 32.6
+ptap [expr {$xrowend + 1.2}] 3.4 [expr {$xrowend + 2.0}] 32.6
+
+# tie every resistor guard ring to the bottom bar
+foreach {x y} $guards {
+    rect m1 [expr {$x - 0.3}] 4.0 [expr {$x + 0.3}] [expr {$y + 0.2}]
+}
 
 # place the input, trap and bias capacitors above the channel
 set ycap [expr {$capbase + 15.6}]
@@ -266,29 +295,49 @@ foreach y [list $ya0 $ya1] {
         rect m2 [expr {$x + 4.2}] [expr {$y - 9.2}] [expr {$x + 7.8}] [expr {$y - 2.75}]
         stack 2 4 [expr {$x + 4.3}] [expr {$y - 9.1}] [expr {$x + 7.7}] [expr {$y - 6.0}]
 
+        # tie the ballast guard ring to its grounded foot
+        rect m1 [expr {$x + 4.24}] [expr {$y - 3.76}] [expr {$x + 7.76}] [expr {$y - 3.5}]
+        rect via1 [expr {$x + 4.7}] [expr {$y - 3.74}] [expr {$x + 7.3}] [expr {$y - 3.52}]
+
         if {$col == 6} {
             rect m1 [expr {$x - 1.05}] [expr {$y + 1.0}] [expr {$x - 0.35}] [expr {$y + 2.7}]
             pin1 RC_A [expr {$x - 0.7}] [expr {$y + 2.35}]
             rect m1 [expr {$x + 0.35}] [expr {$y - 2.7}] [expr {$x + 1.05}] [expr {$y - 1.0}]
             pin1 BR_A [expr {$x + 0.7}] [expr {$y - 2.35}]
         } else {
-            rect m1 [expr {$x - 0.35}] [expr {$y + 1.0}] [expr {$x + 0.35}] [expr {$y + 4.5}]
+            rect m1 [expr {$x - 0.925}] [expr {$y + 1.0}] [expr {$x + 0.925}] [expr {$y + 4.5}]
             rect m1 [expr {$x - 0.35}] [expr {$y - 4.4}] [expr {$x + 0.35}] [expr {$y - 1.0}]
             lappend emitters $x $y
         }
     }
 
     # draw the row's collector, base and ground buses
-    rect m1 [expr {$xa0 - 7.4}] [expr {$y + 4.4}] $xaend [expr {$y + 6.4}]
-    rect via1 [expr {$xa0 - 7.4}] [expr {$y + 4.4}] $xaend [expr {$y + 6.4}]
-    stack 1 3 [expr {$xa0 - 7.35}] [expr {$y + 5.05}] [expr {$xa0 - 6.65}] [expr {$y + 5.75}]
+    rect m1 [expr {$xa0 - 4.2}] [expr {$y + 4.4}] [expr {$xaend + 2.0}] [expr {$y + 6.4}]
+    rect via1 [expr {$xa0 - 4.2}] [expr {$y + 4.4}] [expr {$xaend + 2.0}] [expr {$y + 6.4}]
     rect m1 [expr {$xa0 - 5.45}] [expr {$y - 4.9}] $xaend [expr {$y - 4.3}]
     pin1 BA [expr {$xa0 - 5.0}] [expr {$y - 4.6}]
     stack 4 7 [expr {$xa0 + 3.5}] [expr {$y - 9.8}] [expr {$gpx1 + 36}] [expr {$y - 5.8}]
 }
 
-# join the collector buses of both rows
-rect m3 [expr {$xa0 - 7.25}] [expr {$ya0 + 5.4}] [expr {$xa0 - 6.75}] [expr {$ya1 + 5.4}]
+# join both rows to the cascode in every column gap
+# Each lane carries the units on either side, so no bus carries a whole row.
+for {set col -1} {$col < 13} {incr col} {
+    set lx [expr {$xa0 + $col * $pitchA + 8.0}]
+    rect m3 $lx [expr {$ya0 + 4.4}] [expr {$lx + 2.0}] $yc
+    rect via2 [expr {$lx + 0.1}] [expr {$ya0 + 4.5}] [expr {$lx + 1.9}] [expr {$ya0 + 6.3}]
+    rect via2 [expr {$lx + 0.1}] [expr {$ya1 + 4.5}] [expr {$lx + 1.9}] [expr {$ya1 + 6.3}]
+    rect via3 $lx [expr {$ya1 + 4.4}] [expr {$lx + 2.0}] $yc
+}
+
+# ring branch A with ptap and tie the bottom bar to every ballast foot
+ptap [expr {$xa0 - 7.0}] [expr {$ya0 - 12.4}] [expr {$xaend + 3.8}] [expr {$ya0 - 11.6}]
+ptap [expr {$xa0 - 7.0}] [expr {$ya0 - 12.4}] [expr {$xa0 - 6.2}] [expr {$yc - 7.8}]
+ptap [expr {$xaend + 3.0}] [expr {$ya0 - 12.4}] [expr {$xaend + 3.8}] [expr {$ya1 + 3.6}]
+for {set col 0} {$col < 13} {incr col} {
+    set x [expr {$xa0 + $col * $pitchA}]
+    rect m2 [expr {$x + 4.6}] [expr {$ya0 - 12.4}] [expr {$x + 7.4}] [expr {$ya0 - 9.0}]
+    rect via1 [expr {$x + 4.8}] [expr {$ya0 - 12.3}] [expr {$x + 7.2}] [expr {$ya0 - 11.7}]
+}
 
 # draw the ground point and the ground riser from the channel
 rect m7 [expr {$xa0 + 3.44}] [expr {$ya0 - 9.86}] [expr {$gpx1 + 38}] [expr {$ya1 - 5.74}]
@@ -307,6 +356,8 @@ rect m2 [expr {$xrb - $rbm}] [expr {$yrb + 1.8}] [expr {$xrb + $rbm}] [expr {$ya
 stack 2 6 [expr {$xrb - $rbs}] [expr {$ya1 - 2.1}] [expr {$xrb + $rbs}] [expr {$ya1 + 3.0}]
 rect m2 [expr {$xrb - $rbm}] [expr {$yrb - 9.8}] [expr {$xrb + $rbm}] [expr {$yrb - 1.8}]
 stack 2 7 [expr {$xrb - $rbs}] [expr {$yrb - 9.8}] [expr {$xrb + $rbs}] [expr {$yrb - 3.3}]
+rect m1 [expr {$xrb - 4.545}] [expr {$yrb - 2.795}] [expr {$xrb + 4.545}] [expr {$yrb - 2.535}]
+rect via1 [expr {$xrb - 3.2}] [expr {$yrb - 2.775}] [expr {$xrb + 3.2}] [expr {$yrb - 2.555}]
 
 # draw branch B with bias B's reference pair in its centre
 set xbend [expr {$xb0 + 15 * $pitchB + 4.0}]
@@ -347,6 +398,17 @@ rect via2 [expr {$xm - 1.0}] [expr {$yrr + 1.8}] [expr {$xm + 1.0}] [expr {$ya1 
 rect m2 [expr {$xm - 1.3}] [expr {$yrr - 12.0}] [expr {$xm + 1.3}] [expr {$yrr - 1.8}]
 stack 2 7 [expr {$xm - 4.5}] [expr {$yrr - 12.0}] [expr {$xm + 4.5}] [expr {$yrr - 4.5}]
 rect m7 [expr {$gpx2 - 4.5}] [expr {$ya1 - 28.0}] [expr {$xm + 4.5}] [expr {$ya1 - 13.5}]
+rect m1 [expr {$xm - 1.225}] [expr {$yrr - 2.795}] [expr {$xm + 1.225}] [expr {$yrr - 2.535}]
+rect via1 [expr {$xm - 0.8}] [expr {$yrr - 2.775}] [expr {$xm + 0.8}] [expr {$yrr - 2.555}]
+
+# ring branch B with ptap
+# The bottom bar stops short of rr's guard ring and joins it on Metal1, which ties
+# the ring to rr's grounded foot.
+ptap [expr {$xb0 - 5.6}] [expr {$ya1 - 6.4}] [expr {$xm - 2.0}] [expr {$ya1 - 5.6}]
+ptap [expr {$xm + 2.0}] [expr {$ya1 - 6.4}] [expr {$xbend + 4.0}] [expr {$ya1 - 5.6}]
+rect m1 [expr {$xm - 2.0}] [expr {$ya1 - 6.4}] [expr {$xm + 2.0}] [expr {$ya1 - 5.6}]
+ptap [expr {$xb0 - 5.6}] [expr {$ya1 - 6.4}] [expr {$xb0 - 4.8}] [expr {$ya1 + 3.6}]
+ptap [expr {$xbend + 3.2}] [expr {$ya1 - 6.4}] [expr {$xbend + 4.0}] [expr {$yc - 7.8}]
 
 # place the phase-trim capacitors on branch B's emitter net
 set ycb0 [expr {$ya1 + 8.4 + 15.6}]
@@ -370,32 +432,34 @@ foreach dx {-49.5 -16.5 16.5 49.5} {
 stack 5 7 [expr {$gpx2 - 4.5}] [expr {$ycb0 - 10}] [expr {$gpx2 - 0.5}] [expr {$ycb0 - 6}]
 rect m7 [expr {$gpx2 - 4.5}] [expr {$ya1 - 14.0}] [expr {$gpx2 - 0.5}] [expr {$ycb0 - 6}]
 
-# draw the cascode row with its emitters dropping to branch A
-set xcend [expr {$xa0 + 19 * 8.0 + 4.0}]
-for {set k 0} {$k < 20} {incr k} {
-    set x [expr {$xa0 + $k * 8.0}]
+# draw the cascode row
+for {set k 0} {$k < $cascode_units} {incr k} {
+    set x [expr {$xc0 + $k * $pitchC}]
     place npn13G2 $x $yc
-    rect m1 [expr {$x - 0.35}] [expr {$yc + 1.0}] [expr {$x + 0.35}] [expr {$yc + 4.5}]
+    rect m1 [expr {$x - 0.925}] [expr {$yc + 1.0}] [expr {$x + 0.925}] [expr {$yc + 4.5}]
     rect m1 [expr {$x - 0.35}] [expr {$yc - 4.4}] [expr {$x + 0.35}] [expr {$yc - 1.0}]
-    if {$k < 19} {
-        set xe [expr {$x + 4.0}]
-        stack 2 3 [expr {$xe - 0.35}] [expr {$yc - 0.35}] [expr {$xe + 0.35}] [expr {$yc + 0.35}]
-        rect m3 [expr {$xe - 0.35}] [expr {$ya1 + 5.05}] [expr {$xe + 0.35}] $yc
-        stack 1 3 [expr {$xe - 0.35}] [expr {$ya1 + 5.05}] [expr {$xe + 0.35}] [expr {$ya1 + 5.75}]
-    }
+    rect via2 [expr {$x - 0.7}] [expr {$yc - 0.6}] [expr {$x + 0.7}] [expr {$yc + 0.6}]
 }
-rect m2 [expr {$xa0 - 1.0}] [expr {$yc - 0.35}] [expr {$xcend - 3.0}] [expr {$yc + 0.35}]
-rect m1 [expr {$xa0 - 4.0}] [expr {$yc + 4.4}] $xcend [expr {$yc + 6.4}]
-rect via1 [expr {$xa0 - 4.0}] [expr {$yc + 4.4}] $xcend [expr {$yc + 6.4}]
-rect via2 [expr {$xa0 - 4.0}] [expr {$yc + 4.4}] $xcend [expr {$yc + 6.4}]
-rect m1 [expr {$xa0 - 13.0}] [expr {$yc - 4.9}] $xcend [expr {$yc - 4.3}]
+
+# join the emitters and the lanes on Metal3 to Metal5
+stack 3 5 [expr {$xc0 - 1.5}] [expr {$yc - 1.25}] [expr {$xcl + 1.5}] [expr {$yc + 1.25}]
+
+# carry the collectors up to the TopMetal2 COL bus
+stack 1 7 [expr {$xc0 - 2.0}] [expr {$yc + 4.4}] [expr {$xcl + 2.0}] [expr {$yc + 8.4}]
+rect m1 [expr {$xvb - 2.0}] [expr {$yc - 4.9}] [expr {$xcl + 3.0}] [expr {$yc - 4.3}]
+
+# ring the cascode with ptap and tie the shared bar to the ground point
+ptap [expr {$xvb - 5.0}] [expr {$yc - 8.6}] [expr {$xbend + 4.0}] [expr {$yc - 7.8}]
+ptap [expr {$xvb - 5.0}] [expr {$yc + 9.2}] [expr {$xcl + 4.8}] [expr {$yc + 10.0}]
+ptap [expr {$xvb - 5.0}] [expr {$yc - 8.6}] [expr {$xvb - 4.2}] [expr {$yc + 10.0}]
+ptap [expr {$xcl + 4.0}] [expr {$yc - 8.6}] [expr {$xcl + 4.8}] [expr {$yc + 10.0}]
+stack 1 7 [expr {$gpx2 - 4.5}] [expr {$yc - 8.6}] [expr {$gpx2 - 0.5}] [expr {$yc - 5.6}]
 
 # take the cascode base down to the divider and up to the decoupling
-set xvb [expr {$xa0 - 12.0}]
 rect m1 [expr {$xvb - 2.0}] [expr {$yc - 5.5}] [expr {$xvb + 2.0}] [expr {$yc - 3.5}]
 stack 1 6 [expr {$xvb - 1.6}] [expr {$yc - 5.3}] [expr {$xvb + 1.6}] [expr {$yc - 3.7}]
 pin VB $xvb [expr {$yc - 4.5}]
-set ycd0 [expr {$yc + 8.4 + 15.6}]
+set ycd0 [expr {$yc + 12.6 + 15.6}]
 set xcd0 [expr {$gpx2 - 23.6}]
 rect m6 [expr {$xvb - 2.0}] [expr {$yc - 5.7}] [expr {$xvb + 2.0}] $ycd0
 foreach dy {0 33} {
@@ -445,7 +509,7 @@ foreach net {EN IREFA IREFB VCC TRAP} {
     pinlabel $net m4 0 [expr {$trunk($net) - 0.25}] 1.0 [expr {$trunk($net) + 0.25}]
 }
 pinlabel IN m6 [expr {$xref - 10}] [expr {$capbase + 8}] [expr {$xref + 10}] [expr {$capbase + 18}]
-pinlabel COL m3 [expr {$xa0 + 60}] [expr {$yc + 4.4}] [expr {$xa0 + 80}] [expr {$yc + 6.4}]
+pinlabel COL m7 [expr {$xc0 + 85}] [expr {$yc + 4.4}] [expr {$xc0 + 105}] [expr {$yc + 8.4}]
 pinlabel VSS m7 $gpx1 [expr {$ya0 - 9.8}] [expr {$gpx1 + 10}] [expr {$ya0}]
 port makeall
 
