@@ -459,6 +459,17 @@ stack 1 7 [expr {$gpx2 - 4.5}] [expr {$yc - 8.6}] [expr {$gpx2 - 0.5}] [expr {$y
 rect m1 [expr {$xvb - 2.0}] [expr {$yc - 5.5}] [expr {$xvb + 2.0}] [expr {$yc - 3.5}]
 stack 1 6 [expr {$xvb - 1.6}] [expr {$yc - 5.3}] [expr {$xvb + 1.6}] [expr {$yc - 3.7}]
 pin VB $xvb [expr {$yc - 4.5}]
+
+# run VB from the divider to the cascode base on a wide Metal5 riser
+set vbx {}
+foreach {net x y} $pins {
+    if {$net eq "VB" && $y < $rowtop + 2.0} {
+        stack 3 5 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+        lappend vbx $x
+    }
+}
+rect m5 [expr {[tcl::mathfunc::min {*}$vbx] - 0.41}] [expr {$rowtop - 5.7}] [expr {$xvb + 2.0}] [expr {$rowtop + 1.3}]
+rect m5 [expr {$xvb - 1.0}] [expr {$rowtop - 5.7}] [expr {$xvb + 2.0}] [expr {$yc - 3.7}]
 set ycd0 [expr {$yc + 12.6 + 15.6}]
 set xcd0 [expr {$gpx2 - 23.6}]
 rect m6 [expr {$xvb - 2.0}] [expr {$yc - 5.7}] [expr {$xvb + 2.0}] $ycd0
