@@ -1,6 +1,6 @@
 # Alotone core layout
 
-The core `alotone_core` is drawn as one top cell by the Magic script `layout/alotone_core.tcl`. It holds both common-emitter branches, both bias cells, the cascode with its base divider and enable, and the trap capacitor CT. The external networks stay schematic. The core measures 588.9 × 221.5 µm (130,442 µm²).
+The core `alotone_core` is drawn as one top cell by the Magic script `layout/alotone_core.tcl`. It holds both common-emitter branches, both bias cells, the cascode with its base divider and enable, and the trap capacitor CT. The external networks stay schematic. The core measures 588.9 × 231.4 µm (136,278 µm²).
 
 ![Core layout](layout.png)
 
@@ -14,15 +14,17 @@ You build the GDS with `make layout`, which writes `build/layout/alotone_core.gd
 
 `signoff run signoff/alotone_core.toml` then checks the drawn core. `make layout-png` redraws the picture above with `scripts/layout_png.py`.
 
-The figures below are from `signoff run signoff/alotone_core.toml` on commit 1870504 (SIGNOFF PASS).
+The figures below are from `signoff run signoff/alotone_core.toml` on commit 3e52653 (SIGNOFF PASS).
 
 | Check | Result |
 |---|---|
 | DRC (kit KLayout deck) | 0 errors |
 | LVS (Magic and netgen) | match |
-| S21 at 2.0 GHz on the extraction, tt / ss_cold / ss_hot / ff_cold | 18.53 / 17.53 / 16.83 / 19.91 dB (at least 12 dB) |
-| Extracted wiring capacitance | 1.40 pF |
+| S21 at 2.0 GHz on the extraction, tt / ss_cold / ss_hot / ff_cold | 18.57 / 17.57 / 16.87 / 19.95 dB (at least 12 dB) |
+| Extracted wiring capacitance | 1.59 pF |
 | Planted layout fault (one branch A emitter link left out) | caught by LVS |
+
+On the same commit, `signoff sim signoff/alotone.toml twotone --corner tt --samples 0 -j 1` gave IM3 of −56.96 dBc and OIP3 of +25.49 dBm at tt on the extraction, against −57.02 dBc and +25.52 dBm on the layout before the collector path, the cascode and the ties were redrawn. The other corners of the two-tone bench were not run.
 
 ## Floorplan
 
@@ -30,13 +32,13 @@ The rows are described from the bottom edge upwards.
 
 | Region | Contents |
 |---|---|
-| Device row (y 6 to 30 µm) | Cascode bias (rt, rbot, qft, rft, qinv, rinv, rpu), then bias A and bias B, apart from their reference pairs. Every terminal rises on Metal3 |
+| Device row (y 6 to 30 µm) | Cascode bias (rt, rbot, qft, rft, qinv, rinv, rpu), then bias A and bias B, apart from their reference pairs. Every terminal rises on Metal3. The row is 64 × 24 µm empty between the cascode bias and bias A (x 102.6 to 166.5 µm), which is kept for the VB shunt regulator |
 | Channel (y 33 to 67 µm) | One Metal4 trunk a net, 25 trunks at a 1.4 µm pitch. Every pin drops to its trunk on Metal3. Bias A's loop nets and bias B's lie in two groups with the VCC trunk between them, because coupling between them cost bias A's loop 3° of margin (doc/notes/bias-loop-extracted.md) |
 | Capacitor row (y 80 to 111 µm) | CT (two MIMs) beside IN, CinA under branch A, CinB under branch B, then the bias capacitors, bias A's and bias B's 10 µm apart. The IN top plates are joined on TopMetal1 |
-| Branch A (x 68 to 228 µm) | Two rows of 13 units. Each unit is an npn13G2 with its rsil ballast to the right, both vertical. Bias A's reference pair fills the centre column of both rows, with the same ballast in the same orientation, so its centroid is the array's centre |
+| Branch A (x 68 to 228 µm, rows at y 126 and 142 µm) | Two rows of 13 units. Each unit is an npn13G2 with its rsil ballast to the right, both vertical. Bias A's reference pair fills the centre column of both rows, with the same ballast in the same orientation, so its centroid is the array's centre. Each row's collectors join a 2 µm Metal1 and Metal2 bus, and a Metal3 lane in every column gap joins both buses to the cascode |
 | Ground point (x 232 to 282 µm) | RB and the TopMetal2 region where branch A's ground plate, RB's return and every other ground meet. The VSS port is labelled here |
 | Branch B (x 286 to 414 µm) | One row of 16 units. Bias B's reference pair takes the two centre places, and its shared ballast rr sits beneath them in the orientation of RB |
-| Cascode (above branch A) | 20 units, collectors on a Metal1 to Metal3 bus, emitters dropping to branch A's collector bus between every pair of units |
+| Cascode (y 158 µm, x 70 to 264 µm) | 28 units at a 7.2 µm pitch (`cascode_units` in the script). Emitters on a Metal3 to Metal5 bus, collectors on a Metal1 to TopMetal2 bus |
 | Decoupling CD | 14 MIMs in 7 × 2 above the cascode, top plates on VB |
 | Phase trim CB | 8 MIMs in 4 × 2 above branch B, top plates on branch B's emitter net |
 
@@ -45,7 +47,7 @@ The net EB (14 emitters, RB's top and the CB plates) runs on an 8 µm TopMetal1 
 | Port | Layer | Place |
 |---|---|---|
 | IN | TopMetal1 | joined input plates, over CinA |
-| COL | Metal3 | cascode collector bus |
+| COL | TopMetal2 | cascode collector bus, x 155 to 175 µm |
 | VSS | TopMetal2 | ground point |
 | TRAP, VCC, EN, IREFA, IREFB | Metal4 | left end of their channel trunks |
 
@@ -82,6 +84,53 @@ This is 3.8 % of the 22.9 Ω ballast. The ground plate shared by all 24 units is
 
 Bias B's reference ballast rr has 0.66 Ω of wiring: 0.13 Ω in the two emitter links, 0.17 Ω in the Metal2 and Metal3 link to rr, 0.09 Ω below rr, 0.21 Ω in its stack (304 cuts a level, 90 TopVia1, 12 TopVia2) and 0.06 Ω in the TopMetal2 strip to the ground point. The drawn rr is 34.83 Ω, so with its wiring it is 35.49 Ω, 7 times RB with its wiring, and the mirror keeps its ratio.
 
+## Collector path
+
+The collector net E runs from both rows of branch A to the cascode emitters without a horizontal bus that carries a whole row. A 2 µm Metal3 lane is placed in each of the 14 column gaps (x 8 to 10 µm right of each column, and one left of the first). It takes 16 Via2 cuts from the lower row's bus and 16 from the upper row's bus, and above the upper row it is doubled on Metal4 (88 Via3 cuts) up to the cascode. There it meets a 2.5 µm emitter bus of Metal3, Metal4 and Metal5 that runs over all 28 cascode emitters, each of which drops onto it through 9 Via2 cuts. Branch B's collectors reach the upper row's bus along its extension to the right. The cascode collectors rise through a 4 µm stack from Metal1 to TopMetal2, and the COL port is on that TopMetal2 bus near its middle.
+
+The sizes are set for 40 mA DC on E and on COL at the 1 dB point of ff_cold, the worst corner, with 1.4 mA DC for each branch A unit and for each cascode unit. The limits are those of the SG13G2 Process Specification, Section 2.15.
+
+| Piece | Layer | Width or cuts | Design current | Limit |
+|---|---|---|---|---|
+| Branch A or cascode collector stub | Metal1 | 1.85 µm | 1.4 mA | 1.85 mA |
+| Row bus between a unit and its lane | Metal1 and Metal2 | 2 µm each | 1.4 mA | 6 mA |
+| Lane onto each row bus | Via2 | 16 cuts | 2.8 mA | 6.4 mA |
+| Lane between the rows | Metal3 | 2 µm | 2.8 mA | 4 mA |
+| Lane above the upper row | Metal3 and Metal4 | 2 µm each | 4.8 mA (last lane, with branch B) | 8 mA |
+| Cascode emitter drop | Via2 | 9 cuts | 1.4 mA | 3.6 mA |
+| Emitter bus beyond the last lane (5 units) | Metal3 to Metal5 | 2.5 µm each | 7.1 mA | 15 mA |
+| Collector stack, for each cascode unit | Via1 to Via4, TopVia1, TopVia2 | 96 a level, 35, 6 | 1.4 mA | 38, 49 and 60 mA |
+| COL bus either side of the port | TopMetal2 | 4 µm | 20 mA | 64 mA |
+
+The cuts are counted in the GDS written by `make layout` on commit 3e52653. Current flows to the nearest lane, so the design currents assume that each lane takes the units on either side of it. The project's own current-density check, which solves the current in each piece, is what you use to confirm these margins on a simulated corner.
+
+The resistance of the collector path is counted as the emitter paths are below, with Metal1 at 0.110 Ω/sq. For one unit of the upper row of branch A:
+
+| Path | Layer | Size (µm) | Squares or cuts | Resistance (Ω) |
+|---|---|---|---|---|
+| Collector stub | Metal1 | 3.15 × 1.85 | 1.7 sq | 0.19 |
+| Row bus to the nearest lane | Metal1 and Metal2 | 3 × 2 | 1.5 sq each | 0.07 |
+| Lane onto the row bus | Via2 | 2 × 2 | 16 cuts | 0.56 |
+| Lane up to the emitter bus | Metal3 and Metal4 | 10.6 × 2 | 5.3 sq each | 0.23 |
+| Total for each unit | | | | 1.05 |
+
+A unit of the lower row also crosses 16 µm of Metal3 lane between the rows (8 squares, 0.70 Ω) and enters through the lower row's Via2, so it sees 1.75 Ω. Both figures are small beside the 18 Ω that a cascode unit's emitter presents at 1.4 mA. Each lane serves about two units, so the drop across a lane is about twice what one unit's current gives.
+
+For each cascode unit, the emitter sees 1.0 Ω in its 9 Via2 cuts and about 0.07 Ω along the emitter bus to the nearest lane. The collector sees 0.19 Ω in its stub and 0.62 Ω in its stack up to TopMetal2 (0.38 Ω in Via1 to Via4, 0.06 Ω in TopVia1 and 0.18 Ω in TopVia2). In common, the TopMetal2 COL bus is 22.8 squares on either side of the port, one third of which is counted, so it adds 0.04 Ω with both halves in parallel.
+
+## Substrate ties
+
+The device row, branch A, branch B and the cascode are each ringed by ptap bars 0.8 µm wide (p+ Activ with pSD, a row of contacts and Metal1). A ring is left open where a Metal1 bus has to leave it, for example the upper row's collector bus where it continues to branch B and the cascode's base bus where it meets the VB riser. The bar between branch A and the cascode is shared by both rings and runs on into branch B's ring.
+
+| Ring | Tied to VSS by |
+|---|---|
+| Branch A | a Metal2 strap with Via1 from the bottom bar to every ballast foot |
+| Cascode and the shared bar | a Metal1 to TopMetal2 stack onto the ground riser of CB (x 277.5 to 281.5 µm) |
+| Branch B | the bottom bar joins rr's guard ring, which is tied to rr's grounded foot |
+| Device row | Metal1 stubs from the bottom bar to every resistor's guard ring, and through the grounded resistors to the VSS trunk |
+
+Every ballast of branch A, RB and rr has its guard ring tied to its own grounded foot through a row of Via1 cuts on the ring's lower side. LVS treats ptap1 as a wire, so the rings only join VSS in the extracted netlist. The VB net runs from the divider to the cascode base on a 3 µm Metal5 riser at x 62.5 to 65.5 µm, so the regulator in the empty part of the device row can join it with a short strap.
+
 ## Current density
 
-The cascode divider draws 4.5 mA from VCC through VB to the foot switch. That current runs on 0.5 µm Metal3 drops and Metal4 trunks and through single 0.7 µm via stacks at each pin. These paths have not been checked against the kit's electromigration rules, and they must be widened or checked before the core goes into a product.
+The cascode divider draws 4.5 mA from VCC through VB to the foot switch. Between rt and rbot that current still runs through 0.24 µm Metal2 and the single 0.7 µm via stacks at each pin, in parallel with the Metal5 riser. These paths are over the kit's electromigration limits until the divider is replaced by the VB shunt regulator, and they must be fixed before the core goes into a product.
