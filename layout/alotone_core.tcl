@@ -201,7 +201,6 @@ set x [resrow rppd 0.5 20 9 $x $rowtop EN ENI]
 set x [resrow rppd 0.5 19 2 $x $rowtop VCC ENB]
 
 # keep room for the VB shunt regulator
-set xregulator $x
 set x [expr {$x + 62.0}]
 
 set x [expr {$x + 4.5}]
