@@ -14,7 +14,7 @@ You build the GDS with `make layout`, which writes `build/layout/alotone_core.gd
 
 `signoff run signoff/alotone_core.toml` then checks the drawn core. `make layout-png` redraws the picture above with `scripts/layout_png.py`.
 
-The figures below are from `signoff run signoff/alotone_core.toml` on commit 3e52653 (SIGNOFF PASS).
+The figures below are from `signoff run signoff/alotone_core.toml` on commit 547a0ea (SIGNOFF PASS).
 
 | Check | Result |
 |---|---|
@@ -24,7 +24,7 @@ The figures below are from `signoff run signoff/alotone_core.toml` on commit 3e5
 | Extracted wiring capacitance | 1.59 pF |
 | Planted layout fault (one branch A emitter link left out) | caught by LVS |
 
-On the same commit, `signoff sim signoff/alotone.toml twotone --corner tt --samples 0 -j 1` gave IM3 of −56.96 dBc and OIP3 of +25.49 dBm at tt on the extraction, against −57.02 dBc and +25.52 dBm on the layout before the collector path, the cascode and the ties were redrawn. The other corners of the two-tone bench were not run.
+On commit 3e52653, which draws the same layout, `signoff sim signoff/alotone.toml twotone --corner tt --samples 0 -j 1` gave IM3 of −56.96 dBc and OIP3 of +25.49 dBm at tt on the extraction, against −57.02 dBc and +25.52 dBm on the layout before the collector path, the cascode and the ties were redrawn. The other corners of the two-tone bench were not run.
 
 ## Floorplan
 
