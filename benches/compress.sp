@@ -21,7 +21,7 @@ isenseb 0 SENSEB dc 1.05m
 xsenseb SENSEB 0 0 rsil w=7.57u l=3.37u
 
 * cascode units, as in cells/cascode.sp
-.csparam ncas=20
+.csparam ncas=28
 
 * 2.0 GHz source stepped every 50 ns
 * The EMF steps give -30 to +2 dBm available from 50 ohm, in 1 dB steps from -12 dBm,
