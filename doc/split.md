@@ -8,8 +8,8 @@ The common-emitter stage of Alotone has two branches on the shared input node IN
 |---|---|---|
 | npn13G2 units (Nx = 1) | 24 | 14 |
 | Current at 27 °C | 14.4 mA (0.6 mA a unit) | 1.05 mA (75 µA a unit) |
-| Emitter degeneration | rsil 2 × 5.3 µm per unit, 22.9 Ω | RB, one rsil 20 × 3.37 µm, 1.63 Ω, shared |
-| Emitter capacitor | none | CB, 8 cap_cmim of 30 × 30 µm, 10.8 pF |
+| Emitter degeneration | rsil 2 × 5.3 µm per unit, 22.9 Ω | RB, one rsil 7.57 × 3.37 µm, shared: 4.30 Ω drawn, 5.07 Ω with its metal (1.63 Ω in the schematic split below) |
+| Emitter capacitor | none | CB, 12 cap_cmim of 30 × 30 µm, 16.2 pF (10.8 pF in the schematic split below) |
 | Coupling capacitor | CinA, 4 cap_cmim of 30 × 30 µm, 5.4 pF | CinB, 4 cap_cmim of 30 × 30 µm, 5.4 pF |
 | Base voltage at tt (ideal bias, behind 10 Ω) | 867.9 mV | 783.7 mV |
 
@@ -20,7 +20,7 @@ The bias cells must deliver these currents:
 | Cell | Reference | Mirror ratio | Reference current at 27 °C |
 |---|---|---|---|
 | bias_a | 2 units, each with branch A's 22.9 Ω ballast | 12 | IREFA = 1.2 mA |
-| bias_b | 2 units sharing 7 × RB = 11.4 Ω (rsil 4 × 5.25 µm) | 7 | IREFB = 0.15 mA |
+| bias_b | 2 units sharing 7 × RB, 35.49 Ω with its metal (rsil 0.929 × 3.37 µm, 34.83 Ω drawn) | 7 | IREFB = 0.15 mA |
 
 ## Derivation
 
@@ -66,7 +66,7 @@ With I·Re = F·VT in each branch, the offset is ΔVb = VT·(nf·ln(J_A/J_B) + F
 
 The thesis (Chapter 5, Section 5.2.2) aligns the IM3 phases of the two branches with Ze = τf/Cje. With Ze = RB ∥ CB the zero of the feedback function stays at 1/τf and its pole moves to (1 + gm·RB)/(RB·(CB + Cπ)). The two coincide when RB·(CB + N_B·Cje) = τf, so the starting value is CB = τf/RB − N_B·Cje = 0.208 ps/1.63 Ω − 14 × 2.18 fF = 97 fF.
 
-Note that npn13G2 is about ten times faster than the thesis's device, so this pole and zero lie near 760 GHz and the starting value changes nothing at 2 GHz. A sweep placed the optimum near 10.8 pF, where RB·CB rotates branch B's emitter impedance by 0.22 rad at 2 GHz. Beyond 13.5 pF the lower product at tt grows again.
+Note that npn13G2 is about ten times faster than the thesis's device, so this pole and zero lie near 760 GHz and the starting value changes nothing at 2 GHz. On the schematic with RB at 1.63 Ω a sweep placed the optimum near 10.8 pF, where RB·CB rotates branch B's emitter impedance by 0.22 rad at 2 GHz. With RB at 5.07 Ω on the drawn core the same 10.8 pF rotates it by 0.60 rad, so CB was swept again on the extraction (section On the drawn core) and is now 16.2 pF, 0.80 rad.
 
 ### Coupling capacitors
 
@@ -136,3 +136,19 @@ The figures above hold with ideal bias. The first bias cells undid most of the c
 ## On the drawn core
 
 The split above was made on the schematic. On the extracted core, with the repaired input network and trap, IM3 improved at every corner as RB rose from 1.63 Ω to about 5 Ω, and RB is now 5.07 Ω with its metal (doc/notes/branch-b-degeneration.md). Branch B then no longer carries exactly the same share of rsil as branch A. The rows at every corner hold the result: IM3 −48.8 dBc at ss_cold and −57.0 dBc at tt in the run named in the README.
+
+### CB on the drawn core
+
+CB was chosen with RB at 1.63 Ω. With RB at 5.07 Ω it was swept again on the extracted core, with capacitance added to or taken off branch B's emitter net in the testbench (an ideal capacitor from `xcore.xbrb.eb` to ground, negative below 10.8 pF). Each figure is the worse IM3 product at −3 dBm per tone out, with the lower and upper products in doc/notes/im3-asymmetry.md. The runs are `signoff sim signoff/alotone.toml twotone --corner CORNER --samples 0` on scratch copies of commit 630528a, the extraction before the tape-out repairs. A CB of 0 could not be run, because the transient stopped with the drawn capacitance all but cancelled.
+
+| CB | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| 2.7 pF | −54.7 dBc | −46.7 dBc | −54.3 dBc |
+| 5.4 pF | −55.9 dBc | −47.5 dBc | −55.5 dBc |
+| 10.8 pF (before) | −57.0 dBc | −48.8 dBc | −57.4 dBc |
+| 13.5 pF | −56.7 dBc | −49.1 dBc | −57.5 dBc |
+| 16.2 pF (chosen) | −56.0 dBc | −49.3 dBc | −57.2 dBc |
+| 21.6 pF | −54.4 dBc | −49.3 dBc | −55.6 dBc |
+
+ss_cold binds IM3 at every CB, so CB is set where ss_cold is best, at 16.2 pF, which costs 1.1 dB at tt, where the margin is widest. The mismatch run with 16.2 pF on the same scratch core, and the closing sign-off run on the repaired core, are named in the README.
+
