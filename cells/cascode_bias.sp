@@ -3,9 +3,9 @@
 .subckt cascode_bias VB ENB EN VCC VSS
 
 * feed resistor
-* 0.23 kOhm sets about 1.3 mA at tt, which covers the current that the
-* cascode bases draw at the 1 dB point. Its 3 um width carries 3.6 mA, enough
-* for the surge while VB charges at power-up.
+* About 0.22 kOhm sets 1.3 mA at tt, several times the 0.27 mA that the
+* cascode bases draw at the 1 dB point. The 3 um width is rated for 3.6 mA,
+* twice the 1.6 mA at ff_cold.
 xrf VCC VB VSS rppd w=3u l=2.35u
 
 * shunt devices
@@ -21,7 +21,7 @@ xcm DRIVE VB cap_cmim w=15u l=15u
 
 * VB sense divider
 * The tap at 0.74 VB meets the reference tap when VB is 0.834 VCC, the
-* setpoint of the old divider. About 30 uA each.
+* setpoint of the old divider. It draws about 30 uA.
 xr1 VB SENSE VSS rppd w=1u l=47.75u
 xr2 SENSE FOOT VSS rppd w=1u l=140u
 
@@ -32,7 +32,7 @@ xr3 VCC REF VSS rppd w=1u l=88u
 xr4 REF FOOT VSS rppd w=1u l=143u
 
 * error amplifier
-* The 9.6 k tail gives about 35 uA at tt. The load returns to VB rather
+* The 9.4 k tail gives about 35 uA at tt. The load returns to VB rather
 * than VCC because its current then follows the tail's over temperature,
 * which holds the pair's imbalance, and so VB, within 12 mV of the old
 * divider at every corner.
@@ -42,12 +42,13 @@ xrt TAIL FOOT VSS rppd w=0.5u l=18u
 xrl VB DRIVE VSS rppd w=0.5u l=59u
 
 * foot switch
-* Four units keep the saturated foot within a few mV while it returns
-* the whole regulator current.
+* The 31 k base resistor gives about 30 uA, a forced beta near 45 at the
+* regulator's 1.3 mA.
 xqft FOOT ENS VSS VSS npn13G2 Nx=4
 xrft EN ENS VSS rppd w=0.5u l=60u
 
 * base decoupling
+* 14 plates of 30 x 30 um give about 19 pF, under 5 ohm at 2 and 4 GHz.
 xcd1 VB VSS cap_cmim w=30u l=30u
 xcd2 VB VSS cap_cmim w=30u l=30u
 xcd3 VB VSS cap_cmim w=30u l=30u
