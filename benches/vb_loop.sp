@@ -29,6 +29,8 @@ op
 * The test current is 1 A, so the voltage at VB reads in ohms.
 ac dec 100 1meg 20g
 let zclosed = v(xcore.vb)
+meas ac zvb_1m_ohm find vm(xcore.vb) at=1e6
+meas ac zvb_20m_ohm find vm(xcore.vb) at=20e6
 meas ac zvb_2g_ohm find vm(xcore.vb) at=2e9
 meas ac zvb_4g_ohm find vm(xcore.vb) at=4e9
 alter cnull c=1
