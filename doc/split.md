@@ -150,5 +150,5 @@ CB was chosen with RB at 1.63 Ω. With RB at 5.07 Ω it was swept again on the e
 | 16.2 pF (chosen) | −56.0 dBc | −49.3 dBc | −57.2 dBc |
 | 21.6 pF | −54.4 dBc | −49.3 dBc | −55.6 dBc |
 
-ss_cold binds IM3 at every CB, so CB is set where ss_cold is best, at 16.2 pF, which costs 1.1 dB at tt, where the margin is widest. The mismatch run with 16.2 pF on the same scratch core, and the closing sign-off run on the repaired core, are named in the README.
+ss_cold binds IM3 at every CB, so CB is set where ss_cold is best, at 16.2 pF, which costs 1.1 dB at tt, where the margin is widest. With 16.2 pF on the same scratch core, `signoff sim signoff/alotone.toml twotone --samples 30` gave −52.6 dBc at ss_hot and −58.2 to −53.2 dBc over the 30 mismatch samples at tt, against −58.3 to −54.5 dBc with 10.8 pF in the sign-off run of commit 3aea77f. The figures of the repaired core with 16.2 pF are those of the sign-off run that the README names.
 
