@@ -43,8 +43,12 @@ xrl VB DRIVE VSS rppd w=0.5u l=59u
 
 * foot switch
 * Four units keep the saturated foot within a few mV while it returns
-* the whole regulator current.
-xqft FOOT ENS VSS VSS npn13G2 Nx=4
+* the whole regulator current. They are separate Nx = 1 devices because the
+* collector bar of one Nx = 4 device is too narrow for that current.
+xqft1 FOOT ENS VSS VSS npn13G2 Nx=1
+xqft2 FOOT ENS VSS VSS npn13G2 Nx=1
+xqft3 FOOT ENS VSS VSS npn13G2 Nx=1
+xqft4 FOOT ENS VSS VSS npn13G2 Nx=1
 xrft EN ENS VSS rppd w=0.5u l=60u
 
 * base decoupling

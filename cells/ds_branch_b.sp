@@ -47,5 +47,9 @@ xcb5 EB VSS cap_cmim w=30u l=30u
 xcb6 EB VSS cap_cmim w=30u l=30u
 xcb7 EB VSS cap_cmim w=30u l=30u
 xcb8 EB VSS cap_cmim w=30u l=30u
+xcb9 EB VSS cap_cmim w=30u l=30u
+xcb10 EB VSS cap_cmim w=30u l=30u
+xcb11 EB VSS cap_cmim w=30u l=30u
+xcb12 EB VSS cap_cmim w=30u l=30u
 
 .ends ds_branch_b

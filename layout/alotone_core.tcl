@@ -44,8 +44,8 @@ proc ptap {x1 y1 x2 y2} {
 
 # pins and channel trunks
 set pins {}
-proc pin {net x y} {
-    lappend ::pins $net $x $y
+proc pin {net x y {width 0.5}} {
+    lappend ::pins $net $x $y $width
 }
 
 # Bring a Metal1 node up to a Metal3 pin.
@@ -185,23 +185,88 @@ set xcl [expr {$xc0 + ($cascode_units - 1) * $pitchC}]
 set yc [expr {$ya1 + 16.0}]
 set xvb 63.5
 set xref [expr {$xa0 + 6 * $pitchA}]
+set gpx1 232.0
+set gpx2 282.0
 
 # place the device row of the cascode bias and both bias cells
-set x 4.0
-set x [resrow rppd 16 3.86 1 $x $rowtop VCC VB]
-set x [resrow rppd 16 18.56 1 $x $rowtop VB FOOT]
+set yq 20.0
+set footx {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend footx [expr {8.0 + 7.2 * $k}]
+}
+set shuntx [list [expr {[lindex $footx end] + 7.2}] [expr {[lindex $footx end] + 14.4}]]
+
+# draw the foot switch and the shunt units
+foreach x [concat $footx $shuntx] {
+    place npn13G2 $x $yq
+    rect m1 [expr {$x - 1.6}] [expr {$yq + 1.0}] [expr {$x + 1.6}] [expr {$yq + 3.5}]
+}
+foreach x $footx {
+    stack 1 2 [expr {$x - 1.0}] [expr {$yq + 1.6}] [expr {$x + 1.0}] [expr {$yq + 3.4}]
+    rect m2 [expr {$x - 0.7}] [expr {$yq - 11.5}] [expr {$x + 0.7}] [expr {$yq + 0.5}]
+    stack 2 7 [expr {$x - 1.5}] [expr {$yq - 12.0}] [expr {$x + 1.5}] [expr {$yq - 9.5}]
+}
+foreach x $shuntx {
+    rect m1 [expr {$x - 1.6}] [expr {$yq + 3.5}] [expr {$x + 1.6}] [expr {$yq + 6.0}]
+    stack 1 5 [expr {$x - 1.5}] [expr {$yq + 4.1}] [expr {$x + 1.5}] [expr {$yq + 5.9}]
+    rect m2 [expr {$x - 0.7}] [expr {$yq - 0.5}] [expr {$x + 0.7}] [expr {$yq + 1.6}]
+}
+
+# join the shunt emitters to the foot collectors on Metal2
+rect m2 [expr {[lindex $footx 0] - 1.2}] [expr {$yq + 1.5}] [expr {[lindex $shuntx end] + 0.7}] [expr {$yq + 3.5}]
+pin2 FOOT [expr {[lindex $footx 0] + 3.6}] [expr {$yq + 2.5}]
+
+# join the bases of each group on Metal1
+rect m1 [expr {[lindex $footx 0] - 2.45}] [expr {$yq - 1.6}] [expr {[lindex $footx end] + 0.975}] [expr {$yq - 1.02}]
+pin1 ENS [expr {[lindex $footx 0] - 2.1}] [expr {$yq - 1.25}]
+rect m1 [expr {[lindex $shuntx 0] - 2.45}] [expr {$yq - 1.6}] [expr {[lindex $shuntx end] + 0.975}] [expr {$yq - 1.02}]
+pin1 DRIVE [expr {[lindex $shuntx 0] - 2.1}] [expr {$yq - 1.25}]
+
+# return the foot switch to the ground point on its own TopMetal2 strap
+# The strap joins VSS only at the ground point, so the regulator current never
+# shares the channel trunk with the bias cells.
+set xfoot [expr {$gpx1 + 4.0}]
+rect m7 [expr {[lindex $footx 0] - 2.0}] 5.0 [expr {$xfoot + 4.0}] 11.0
+rect m7 [expr {$xfoot - 4.0}] 5.0 [expr {$xfoot + 4.0}] [expr {$ya0 - 6.0}]
+
+# place the feed resistor with wide heads
+# Each head is carried off the cell on its full Metal2 width, because the feed
+# carries the whole regulator current.
+set xfeed [expr {[lindex $shuntx end] + 6.5}]
+set yfeed 26.2
+place [rescell rppd 3 2.35] $xfeed $yfeed
+lappend guards $xfeed [expr {$yfeed - 2.345}]
+rect m2 [expr {$xfeed - 1.43}] [expr {$yfeed + 1.23}] [expr {$xfeed + 1.43}] [expr {$yfeed + 4.3}]
+stack 2 3 [expr {$xfeed - 1.2}] [expr {$yfeed + 2.75}] [expr {$xfeed + 1.2}] [expr {$yfeed + 4.25}]
+pin VCC $xfeed [expr {$yfeed + 3.5}] 2.0
+rect m2 [expr {$xfeed - 1.43}] [expr {$yfeed - 4.3}] [expr {$xfeed + 1.43}] [expr {$yfeed - 1.23}]
+stack 2 5 [expr {$xfeed - 1.2}] [expr {$yfeed - 4.25}] [expr {$xfeed + 1.2}] [expr {$yfeed - 2.75}]
+
+# place the Miller capacitor on the VB bus
+set xmiller [expr {$xfeed + 2.24 + 0.8 + 8.1}]
+cap 15 $xmiller 21.0 DRIVE "" -4 -4
+set x [expr {$xmiller + 8.1 + 1.0}]
+
+# place the loop resistors, the error amplifier and its dividers
+set x [resrow rppd 0.5 14.75 4 $x $rowtop VB DRIVE]
+set x [resrow rppd 1 15.92 3 $x $rowtop VB SENSE]
+set x [resrow rppd 1 20 7 $x $rowtop SENSE FOOT]
+set x [resrow rppd 0.5 18 1 $x $rowtop TAIL FOOT]
 set x [expr {$x + 3.0}]
-npn npn13G2_nx4 $x [expr {$rowtop - 3.8}] FOOT ENS VSS 4
-set x [expr {$x + 10.6}]
+npn $cellA $x [expr {$rowtop - 3.8}] VCC SENSE TAIL
+set x [expr {$x + 7.2}]
+npn $cellA $x [expr {$rowtop - 3.8}] DRIVE REF TAIL
+set x [expr {$x + 5.0}]
+set x [resrow rppd 1 13 11 $x $rowtop REF FOOT]
+set x [resrow rppd 1 17.6 5 $x $rowtop VCC REF]
+
+# place the enable inverter
 set x [resrow rppd 0.5 20 3 $x $rowtop EN ENS]
 set x [expr {$x + 3.0}]
 npn $cellA $x [expr {$rowtop - 3.8}] ENB ENI VSS
 set x [expr {$x + 5.0}]
 set x [resrow rppd 0.5 20 9 $x $rowtop EN ENI]
 set x [resrow rppd 0.5 19 2 $x $rowtop VCC ENB]
-
-# keep room for the VB shunt regulator
-set x [expr {$x + 62.0}]
 
 set x [expr {$x + 4.5}]
 npn $cellA $x [expr {$rowtop - 3.8}] IREFA IREFA RC_A
@@ -280,8 +345,6 @@ rect m6 14.45 [expr {$capbase + 8}] [expr {$xm + 56.6}] [expr {$capbase + 18}]
 set ballast [rescell rsil 2 5.3]
 set emitters {}
 set xaend [expr {$xa0 + 12 * $pitchA + 8.0}]
-set gpx1 232.0
-set gpx2 282.0
 foreach y [list $ya0 $ya1] {
     for {set col 0} {$col < 13} {incr col} {
         set x [expr {$xa0 + $col * $pitchA}]
@@ -342,7 +405,7 @@ for {set col 0} {$col < 13} {incr col} {
 rect m7 [expr {$xa0 + 3.44}] [expr {$ya0 - 9.86}] [expr {$gpx1 + 38}] [expr {$ya1 - 5.74}]
 rect m7 $gpx1 [expr {$ya1 - 14.0}] $gpx2 [expr {$ya1 - 5.74}]
 stack 3 7 [expr {$gpx1 + 16}] [expr {$ya0 - 9.8}] [expr {$gpx1 + 20}] [expr {$ya0 - 5.8}]
-pin VSS [expr {$gpx1 + 18}] [expr {$ya0 - 7.8}]
+pin VSS [expr {$gpx1 + 18}] [expr {$ya0 - 7.8}] 2.0
 
 # place RB with its top on the emitter net and its bottom on the ground point
 set rbw 7.57
@@ -375,8 +438,12 @@ for {set k 0} {$k < 16} {incr k} {
         stack 2 6 [expr {$x - 2.8}] [expr {$y - 0.6}] [expr {$x + 2.8}] [expr {$y + 0.6}]
     }
 }
+
+# join branch B's collectors to the last lane on Metal1 to Metal4
+# Branch B's current rises to about 5.7 mA at the 1 dB point, so the join is
+# sized for 8 mA.
 rect m1 $xaend [expr {$ya1 + 4.4}] $xbend [expr {$ya1 + 6.4}]
-rect via1 $xaend [expr {$ya1 + 4.4}] $xbend [expr {$ya1 + 6.4}]
+stack 1 4 [expr {$xaend + 0.06}] [expr {$ya1 + 4.46}] [expr {$xbend - 0.06}] [expr {$ya1 + 6.34}]
 rect m1 [expr {$xb0 - 4.0}] [expr {$ya1 - 4.9}] [expr {$xbend + 2.4}] [expr {$ya1 - 4.3}]
 pin1 BB [expr {$xbend + 2.0}] [expr {$ya1 - 4.6}]
 rect m6 [expr {$xrb - 9.5}] [expr {$ya1 - 3.0}] [expr {$xbend - 1.0}] [expr {$ya1 + 5.0}]
@@ -411,22 +478,25 @@ ptap [expr {$xbend + 3.2}] [expr {$ya1 - 6.4}] [expr {$xbend + 4.0}] [expr {$yc 
 
 # place the phase-trim capacitors on branch B's emitter net
 set ycb0 [expr {$ya1 + 8.4 + 15.6}]
-foreach dy {0 33} {
+set cbrows {0 33 66}
+set ycbtop [expr {$ycb0 + [lindex $cbrows end]}]
+foreach dy $cbrows {
     foreach dx {-49.5 -16.5 16.5 49.5} {
         place [set ::rescells(cap/30)] [expr {$xm + $dx}] [expr {$ycb0 + $dy}]
     }
 }
 foreach dx {-49.5 -16.5 16.5 49.5} {
-    rect m6 [expr {$xm + $dx - 3}] $ya1 [expr {$xm + $dx + 3}] [expr {$ycb0 + 33}]
+    rect m6 [expr {$xm + $dx - 3}] $ya1 [expr {$xm + $dx + 3}] $ycbtop
 }
-rect m6 [expr {$xm - 49.5}] [expr {$ycb0 - 3}] [expr {$xm + 49.5}] [expr {$ycb0 + 3}]
-rect m6 [expr {$xm - 49.5}] [expr {$ycb0 + 30}] [expr {$xm + 49.5}] [expr {$ycb0 + 36}]
-rect m5 [expr {$gpx2 - 4.5}] [expr {$ycb0 - 10}] [expr {$xm - 49.5}] [expr {$ycb0 + 43}]
-foreach y [list $ycb0 [expr {$ycb0 + 33}]] {
-    rect m5 [expr {$xm - 49.5}] [expr {$y - 3}] [expr {$xm + 49.5}] [expr {$y + 3}]
+foreach dy $cbrows {
+    rect m6 [expr {$xm - 49.5}] [expr {$ycb0 + $dy - 3}] [expr {$xm + 49.5}] [expr {$ycb0 + $dy + 3}]
+}
+rect m5 [expr {$gpx2 - 4.5}] [expr {$ycb0 - 10}] [expr {$xm - 49.5}] [expr {$ycbtop + 10}]
+foreach dy $cbrows {
+    rect m5 [expr {$xm - 49.5}] [expr {$ycb0 + $dy - 3}] [expr {$xm + 49.5}] [expr {$ycb0 + $dy + 3}]
 }
 foreach dx {-49.5 -16.5 16.5 49.5} {
-    rect m5 [expr {$xm + $dx - 3}] $ycb0 [expr {$xm + $dx + 3}] [expr {$ycb0 + 33}]
+    rect m5 [expr {$xm + $dx - 3}] $ycb0 [expr {$xm + $dx + 3}] $ycbtop
 }
 stack 5 7 [expr {$gpx2 - 4.5}] [expr {$ycb0 - 10}] [expr {$gpx2 - 0.5}] [expr {$ycb0 - 6}]
 rect m7 [expr {$gpx2 - 4.5}] [expr {$ya1 - 14.0}] [expr {$gpx2 - 0.5}] [expr {$ycb0 - 6}]
@@ -445,7 +515,10 @@ stack 3 5 [expr {$xc0 - 1.5}] [expr {$yc - 1.25}] [expr {$xcl + 1.5}] [expr {$yc
 
 # carry the collectors up to the TopMetal2 COL bus
 stack 1 7 [expr {$xc0 - 2.0}] [expr {$yc + 4.4}] [expr {$xcl + 2.0}] [expr {$yc + 8.4}]
-rect m1 [expr {$xvb - 2.0}] [expr {$yc - 4.9}] [expr {$xcl + 3.0}] [expr {$yc - 4.3}]
+
+# join the cascode bases on a doubled bus
+rect m1 [expr {$xvb - 2.0}] [expr {$yc - 6.4}] [expr {$xcl + 3.0}] [expr {$yc - 4.3}]
+stack 1 2 [expr {$xvb - 1.9}] [expr {$yc - 6.3}] [expr {$xcl + 2.9}] [expr {$yc - 4.5}]
 
 # ring the cascode with ptap and tie the shared bar to the ground point
 ptap [expr {$xvb - 5.0}] [expr {$yc - 8.6}] [expr {$xbend + 4.0}] [expr {$yc - 7.8}]
@@ -454,20 +527,19 @@ ptap [expr {$xvb - 5.0}] [expr {$yc - 8.6}] [expr {$xvb - 4.2}] [expr {$yc + 10.
 ptap [expr {$xcl + 4.0}] [expr {$yc - 8.6}] [expr {$xcl + 4.8}] [expr {$yc + 10.0}]
 stack 1 7 [expr {$gpx2 - 4.5}] [expr {$yc - 8.6}] [expr {$gpx2 - 0.5}] [expr {$yc - 5.6}]
 
-# take the cascode base down to the divider and up to the decoupling
-rect m1 [expr {$xvb - 2.0}] [expr {$yc - 5.5}] [expr {$xvb + 2.0}] [expr {$yc - 3.5}]
-stack 1 6 [expr {$xvb - 1.6}] [expr {$yc - 5.3}] [expr {$xvb + 1.6}] [expr {$yc - 3.7}]
-pin VB $xvb [expr {$yc - 4.5}]
+# take the cascode base down to the regulator and up to the decoupling
+rect m1 [expr {$xvb - 2.0}] [expr {$yc - 6.4}] [expr {$xvb + 2.0}] [expr {$yc - 3.5}]
+stack 1 6 [expr {$xvb - 1.6}] [expr {$yc - 6.2}] [expr {$xvb + 1.6}] [expr {$yc - 3.7}]
 
-# run VB from the divider to the cascode base on a wide Metal5 riser
-set vbx {}
-foreach {net x y} $pins {
+# run VB from the regulator to the cascode base on a wide Metal5 bus and riser
+set vbx [list [expr {[lindex $shuntx 0] - 1.5}] [expr {$xvb + 2.0}]]
+foreach {net x y width} $pins {
     if {$net eq "VB" && $y < $rowtop + 2.0} {
         stack 3 5 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-        lappend vbx $x
+        lappend vbx [expr {$x - 0.41}] [expr {$x + 0.41}]
     }
 }
-rect m5 [expr {[tcl::mathfunc::min {*}$vbx] - 0.41}] [expr {$rowtop - 5.7}] [expr {$xvb + 2.0}] [expr {$rowtop + 1.3}]
+rect m5 [tcl::mathfunc::min {*}$vbx] [expr {$yq + 1.8}] [tcl::mathfunc::max {*}$vbx] [expr {$rowtop + 1.3}]
 rect m5 [expr {$xvb - 1.0}] [expr {$rowtop - 5.7}] [expr {$xvb + 2.0}] [expr {$yc - 3.7}]
 set ycd0 [expr {$yc + 12.6 + 15.6}]
 set xcd0 [expr {$gpx2 - 23.6}]
@@ -488,26 +560,71 @@ for {set k 0} {$k < 7} {incr k} {
 # route every pin on Metal3 to its own Metal4 trunk in the channel
 # Bias A's and bias B's loop nets lie in separate groups with VCC between them,
 # because coupling from BR_A into bias B cost bias A 3 degrees of loop margin.
-set nets {FOOT ENS ENI ENBC_A ENBC_B EN ENB VB BL_A IREFA CZ_A BR_A RC_A VCC
+set nets {FOOT ENS ENI ENBC_A ENBC_B EN ENB BL_A IREFA CZ_A BR_A RC_A VCC
           HB ES BL_B IREFB CZ_B BR_B RC_B TRAP BA BB VSS}
-set track 0
-foreach net $nets {
-    set trunk($net) [expr {$chan + 1.4 * $track}]
-    incr track
+set local {SENSE REF TAIL DRIVE}
+foreach net [concat $nets $local] {
+    set trunkwidth($net) 0.5
 }
+foreach net {VCC VSS} {
+    set trunkwidth($net) 2.0
+}
+
+# find the span of every trunk
 foreach net {EN IREFA IREFB VCC TRAP} {
     set lo($net) 0.0
 }
-foreach {net x y} $pins {
-    set ty $trunk($net)
-    rect m3 [expr {$x - 0.25}] [expr {min($y, $ty)}] [expr {$x + 0.25}] [expr {max($y, $ty)}]
-    stack 3 4 [expr {$x - 0.35}] [expr {$ty - 0.35}] [expr {$x + 0.35}] [expr {$ty + 0.35}]
+foreach {net x y w} $pins {
+    if {![info exists trunkwidth($net)]} {
+        continue
+    }
     if {![info exists lo($net)] || $x < $lo($net)} {set lo($net) $x}
     if {![info exists hi($net)] || $x > $hi($net)} {set hi($net) $x}
 }
+
+# give each net a track, and the regulator's local nets a free stretch of one
+set tracks {}
+set ytrack $chan
+set wlast 0.0
 foreach net $nets {
-    rect m4 [expr {$lo($net) - 0.25}] [expr {$trunk($net) - 0.25}] \
-        [expr {$hi($net) + 0.25}] [expr {$trunk($net) + 0.25}]
+    if {[llength $tracks] > 0} {
+        set ytrack [expr {$ytrack + 0.5 * $wlast + 0.9 + 0.5 * $trunkwidth($net)}]
+    }
+    set trunk($net) $ytrack
+    set wlast $trunkwidth($net)
+    lappend tracks [list $net]
+}
+foreach net $local {
+    for {set i 0} {$i < [llength $tracks]} {incr i} {
+        set free 1
+        foreach other [lindex $tracks $i] {
+            if {$trunkwidth($other) != 0.5 || $lo($net) - 5.0 < $hi($other) && $lo($other) < $hi($net) + 5.0} {
+                set free 0
+            }
+        }
+        if {$free} {
+            break
+        }
+    }
+    set trunk($net) $trunk([lindex $tracks $i 0])
+    lset tracks $i [concat [lindex $tracks $i] $net]
+}
+
+# drop every pin to its trunk
+foreach {net x y w} $pins {
+    if {![info exists trunk($net)]} {
+        continue
+    }
+    set ty $trunk($net)
+    set hx [expr {max(0.35, 0.5 * $w)}]
+    set hy [expr {max(0.35, 0.5 * $trunkwidth($net) - 0.06)}]
+    rect m3 [expr {$x - 0.5 * $w}] [expr {min($y, $ty)}] [expr {$x + 0.5 * $w}] [expr {max($y, $ty)}]
+    stack 3 4 [expr {$x - $hx}] [expr {$ty - $hy}] [expr {$x + $hx}] [expr {$ty + $hy}]
+}
+foreach net [concat $nets $local] {
+    set hw [expr {0.5 * $trunkwidth($net)}]
+    rect m4 [expr {$lo($net) - 0.25}] [expr {$trunk($net) - $hw}] \
+        [expr {$hi($net) + 0.25}] [expr {$trunk($net) + $hw}]
 }
 
 # label the ports
@@ -516,7 +633,8 @@ proc pinlabel {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 foreach net {EN IREFA IREFB VCC TRAP} {
-    pinlabel $net m4 0 [expr {$trunk($net) - 0.25}] 1.0 [expr {$trunk($net) + 0.25}]
+    set hw [expr {0.5 * $trunkwidth($net)}]
+    pinlabel $net m4 0 [expr {$trunk($net) - $hw}] 1.0 [expr {$trunk($net) + $hw}]
 }
 pinlabel IN m6 [expr {$xref - 10}] [expr {$capbase + 8}] [expr {$xref + 10}] [expr {$capbase + 18}]
 pinlabel COL m7 [expr {$xc0 + 85}] [expr {$yc + 4.4}] [expr {$xc0 + 105}] [expr {$yc + 8.4}]
