@@ -408,18 +408,24 @@ stack 3 7 [expr {$gpx1 + 16}] [expr {$ya0 - 9.8}] [expr {$gpx1 + 20}] [expr {$ya
 pin VSS [expr {$gpx1 + 18}] [expr {$ya0 - 7.8}] 2.0
 
 # place RB with its top on the emitter net and its bottom on the ground point
-set rbw 7.57
+# RB is drawn 10.5 um wide, so that each head has enough contacts for branch B's
+# current at the 1 dB point of ff_cold. Its stacks keep their 6.5 um width and
+# their cuts, so the metal in series with RB stays as counted.
+set rbw 10.5
+set rbl 5.17
+set rbd [expr {$rbl / 2 + 0.2}]
+set rbh [expr {$rbl / 2 + 1.21}]
 set rbm [expr {$rbw / 2 - 0.135}]
-set rbs [expr {$rbw / 2 - 0.535}]
+set rbs 3.25
 set xrb [expr {$gpx1 + 26.0}]
-set yrb [expr {$ya1 - 4.0}]
-place [rescell rsil $rbw 3.37] $xrb $yrb
-rect m2 [expr {$xrb - $rbm}] [expr {$yrb + 1.8}] [expr {$xrb + $rbm}] [expr {$ya1 + 3.0}]
+set yrb [expr {$ya1 - 2.115 - $rbd}]
+place [rescell rsil $rbw $rbl] $xrb $yrb
+rect m2 [expr {$xrb - $rbm}] [expr {$yrb + $rbd - 0.085}] [expr {$xrb + $rbm}] [expr {$ya1 + 3.0}]
 stack 2 6 [expr {$xrb - $rbs}] [expr {$ya1 - 2.1}] [expr {$xrb + $rbs}] [expr {$ya1 + 3.0}]
-rect m2 [expr {$xrb - $rbm}] [expr {$yrb - 9.8}] [expr {$xrb + $rbm}] [expr {$yrb - 1.8}]
-stack 2 7 [expr {$xrb - $rbs}] [expr {$yrb - 9.8}] [expr {$xrb + $rbs}] [expr {$yrb - 3.3}]
-rect m1 [expr {$xrb - 4.545}] [expr {$yrb - 2.795}] [expr {$xrb + 4.545}] [expr {$yrb - 2.535}]
-rect via1 [expr {$xrb - 3.2}] [expr {$yrb - 2.775}] [expr {$xrb + 3.2}] [expr {$yrb - 2.555}]
+rect m2 [expr {$xrb - $rbm}] [expr {$yrb - $rbh - 6.905}] [expr {$xrb + $rbm}] [expr {$yrb - $rbd + 0.085}]
+stack 2 7 [expr {$xrb - $rbs}] [expr {$yrb - $rbh - 6.905}] [expr {$xrb + $rbs}] [expr {$yrb - $rbh - 0.405}]
+rect m1 [expr {$xrb - $rbw / 2 - 0.76}] [expr {$yrb - $rbh + 0.1}] [expr {$xrb + $rbw / 2 + 0.76}] [expr {$yrb - $rbh + 0.36}]
+rect via1 [expr {$xrb - $rbw / 2 + 0.585}] [expr {$yrb - $rbh + 0.12}] [expr {$xrb + $rbw / 2 - 0.585}] [expr {$yrb - $rbh + 0.34}]
 
 # draw branch B with bias B's reference pair in its centre
 set xbend [expr {$xb0 + 15 * $pitchB + 4.0}]

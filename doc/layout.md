@@ -1,6 +1,6 @@
 # Alotone core layout
 
-The core `alotone_core` is drawn as one top cell by the Magic script `layout/alotone_core.tcl`. It holds both common-emitter branches, both bias cells, the cascode with its base divider and enable, and the trap capacitor CT. The external networks stay schematic. The core measures 588.9 × 231.4 µm (136,278 µm²).
+The core `alotone_core` is drawn as one top cell by the Magic script `layout/alotone_core.tcl`. It holds both common-emitter branches, both bias cells, the cascode with its base regulator and enable, and the trap capacitor CT. The external networks stay schematic. The core measures 588.9 × 244.2 µm (143,815 µm²).
 
 ![Core layout](layout.png)
 
@@ -32,15 +32,16 @@ The rows are described from the bottom edge upwards.
 
 | Region | Contents |
 |---|---|
-| Device row (y 6 to 30 µm) | Cascode bias (rt, rbot, qft, rft, qinv, rinv, rpu), then bias A and bias B, apart from their reference pairs. Every terminal rises on Metal3. The row is 64 × 24 µm empty between the cascode bias and bias A (x 102.6 to 166.5 µm), which is kept for the VB shunt regulator |
-| Channel (y 33 to 67 µm) | One Metal4 trunk a net, 25 trunks at a 1.4 µm pitch. Every pin drops to its trunk on Metal3. Bias A's loop nets and bias B's lie in two groups with the VCC trunk between them, because coupling between them cost bias A's loop 3° of margin (doc/notes/bias-loop-extracted.md) |
+| Device row (y 4 to 30 µm, x 4 to 420 µm) | The cascode base regulator (below), the enable inverter (rft, qinv, rinv, rpu), then bias A and bias B, apart from their reference pairs. Every low-current terminal rises on Metal3 |
+| Channel (y 33 to 68.5 µm) | 24 Metal4 tracks. Every pin drops to its trunk on Metal3. Trunks are 0.5 µm wide at a 1.4 µm pitch, except VCC and VSS, which are 2 µm. The regulator's local nets (SENSE, REF, TAIL and DRIVE) share tracks with nets that lie elsewhere along the channel, at least 5 µm from their ends. Bias A's loop nets and bias B's lie in two groups with the VCC trunk between them, because coupling between them cost bias A's loop 3° of margin (doc/notes/bias-loop-extracted.md). VB has no trunk |
 | Capacitor row (y 80 to 111 µm) | CT (two MIMs) beside IN, CinA under branch A, CinB under branch B, then the bias capacitors, bias A's and bias B's 10 µm apart. The IN top plates are joined on TopMetal1 |
 | Branch A (x 68 to 228 µm, rows at y 126 and 142 µm) | Two rows of 13 units. Each unit is an npn13G2 with its rsil ballast to the right, both vertical. Bias A's reference pair fills the centre column of both rows, with the same ballast in the same orientation, so its centroid is the array's centre. Each row's collectors join a 2 µm Metal1 and Metal2 bus, and a Metal3 lane in every column gap joins both buses to the cascode |
 | Ground point (x 232 to 282 µm) | RB and the TopMetal2 region where branch A's ground plate, RB's return and every other ground meet. The VSS port is labelled here |
 | Branch B (x 286 to 414 µm) | One row of 16 units. Bias B's reference pair takes the two centre places, and its shared ballast rr sits beneath them in the orientation of RB |
 | Cascode (y 158 µm, x 70 to 264 µm) | 28 units at a 7.2 µm pitch (`cascode_units` in the script). Emitters on a Metal3 to Metal5 bus, collectors on a Metal1 to TopMetal2 bus |
 | Decoupling CD | 14 MIMs in 7 × 2 above the cascode, top plates on VB |
-| Phase trim CB | 8 MIMs in 4 × 2 above branch B, top plates on branch B's emitter net |
+| Phase trim CB | 12 MIMs in 4 × 3 above branch B, top plates on branch B's emitter net |
+| Foot return | A 6 µm TopMetal2 strap along the bottom of the device row from the foot switch to x 232 to 240 µm, where it turns up and ends on the ground point |
 
 The net EB (14 emitters, RB's top and the CB plates) runs on an 8 µm TopMetal1 strip over branch B. Every emitter reaches it through a stack of 42 cuts a level. RB's bottom terminal stacks straight onto the TopMetal2 ground point. Branch A's ballast feet join a Metal4 to TopMetal2 bus under each row, and both buses lie under one 20 µm TopMetal2 plate that ends at the ground point.
 
@@ -52,6 +53,37 @@ The net EB (14 emitters, RB's top and the CB plates) runs on an 8 µm TopMetal1 
 | TRAP, VCC, EN, IREFA, IREFB | Metal4 | left end of their channel trunks |
 
 The branch A emitters that the benches probe (`xcore.xbra.e1` to `xcore.xbra.e24`) are labelled `xbra_e1` to `xbra_e24` in the top cell, row by row from the lower left. Without the labels, the 24 matched emitter nets cannot be told apart and the extraction names them after the device.
+
+## Cascode base regulator
+
+The regulator of `cells/cascode_bias.sp` sits at the left end of the device row, under the VB riser (x 62.5 to 65.5 µm). Its high-current path is drawn by hand, and its other parts with the same row helpers as the bias cells.
+
+The four foot units (xqft1 to xqft4) and the two shunt units (xqs1, xqs2) form one row of six npn13G2 at a 7.2 µm pitch, from x 8.0 µm at y 20 µm. The shunt emitters and the foot collectors meet on a 2 µm Metal2 bus (FOOT) just above the units, and the bases of each group are joined on Metal1 below them. The shunt collectors rise through Metal1 to Metal5 stacks onto a Metal5 VB bus (y 21.8 to 31.3 µm). The same bus takes the lower head of the feed rf, the tops of r1 and rl, and the bottom plate of the Miller capacitor cm, and it overlaps the riser to the cascode. Both heads of rf leave the cell on their full Metal2 width. The upper head is fed by a 2 µm Metal3 drop from the 2 µm VCC trunk, 51 µm from the VCC port. The foot emitters stack from Metal2 to TopMetal2 onto the foot return strap, so the regulator current never shares the VSS trunk with the bias cells.
+
+To the right of cm follow the loop resistor rl, the sense divider r1 and r2, the tail rt, the pair qa and qb, and the reference divider r4 and r3, each drawn as straight rppd segments in series. r1 is drawn as three segments of 15.92 µm (47.76 µm in all, within LVS's 1 % of the 47.75 µm in the cell). A shorter first segment from VB is not possible, because the current-density check bounds the current of a segment by 2 V across its own body, and with five 9.55 µm segments the bound put 0.81 mA into the 0.24 µm Metal2 joins (limit 0.6 mA).
+
+The cascode bases join a 2.1 µm Metal1 bus doubled by a 2 µm Metal2 bus, with Via1 along its whole length. VB enters it at the left end through a Metal1 to TopMetal1 stack at x 63.5 µm, where the TopMetal1 riser to the decoupling CD also starts.
+
+The pieces below carry the regulator current. The density check puts the core's whole supply current (`icore_ma`, 1.42 to 1.62 mA at the 1 dB point over the corners) through every piece of VB and VCC, from the feed to each load in turn. The limits are those of the SG13G2 Process Specification, Section 2.15.
+
+| Piece | Layer | Width or cuts | Limit |
+|---|---|---|---|
+| VCC trunk from the port to the feed | Metal4 | 2 µm | 4 mA |
+| Drop to the feed's upper head | Via3, Metal3, Via2 | 16 cuts, 2 µm, 15 cuts | 6.4, 4 and 6 mA |
+| Each head of rf, inside the generated rppd cell | contacts, Via1 | 8, 7 | 2.4 and 2.8 mA |
+| Lower head of rf to the VB bus | Via2 to Via4 | 15 a level | 6 mA |
+| VB bus | Metal5 | 9.5 µm | 19 mA |
+| Shunt collector stub | Metal1 | 3.2 µm | 3.2 mA |
+| Shunt collector stack | Via1 to Via4 | 24 a level | 9.6 mA |
+| FOOT bus | Metal2 | 2 µm | 4 mA |
+| Foot collector onto the bus, each unit | Via1 | 16 | 6.4 mA |
+| Foot emitter stack, each unit | Via2 to Via4, TopVia1, TopVia2 | 30 a level, 9, 1 | 12, 12.6 and 10 mA |
+| Foot return strap | TopMetal2 | 6 µm along the row, 8 µm up to the ground point | 96 mA |
+| VB riser | Metal5 | 3 µm | 6 mA |
+| Stack onto the cascode base bus | Via1 to Via4, TopVia1 | 35 to 40 a level, 12 | 14 mA |
+| Cascode base bus | Metal1 and Metal2 | 2.1 and 2 µm | 6.1 mA |
+
+The cuts are counted in the GDS written by `make layout`. The collector bar inside the kit's npn13G2 cell is 1.85 µm of Metal1, so it limits a shunt unit to 1.85 mA in the check, whose VB scenarios send the whole `icore_ma` into one shunt collector at a time.
 
 ## Emitter path resistance
 
@@ -86,7 +118,7 @@ Bias B's reference ballast rr has 0.66 Ω of wiring: 0.13 Ω in the two emitter 
 
 ## Collector path
 
-The collector net E runs from both rows of branch A to the cascode emitters without a horizontal bus that carries a whole row. A 2 µm Metal3 lane is placed in each of the 14 column gaps (x 8 to 10 µm right of each column, and one left of the first). It takes 16 Via2 cuts from the lower row's bus and 16 from the upper row's bus, and above the upper row it is doubled on Metal4 (88 Via3 cuts) up to the cascode. There it meets a 2.5 µm emitter bus of Metal3, Metal4 and Metal5 that runs over all 28 cascode emitters, each of which drops onto it through 9 Via2 cuts. Branch B's collectors reach the upper row's bus along its extension to the right. The cascode collectors rise through a 4 µm stack from Metal1 to TopMetal2, and the COL port is on that TopMetal2 bus near its middle.
+The collector net E runs from both rows of branch A to the cascode emitters without a horizontal bus that carries a whole row. A 2 µm Metal3 lane is placed in each of the 14 column gaps (x 8 to 10 µm right of each column, and one left of the first). It takes 16 Via2 cuts from the lower row's bus and 16 from the upper row's bus, and above the upper row it is doubled on Metal4 (88 Via3 cuts) up to the cascode. There it meets a 2.5 µm emitter bus of Metal3, Metal4 and Metal5 that runs over all 28 cascode emitters, each of which drops onto it through 9 Via2 cuts. Branch B's collectors reach the upper row's bus along its extension to the right, which is doubled on Metal2 to Metal4 because branch B's current rises to about 6 mA at the 1 dB point (class AB). The cascode collectors rise through a 4 µm stack from Metal1 to TopMetal2, and the COL port is on that TopMetal2 bus near its middle.
 
 The sizes are set for 40 mA DC on E and on COL at the 1 dB point of ff_cold, the worst corner, with 1.4 mA DC for each branch A unit and for each cascode unit. The limits are those of the SG13G2 Process Specification, Section 2.15.
 
@@ -98,6 +130,7 @@ The sizes are set for 40 mA DC on E and on COL at the 1 dB point of ff_cold, the
 | Lane between the rows | Metal3 | 2 µm | 2.8 mA | 4 mA |
 | Lane above the upper row | Metal3 and Metal4 | 2 µm each | 4.8 mA (last lane, with branch B) | 8 mA |
 | Cascode emitter drop | Via2 | 9 cuts | 1.4 mA | 3.6 mA |
+| Branch B's join to the last lane (x 227 to 290 µm) | Metal1 to Metal4 | 2 µm each, 524 to 528 cuts a level | 8 mA | 14 mA |
 | Emitter bus beyond the last lane (5 units) | Metal3 to Metal5 | 2.5 µm each | 7.1 mA | 15 mA |
 | Collector stack, for each cascode unit | Via1 to Via4, TopVia1, TopVia2 | 96 a level, 35, 6 | 1.4 mA | 38, 49 and 60 mA |
 | COL bus either side of the port | TopMetal2 | 4 µm | 20 mA | 64 mA |
@@ -129,7 +162,7 @@ The device row, branch A, branch B and the cascode are each ringed by ptap bars 
 | Branch B | the bottom bar joins rr's guard ring, which is tied to rr's grounded foot |
 | Device row | Metal1 stubs from the bottom bar to every resistor's guard ring, and through the grounded resistors to the VSS trunk |
 
-Every ballast of branch A, RB and rr has its guard ring tied to its own grounded foot through a row of Via1 cuts on the ring's lower side. LVS treats ptap1 as a wire, so the rings only join VSS in the extracted netlist. The VB net runs from the divider to the cascode base on a 3 µm Metal5 riser at x 62.5 to 65.5 µm, so the regulator in the empty part of the device row can join it with a short strap.
+Every ballast of branch A, RB and rr has its guard ring tied to its own grounded foot through a row of Via1 cuts on the ring's lower side. LVS treats ptap1 as a wire, so the rings only join VSS in the extracted netlist. The foot switch's emitters do not touch the device row's ring or the VSS trunk. They return on their own TopMetal2 strap to the ground point.
 
 ## Current density
 

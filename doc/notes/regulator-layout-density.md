@@ -1,0 +1,13 @@
+# Current density of the drawn VB regulator
+
+## Failure
+
+The first drawing of the regulator gave five violations in `layout/density.py` with trial currents of 2 mA for `icore_ma` and 5.3 mA for `ib_ma`. Three were in the sense divider r1, drawn as five rppd segments of 9.55 µm: the 0.24 µm Metal2 joins carried 0.81 mA against 0.6 mA, and the two-cut Via1 heads of the first segment 0.81 mA against 0.8 mA. One was branch B's collector join to E (Metal1, 2 µm, at x 289 µm, y 147 µm), which carried 2.45 mA against 2.0 mA. The check also put the whole 2 mA through the 2.4 µm Metal1 collector stub of each shunt unit, 0.83 of its limit.
+
+## Cause
+
+The check bounds the current of a resistor on the VB path by 2 V across its own body. Each segment is its own device in the GDS, so the first 9.55 µm segment from VB was bounded at 0.81 mA although r1 carries about 30 µA. Branch B's join was a 2 µm Metal1 and Metal2 bus, and the Metal1 half took more than its 2 mA.
+
+## Fix
+
+r1 is drawn as three segments of 15.92 µm, whose bound of 0.48 mA fits both the joins and the heads. Branch B's join is doubled on Metal1 to Metal4 over its whole length and sized for 8 mA. The shunt and foot collector stubs are 3.2 µm wide. The density bench then gave no violation at any of the four corners.
