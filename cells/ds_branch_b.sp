@@ -33,10 +33,10 @@ xq14 C B EB VSS npn13G2 Nx=1
 * the extracted core IM3 improved at every corner as RB rose from 1.6 to 5 ohm,
 * and at 6.5 ohm ss_cold and ff_cold were worse again
 * (doc/notes/branch-b-degeneration.md). The drawn emitter net and RB's return
-* add 0.77 ohm (doc/layout.md), so RB itself is 4.30 ohm.
-* It is drawn 10.5 um wide (4.297 ohm, as at 7.57 x 3.37 um), so that the
-* contacts of each head carry branch B's 7.4 mA at the 1 dB point of ff_cold.
-xrb EB VSS VSS rsil w=10.5u l=5.17u
+* add 0.79 ohm (doc/layout.md), so RB itself is 4.28 ohm. It is 10.5 um wide
+* so that the contacts of each head carry branch B's 7.4 mA at the 1 dB point
+* of ff_cold.
+xrb EB VSS VSS rsil w=10.5u l=5.14u
 
 * phase trim
 * CB of 10.8 pF shunts RB at 2 GHz. With a 1.25 ohm RB on the schematic,

@@ -409,10 +409,9 @@ pin VSS [expr {$gpx1 + 18}] [expr {$ya0 - 7.8}] 2.0
 
 # place RB with its top on the emitter net and its bottom on the ground point
 # RB is drawn 10.5 um wide, so that each head has enough contacts for branch B's
-# current at the 1 dB point of ff_cold. Its stacks keep their 6.5 um width and
-# their cuts, so the metal in series with RB stays as counted.
+# current at the 1 dB point of ff_cold. Its stacks keep their 6.5 um width.
 set rbw 10.5
-set rbl 5.17
+set rbl 5.14
 set rbd [expr {$rbl / 2 + 0.2}]
 set rbh [expr {$rbl / 2 + 1.21}]
 set rbm [expr {$rbw / 2 - 0.135}]
