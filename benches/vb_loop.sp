@@ -20,6 +20,11 @@ itest 0 xcore.vb dc 0 ac 1
 * the operating point. The capacitor is switched in by alter for the second run.
 cnull xcore.xcasbias.drive xcore.xcasbias.foot 1e-18
 
+* operating point guess
+* On the extracted core at ss_cold the operating point fails after gmin and
+* source stepping unless VB starts near its setpoint (0.834 VCC).
+.nodeset v(xcore.vb)={0.834*vdd}
+
 .control
 set num_threads=1
 save xcore.vb

@@ -14,14 +14,14 @@ You build the GDS with `make layout`, which writes `build/layout/alotone_core.gd
 
 `signoff run signoff/alotone_core.toml` then checks the drawn core. `make layout-png` redraws the picture above with `scripts/layout_png.py`.
 
-The figures below are from `signoff run signoff/alotone_core.toml` on commit 547a0ea (SIGNOFF PASS).
+The figures below are from `signoff run signoff/alotone_core.toml` on commit 60058ee (SIGNOFF PASS).
 
 | Check | Result |
 |---|---|
 | DRC (kit KLayout deck) | 0 errors |
-| LVS (Magic and netgen) | match |
-| S21 at 2.0 GHz on the extraction, tt / ss_cold / ss_hot / ff_cold | 18.57 / 17.57 / 16.87 / 19.95 dB (at least 12 dB) |
-| Extracted wiring capacitance | 1.59 pF |
+| LVS (Magic and netgen) | match, 179 devices and 8 ports |
+| S21 at 2.0 GHz on the extraction, tt / ss_cold / ss_hot / ff_cold | 18.59 / 17.57 / 16.89 / 19.96 dB (at least 12 dB) |
+| Extracted wiring capacitance | 1.84 pF |
 | Planted layout fault (one branch A emitter link left out) | caught by LVS |
 
 On commit 3e52653, which draws the same layout, `signoff sim signoff/alotone.toml twotone --corner tt --samples 0 -j 1` gave IM3 of −56.96 dBc and OIP3 of +25.49 dBm at tt on the extraction, against −57.02 dBc and +25.52 dBm on the layout before the collector path, the cascode and the ties were redrawn. The other corners of the two-tone bench were not run.
@@ -60,11 +60,11 @@ The regulator of `cells/cascode_bias.sp` sits at the left end of the device row,
 
 The four foot units (xqft1 to xqft4) and the two shunt units (xqs1, xqs2) form one row of six npn13G2 at a 7.2 µm pitch, from x 8.0 µm at y 20 µm. The shunt emitters and the foot collectors meet on a 2 µm Metal2 bus (FOOT) just above the units, and the bases of each group are joined on Metal1 below them. The shunt collectors rise through Metal1 to Metal5 stacks onto a Metal5 VB bus (y 21.8 to 31.3 µm). The same bus takes the lower head of the feed rf, the tops of r1 and rl, and the bottom plate of the Miller capacitor cm, and it overlaps the riser to the cascode. Both heads of rf leave the cell on their full Metal2 width. The upper head is fed by a 2 µm Metal3 drop from the 2 µm VCC trunk, 51 µm from the VCC port. The foot emitters stack from Metal2 to TopMetal2 onto the foot return strap, so the regulator current never shares the VSS trunk with the bias cells.
 
-To the right of cm follow the loop resistor rl, the sense divider r1 and r2, the tail rt, the pair qa and qb, and the reference divider r4 and r3, each drawn as straight rppd segments in series. r1 is drawn as three segments of 15.92 µm (47.76 µm in all, within LVS's 1 % of the 47.75 µm in the cell). A shorter first segment from VB is not possible, because the current-density check bounds the current of a segment by 2 V across its own body, and with five 9.55 µm segments the bound put 0.81 mA into the 0.24 µm Metal2 joins (limit 0.6 mA).
+To the right of cm follow the loop resistor rl, the sense divider r1 and r2, the tail rt, the pair qa and qb, and the reference divider r4 and r3, each drawn as straight rppd segments in series. r1 is drawn as three segments of 15.92 µm (47.76 µm in all, within LVS's 1 % of the 47.75 µm in the cell). The current-density check bounds the current of each segment by 2 V across its own body, and with five segments of 9.55 µm that bound put 0.81 mA into the 0.24 µm Metal2 joins, over their 0.6 mA.
 
 The cascode bases join a 2.1 µm Metal1 bus doubled by a 2 µm Metal2 bus, with Via1 along its whole length. VB enters it at the left end through a Metal1 to TopMetal1 stack at x 63.5 µm, where the TopMetal1 riser to the decoupling CD also starts.
 
-The pieces below carry the regulator current. The density check puts the core's whole supply current (`icore_ma`, 1.42 to 1.62 mA at the 1 dB point over the corners) through every piece of VB and VCC, from the feed to each load in turn. The limits are those of the SG13G2 Process Specification, Section 2.15.
+The pieces below carry the regulator current. The density check puts the core's whole supply current (`icore_ma`, 1.42 to 1.82 mA at the 1 dB point over the corners) through every piece of VB and VCC, from the feed to each load in turn. The limits are those of the SG13G2 Process Specification, Section 2.15.
 
 | Piece | Layer | Width or cuts | Limit |
 |---|---|---|---|
@@ -97,10 +97,10 @@ Branch B's emitter net and RB's return, in series with RB:
 | EB strip, RB to the first unit | TopMetal1 | 22.5 × 8 | 2.8 sq | 0.051 |
 | EB strip along the units | TopMetal1 | 120 × 8 | 15 sq, 5 counted | 0.090 |
 | RB top terminal stack | Via2 to Via4, TopVia1 | 6.5 × 5.1 | 154 a level, 48 TopVia1 | 0.221 |
-| RB bottom stack to the ground point | Via2 to Via4, TopVia1, TopVia2 | 6.5 × 6.5 | 196 a level, 59 TopVia1, 7 TopVia2 | 0.332 |
-| Total in series with RB | | | | 0.77 |
+| RB bottom stack to the ground point | Via2 to Via4, TopVia1, TopVia2 | 6.5 × 6.5 | 196 a level, 57 TopVia1, 6 TopVia2 | 0.360 |
+| Total in series with RB | | | | 0.79 |
 
-The cuts of both RB stacks are counted in the GDS written by `make layout`. The drawn RB is 4.30 Ω, so branch B's emitter sees 5.07 Ω with its wiring, the value chosen in doc/notes/branch-b-degeneration.md.
+The cuts of both RB stacks are counted in the GDS written by `make layout`. RB is drawn 10.5 × 5.14 µm (4.28 Ω), wide enough that the 31 contacts and 25 Via1 cuts of each head carry branch B's 7.4 mA at the 1 dB point of ff_cold. With its wiring, branch B's emitter sees 5.07 Ω, the value chosen in doc/notes/branch-b-degeneration.md.
 
 Branch A, for each unit (and for each of bias A's reference units, which are drawn alike):
 
@@ -174,22 +174,34 @@ $PYTHON_EXE layout/density.py --gds build/layout/alotone_core.gds --currents cur
 
 The check finds every net by its label (`COL`, `E`, `VSS`, `VCC`, `VB`, `xbrb_eb` and `xbra_e1` to `xbra_e24`) and every device from the instances in the GDS. A cascode unit is an npn13G2 with its emitter on E and its collector on COL, a branch A unit has its collector on E and its emitter on an `xbra_e` net, and a branch B unit has its collector on E and its emitter on `xbrb_eb`. Each net's metal is cut into horizontal bands, meshed, and solved for the currents that enter at the device terminals and the port labels, with the sheet and via resistances given above (Metal1 0.110 Ω/sq). The current through each wire is judged at its chord across the current, and each via cluster's current is divided by its cuts. Current is shared equally among the units of a branch and of the cascode.
 
-VCC and the VB source path (VB, and the foot net one resistor below it) carry the core's supply current `icore_ma` from their feed to each load in turn, unless the resistor's body at 2 V allows less, so every piece of them is judged at that current. The beta helpers' collectors on VCC carry only base currents and are not judged. The contacts of every resistor head on a judged net are checked at 0.3 mA a contact.
+VCC and the VB source path (VB, and every net one resistor away from it) carry the core's supply current `icore_ma` from their feed to each load in turn, unless the resistor's body at 2 V allows less, so every piece of them is judged at that current. With the regulator, the nets one resistor away from VB are the inner nodes of r1 and rl, because each rppd segment is its own device in the GDS. The beta helpers' collectors on VCC carry only base currents and are not judged. The contacts of every resistor head on a judged net are checked at 0.3 mA a contact.
 
-The figures below are from `signoff sim signoff/alotone.toml density --corner tt` on commit 9b01e54. The other corners were not run. The layout breaks the limits in 70 places, as found in the design review (R20 and R21).
+Note that the check does not reach the regulator's FOOT net, which lies below the shunt units and not below a resistor, and so it does not load the foot switch's emitters into VSS. The FOOT bus and the foot return are sized by hand in the regulator's table above.
 
-| Net | Current at tt (mA) | Narrowest carrying metal | Worst cut cluster | Worst ratio |
+The figures below are from `signoff sim signoff/alotone.toml density --corner CORNER --samples 0 -j 1` on commit 60058ee, run at each corner in turn. Every corner reports `violations = 0`.
+
+| Corner | `icol_ma` | `ia_ma` | `ib_ma` | `icore_ma` | Worst ratio | Where |
+|---|---|---|---|---|---|---|
+| tt | 31.46 | 25.76 | 6.11 | 1.62 | 0.87 | contacts of rl's first segment |
+| ss_cold | 25.73 | 20.32 | 5.55 | 1.42 | 0.87 | contacts of rl's first segment |
+| ss_hot | 29.32 | 24.57 | 5.23 | 1.49 | 0.87 | contacts of rl's first segment |
+| ff_cold | 34.96 | 27.82 | 7.33 | 1.82 | 0.96 | E, a 2 µm Metal3 lane (3.83 mA) |
+
+At ff_cold, the worst corner, each net is judged as follows:
+
+| Net | Current (mA) | Worst wire | Worst cut cluster | Worst ratio |
 |---|---|---|---|---|
-| COL | 29.19 | Metal3 2.0 µm (12.9 mA) | Via2, 1332 cuts | 3.23 |
-| E | 29.51 | Metal3 0.5 µm strap between the rows (12.1 mA) | Via2, 4 cuts (12.1 mA) | 12.09 |
-| xbrb_eb | 5.32 | TopMetal1 6.0 µm (2.1 mA) | Via1, 18 cuts (5.3 mA) | 0.74 |
-| xbra_e1 to xbra_e24 | 1.01 each | Metal2 1.4 µm | Via1, 5 cuts | 0.50 |
-| VSS | 34.38 | Metal4 0.5 µm trunk from the foot switch (4.9 mA) | Via3, 4 cuts (4.9 mA) | 4.88 |
-| VCC | 4.88 | Metal4 0.5 µm trunk (4.9 mA) | Via2, 4 cuts (4.9 mA) | 4.88 |
-| VB | 4.88 | Metal2 0.24 µm strap below rt (4.9 mA) | Via3, 4 cuts (4.9 mA) | 8.13 |
-| VB foot | 4.88 | Metal2 0.24 µm strap below rbot (4.9 mA) | Via3, 4 cuts (4.9 mA) | 8.32 |
-| Resistor contacts | | | | 0.81 |
+| COL | 34.96 | Metal1 1.85 µm stub (1.25 mA) | Via3, 3304 cuts | 0.67 |
+| E | 35.15 | Metal3 2.0 µm lane (3.83 mA) | Via2, 9 cuts (1.26 mA) | 0.96 |
+| xbrb_eb | 7.33 | Metal2 10.2 µm below RB (7.33 mA) | Via1, 25 cuts in RB's head | 0.73 |
+| VSS | 35.15 | TopMetal2 20.1 µm plate (22.1 mA) | Via1, 25 cuts in RB's head | 0.73 |
+| VCC | 1.82 | Metal4 2.0 µm trunk (1.82 mA) | Via1, 7 cuts in rf's head | 0.65 |
+| VB | 1.82 | Metal1 3.2 µm shunt collector stub (1.82 mA) | Via1, 1 cut in rl's head (0.26 mA) | 0.65 |
+| Inner node of rl | 0.26 | Metal2 0.24 µm join | Via1, 1 cut | 0.65 |
+| Inner node of r1 | 0.48 | Metal2 0.24 µm join | Via1, 2 cuts | 0.81 |
+| xbra_e1 to xbra_e24 | 1.16 each | Metal2 1.4 µm link | Via1, 5 cuts | 0.58 |
+| Resistor contacts | | | | 0.87 |
 
-The worst violations are the strap between branch A's rows, the 0.24 µm Metal2 straps and 0.5 µm trunks of the divider path, the Metal1 collector bar of the Nx = 4 foot switch (3.7 mA on 0.44 µm), the cascode drops and the COL bus. The check takes about 8 s for the geometry.
+The check takes about 8 s for the geometry. The first drawing of the regulator failed it in r1 and in branch B's collector join, and the next failed only at ff_cold, in the 22 contacts of each of RB's heads (doc/notes/regulator-layout-density.md).
 
-The planted fault `tests/cases/fault_layout_narrow_strap.patch` draws one branch A emitter link at 0.2 µm. With it applied, `make layout` and `signoff run signoff/alotone_core.toml` still pass DRC, LVS and extraction, and the check reports that link at a ratio of 1.81 for an `ia_ma` of 26 mA (one more violation than without it).
+The planted fault `tests/cases/fault_layout_narrow_strap.patch` draws one branch A emitter link at 0.2 µm. With it applied to a clean copy of commit 60058ee, `make layout` and `signoff run signoff/alotone_core.toml` still pass DRC, LVS and extraction, and the check run on the currents of the tt and ff_cold runs above reports that link (`xbra_e4`) at a ratio of 1.79 and 1.93, its only violation.

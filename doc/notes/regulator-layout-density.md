@@ -10,4 +10,12 @@ The check bounds the current of a resistor on the VB path by 2 V across its own 
 
 ## Fix
 
-r1 is drawn as three segments of 15.92 µm, whose bound of 0.48 mA fits both the joins and the heads. Branch B's join is doubled on Metal1 to Metal4 over its whole length and sized for 8 mA. The shunt and foot collector stubs are 3.2 µm wide. The density bench then gave no violation at any of the four corners.
+r1 is drawn as three segments of 15.92 µm, whose bound of 0.48 mA fits both the joins and the heads. Branch B's join is doubled on Metal1 to Metal4 over its whole length and sized for 8 mA. The shunt and foot collector stubs are 3.2 µm wide. The density bench then gave no violation at tt, ss_cold and ss_hot.
+
+## Second failure
+
+At ff_cold, branch B carries 7.4 mA at the 1 dB point. RB (rsil, 7.57 × 3.37 µm) has 22 contacts and 18 Via1 cuts in each head, good for 6.6 and 7.2 mA, so the check reported four violations there.
+
+## Second fix
+
+RB is drawn 10.5 × 5.14 µm, with 31 contacts and 25 Via1 cuts a head. Its stacks keep their 6.5 µm width, but the lower one moved and now holds 57 TopVia1 and 6 TopVia2 cuts instead of 59 and 7, so the wiring in series with RB is 0.79 Ω instead of 0.77 Ω. RB itself is 4.28 Ω (4.30 Ω before), which keeps branch B's emitter at 5.07 Ω. The density bench then gave no violation at any of the four corners on commit 60058ee.

@@ -1,0 +1,13 @@
+# Operating point of the VB loop bench at ss_cold
+
+## Failure
+
+On the drawn regulator, `signoff sim signoff/alotone.toml vb_loop --corner ss_cold --samples 0 -j 1` printed no phase margin. The operating point failed after dynamic gmin stepping, true gmin stepping and source stepping ("Transient op failed, timestep too small"). The same bench on the schematic gave 76.5° at ss_cold, and the other three corners passed on the extracted core.
+
+## Cause
+
+The regulator's DC solution is hard to find from zero at −40 °C with the kit's self-heating HBT model. The compress and density benches, which start from a supply ramp in a transient, settle VB at its setpoint at ss_cold, so the circuit itself starts.
+
+## Fix
+
+The bench sets `.nodeset v(xcore.vb)={0.834*vdd}`, the regulator's setpoint. The margin on the extracted core is then 74.3° at ss_cold, and the figures at tt, ss_hot and ff_cold are the same as without the nodeset.
