@@ -24,7 +24,7 @@ The figures below are from `signoff run signoff/alotone_core.toml` on commit 600
 | Extracted wiring capacitance | 1.84 pF |
 | Planted layout fault (one branch A emitter link left out) | caught by LVS |
 
-On commit 3e52653, which draws the same layout, `signoff sim signoff/alotone.toml twotone --corner tt --samples 0 -j 1` gave IM3 of −56.96 dBc and OIP3 of +25.49 dBm at tt on the extraction, against −57.02 dBc and +25.52 dBm on the layout before the collector path, the cascode and the ties were redrawn. The other corners of the two-tone bench were not run.
+On commit 60058ee, with the regulator drawn and CB at 12 MIMs, `signoff sim signoff/alotone.toml twotone --corner tt --samples 0 -j 1` gave IM3 of −55.72 dBc (lower product, the upper at −62.68 dBc) and OIP3 of +24.87 dBm at tt on the extraction. On commit 3e52653, with the divider and CB at 8 MIMs, the same command gave −56.96 dBc and +25.49 dBm. The other corners of the two-tone bench were not run.
 
 ## Floorplan
 
@@ -83,7 +83,19 @@ The pieces below carry the regulator current. The density check puts the core's 
 | Stack onto the cascode base bus | Via1 to Via4, TopVia1 | 35 to 40 a level, 12 | 14 mA |
 | Cascode base bus | Metal1 and Metal2 | 2.1 and 2 µm | 6.1 mA |
 
-The cuts are counted in the GDS written by `make layout`. The collector bar inside the kit's npn13G2 cell is 1.85 µm of Metal1, so it limits a shunt unit to 1.85 mA in the check, whose VB scenarios send the whole `icore_ma` into one shunt collector at a time.
+The cuts are counted in the GDS written by `make layout`. Under each 3.2 µm stub lies the collector bar of the kit's npn13G2 cell, 1.85 µm of Metal1 (1.85 mA). The check sends the whole `icore_ma` into one shunt collector at a time, which at ff_cold is 1.82 mA, so that bar alone would be at 0.98 of its limit.
+
+The regulator on the extracted core gave the figures below. The tt column is from `signoff sim signoff/alotone.toml compress quiescent disable startup vb_loop --corner tt --samples 0 -j 1` on commit 60058ee, and the ss_cold and ss_hot columns from the compress bench alone at those corners on the same commit. The phase margins at every corner are from the vb_loop bench on commit 5bd6a0b, whose operating point starts at the regulator's setpoint (doc/notes/vb-loop-operating-point.md). The cells marked "not run" were not simulated.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Cascode base sag at the 1 dB point (`cascode_base_sag`, at most 30 mV) | 8.1 mV | 3.1 mV | 8.5 mV | not run |
+| Output P1dB (`op1db`) | 12.52 dBm | 10.78 dBm | 11.11 dBm | not run |
+| VB loop phase margin (`vb_loop_phase_margin`, at least 45°) | 68.3° | 74.3° | 79.7° | 59.8° |
+| Quiescent power (`quiescent.p_mw`) | 33.36 mW | not run | not run | not run |
+| Supply current with EN low (`disable_current`) | 29.3 µA | not run | not run | not run |
+| Start-up time (`startup`) | 20 ns | not run | not run | not run |
+| VB impedance at 2 GHz | 4.13 Ω | 3.76 Ω | 3.76 Ω | 4.57 Ω |
 
 ## Emitter path resistance
 
@@ -135,7 +147,7 @@ The sizes are set for 40 mA DC on E and on COL at the 1 dB point of ff_cold, the
 | Collector stack, for each cascode unit | Via1 to Via4, TopVia1, TopVia2 | 96 a level, 35, 6 | 1.4 mA | 38, 49 and 60 mA |
 | COL bus either side of the port | TopMetal2 | 4 µm | 20 mA | 64 mA |
 
-The cuts are counted in the GDS written by `make layout` on commit 3e52653. Current flows to the nearest lane, so the design currents assume that each lane takes the units on either side of it. The project's own current-density check, which solves the current in each piece, is what you use to confirm these margins on a simulated corner.
+The cuts are counted in the GDS written by `make layout` on commit 3e52653, and those of branch B's join on commit 60058ee. Current flows to the nearest lane, so the design currents assume that each lane takes the units on either side of it. The project's own current-density check, which solves the current in each piece, is what you use to confirm these margins on a simulated corner.
 
 The resistance of the collector path is counted as the emitter paths are below, with Metal1 at 0.110 Ω/sq. For one unit of the upper row of branch A:
 
