@@ -85,16 +85,16 @@ The pieces below carry the regulator current. The density check puts the core's 
 
 The cuts are counted in the GDS written by `make layout`. Under each 3.2 µm stub lies the collector bar of the kit's npn13G2 cell, 1.85 µm of Metal1 (1.85 mA). The check sends the whole `icore_ma` into one shunt collector at a time, which at ff_cold is 1.82 mA, so that bar alone would be at 0.98 of its limit.
 
-The regulator on the extracted core gave the figures below. The tt column is from `signoff sim signoff/alotone.toml compress quiescent disable startup vb_loop --corner tt --samples 0 -j 1` on commit 60058ee, and the ss_cold and ss_hot columns from the compress bench alone at those corners on the same commit. The phase margins at every corner are from the vb_loop bench on commit 5bd6a0b, whose operating point starts at the regulator's setpoint (doc/notes/vb-loop-operating-point.md). The cells marked "not run" were not simulated.
+The regulator on the extracted core gave the figures below. The tt column is from `signoff sim signoff/alotone.toml compress quiescent disable startup vb_loop --corner tt --samples 0 -j 1` on commit 60058ee. The other corners are from the compress bench at ss_cold and ss_hot on the same commit, and from the compress, disable and startup benches at ff_cold and the disable and startup benches at ss_cold and ss_hot on commit b8d1b9e, which draws the same core. The phase margins at every corner are from the vb_loop bench on commit 5bd6a0b, whose operating point starts at the regulator's setpoint (doc/notes/vb-loop-operating-point.md). The quiescent power is budgeted at tt only, and the cells marked "not run" were not simulated.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Cascode base sag at the 1 dB point (`cascode_base_sag`, at most 30 mV) | 8.1 mV | 3.1 mV | 8.5 mV | not run |
-| Output P1dB (`op1db`) | 12.52 dBm | 10.78 dBm | 11.11 dBm | not run |
+| Cascode base sag at the 1 dB point (`cascode_base_sag`, at most 30 mV) | 8.1 mV | 3.1 mV | 8.5 mV | 7.6 mV |
+| Output P1dB (`op1db`) | 12.52 dBm | 10.78 dBm | 11.11 dBm | 13.83 dBm |
 | VB loop phase margin (`vb_loop_phase_margin`, at least 45°) | 68.3° | 74.3° | 79.7° | 59.8° |
 | Quiescent power (`quiescent.p_mw`) | 33.36 mW | not run | not run | not run |
-| Supply current with EN low (`disable_current`) | 29.3 µA | not run | not run | not run |
-| Start-up time (`startup`) | 20 ns | not run | not run | not run |
+| Supply current with EN low (`disable_current`) | 29.3 µA | 22.7 µA | 25.2 µA | 34.1 µA |
+| Start-up time (`startup`) | 20 ns | 25.9 ns | 21.9 ns | 25.1 ns |
 | VB impedance at 2 GHz | 4.13 Ω | 3.76 Ω | 3.76 Ω | 4.57 Ω |
 
 ## Emitter path resistance
