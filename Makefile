@@ -80,9 +80,12 @@ $(LAYOUT_DIR)/npn_helpers.gds: layout/npn_helpers.py
 	mkdir -p $(LAYOUT_DIR)
 	$(PYTHON_EXE) layout/npn_helpers.py $@
 
+# A script that stops on an error writes no GDS, so the old one is removed first.
 $(LAYOUT_DIR)/alotone_core.gds: layout/alotone_core.tcl layout/extblock.py $(LAYOUT_DIR)/npn_helpers.gds
+	rm -f $@
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/alotone_core.tcl \
 	  </dev/null >$(LAYOUT_DIR)/magic.log 2>&1
+	@test -f $@ || { echo "layout: Magic wrote no $@ (see $(LAYOUT_DIR)/magic.log)"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # layout picture for the documents

@@ -18,7 +18,7 @@ vmcore VCC VCCC 0
 isensea 0 SENSEA dc 0.6m
 xsensea SENSEA 0 0 rsil w=2u l=5.3u
 isenseb 0 SENSEB dc 1.05m
-xsenseb SENSEB 0 0 rsil w=7.57u l=3.37u
+xsenseb SENSEB 0 0 rsil w=10.5u l=5.14u
 
 * cascode units, as in cells/cascode.sp
 .csparam ncas=28

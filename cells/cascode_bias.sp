@@ -42,9 +42,13 @@ xrt TAIL FOOT VSS rppd w=0.5u l=18u
 xrl VB DRIVE VSS rppd w=0.5u l=59u
 
 * foot switch
-* The 31 k base resistor gives about 30 uA, a forced beta near 45 at the
-* regulator's 1.3 mA.
-xqft FOOT ENS VSS VSS npn13G2 Nx=4
+* Four units of Nx = 1 share the regulator's 1.3 mA, because the collector bar
+* of one Nx = 4 device is too narrow for it. The 31 k base resistor gives
+* about 30 uA, a forced beta near 45.
+xqft1 FOOT ENS VSS VSS npn13G2 Nx=1
+xqft2 FOOT ENS VSS VSS npn13G2 Nx=1
+xqft3 FOOT ENS VSS VSS npn13G2 Nx=1
+xqft4 FOOT ENS VSS VSS npn13G2 Nx=1
 xrft EN ENS VSS rppd w=0.5u l=60u
 
 * base decoupling

@@ -33,12 +33,17 @@ xq14 C B EB VSS npn13G2 Nx=1
 * the extracted core IM3 improved at every corner as RB rose from 1.6 to 5 ohm,
 * and at 6.5 ohm ss_cold and ff_cold were worse again
 * (doc/notes/branch-b-degeneration.md). The drawn emitter net and RB's return
-* add 0.77 ohm (doc/layout.md), so RB itself is 4.30 ohm.
-xrb EB VSS VSS rsil w=7.57u l=3.37u
+* add 0.79 ohm (doc/layout.md), so RB itself is 4.28 ohm. It is 10.5 um wide
+* so that the contacts of each head carry branch B's 7.4 mA at the 1 dB point
+* of ff_cold.
+xrb EB VSS VSS rsil w=10.5u l=5.14u
 
 * phase trim
-* CB of 10.8 pF shunts RB at 2 GHz. With a 1.25 ohm RB on the schematic,
-* 8.1 and 13.5 pF moved IM3 at tt by less than 0.1 dB.
+* CB of 16.2 pF rotates branch B's emitter impedance by 0.8 rad at 2 GHz with
+* RB's 5.07 ohm. A sweep from 2.7 to 21.6 pF on the extracted core put the
+* best IM3 at ss_cold, the binding corner, at 16.2 pF, 0.6 dB better there than
+* the 10.8 pF chosen with the schematic's 1.63 ohm, and 1.1 dB worse at tt
+* (doc/split.md).
 xcb1 EB VSS cap_cmim w=30u l=30u
 xcb2 EB VSS cap_cmim w=30u l=30u
 xcb3 EB VSS cap_cmim w=30u l=30u
@@ -47,5 +52,9 @@ xcb5 EB VSS cap_cmim w=30u l=30u
 xcb6 EB VSS cap_cmim w=30u l=30u
 xcb7 EB VSS cap_cmim w=30u l=30u
 xcb8 EB VSS cap_cmim w=30u l=30u
+xcb9 EB VSS cap_cmim w=30u l=30u
+xcb10 EB VSS cap_cmim w=30u l=30u
+xcb11 EB VSS cap_cmim w=30u l=30u
+xcb12 EB VSS cap_cmim w=30u l=30u
 
 .ends ds_branch_b

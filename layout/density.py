@@ -722,12 +722,20 @@ def plan_nets(extraction, currents):
     if len(branch_a) != len(units):
         raise CheckError("%d branch A units but %d xbra_eN labels" % (len(branch_a), len(units)))
 
-    # VB source path: VB and the nets one resistor away from it
+    # VB source path: VB, the nets one resistor away from it, and the foot
+    # that a shunt regulator's units (collector on VB) return to
     path = [ids["VB"]]
     for resistor in resistors:
         pair = other(resistor, ids["VB"])
         if pair and pair[1].net not in (ids["VCC"], ids["VSS"]) and pair[1].net not in path:
             path.append(pair[1].net)
+    shunts = [d for d in npns if d.net("C") == ids["VB"] and d.net("E") not in (ids["VSS"], ids["E"])]
+    shunt_feet = []
+    for device in shunts:
+        if device.net("E") not in path:
+            path.append(device.net("E"))
+        if device.net("E") not in shunt_feet:
+            shunt_feet.append(device.net("E"))
     feet = [d for d in npns if d.net("C") in path and d.net("E") == ids["VSS"]]
 
     # ground returns
@@ -775,6 +783,13 @@ def plan_nets(extraction, currents):
                        loads_on(ids["VCC"], [], False)))
     bounds = {}
     for index, net_id in enumerate(path):
+        if net_id in shunt_feet and index > 0:
+            feeds = [d.terminals["E"] for d in shunts if d.net("E") == net_id]
+            net = extraction.l2n.netlist().top_circuit().net_by_cluster_id(net_id)
+            loads = [(group, bound) for group, bound in loads_on(net_id, [], True)
+                     if not any(t in feeds for t in group)]
+            plans.append(whole("VB foot", net, [injection_box(t) for t in feeds], icore, loads))
+            continue
         if index == 0:
             pairs = [(pair[0], r.bound) for r, pair in ((r, other(r, ids["VB"])) for r in resistors)
                      if pair and pair[1].net == ids["VCC"]]
@@ -782,7 +797,7 @@ def plan_nets(extraction, currents):
         else:
             pairs = [(pair[0], r.bound) for r, pair in ((r, other(r, net_id)) for r in resistors)
                      if pair and pair[1].net == ids["VB"]]
-            name = "VB foot" if len(path) == 2 else "VB foot %d" % index
+            name = "VB foot" if len(path) == 2 else "VB tap %d" % index
             net = extraction.l2n.netlist().top_circuit().net_by_cluster_id(net_id)
         feeds = [t for t, _ in pairs]
         feed_bound = sum(bound for _, bound in pairs)

@@ -1,6 +1,6 @@
 # Alotone core layout
 
-The core `alotone_core` is drawn as one top cell by the Magic script `layout/alotone_core.tcl`. It holds both common-emitter branches, both bias cells, the cascode with its base divider and enable, and the trap capacitor CT. The external networks stay schematic. The core measures 588.9 × 231.4 µm (136,278 µm²).
+The core `alotone_core` is drawn as one top cell by the Magic script `layout/alotone_core.tcl`. It holds both common-emitter branches, both bias cells, the cascode with its base regulator and enable, and the trap capacitor CT. The external networks stay schematic. The core measures 588.9 × 244.2 µm (143,815 µm²).
 
 ![Core layout](layout.png)
 
@@ -14,17 +14,17 @@ You build the GDS with `make layout`, which writes `build/layout/alotone_core.gd
 
 `signoff run signoff/alotone_core.toml` then checks the drawn core. `make layout-png` redraws the picture above with `scripts/layout_png.py`.
 
-The figures below are from `signoff run signoff/alotone_core.toml` on commit 547a0ea (SIGNOFF PASS).
+The figures below are from `signoff run signoff/alotone_core.toml` on commit 60058ee (SIGNOFF PASS).
 
 | Check | Result |
 |---|---|
 | DRC (kit KLayout deck) | 0 errors |
-| LVS (Magic and netgen) | match |
-| S21 at 2.0 GHz on the extraction, tt / ss_cold / ss_hot / ff_cold | 18.57 / 17.57 / 16.87 / 19.95 dB (at least 12 dB) |
-| Extracted wiring capacitance | 1.59 pF |
+| LVS (Magic and netgen) | match, 179 devices and 8 ports |
+| S21 at 2.0 GHz on the extraction, tt / ss_cold / ss_hot / ff_cold | 18.59 / 17.57 / 16.89 / 19.96 dB (at least 12 dB) |
+| Extracted wiring capacitance | 1.84 pF |
 | Planted layout fault (one branch A emitter link left out) | caught by LVS |
 
-On commit 3e52653, which draws the same layout, `signoff sim signoff/alotone.toml twotone --corner tt --samples 0 -j 1` gave IM3 of −56.96 dBc and OIP3 of +25.49 dBm at tt on the extraction, against −57.02 dBc and +25.52 dBm on the layout before the collector path, the cascode and the ties were redrawn. The other corners of the two-tone bench were not run.
+On commit 60058ee, with the regulator drawn and CB at 12 MIMs, `signoff sim signoff/alotone.toml twotone --corner tt --samples 0 -j 1` gave IM3 of −55.72 dBc (lower product, the upper at −62.68 dBc) and OIP3 of +24.87 dBm at tt on the extraction. On commit 3e52653, with the divider and CB at 8 MIMs, the same command gave −56.96 dBc and +25.49 dBm. The other corners of the two-tone bench were not run.
 
 ## Floorplan
 
@@ -32,15 +32,16 @@ The rows are described from the bottom edge upwards.
 
 | Region | Contents |
 |---|---|
-| Device row (y 6 to 30 µm) | Cascode bias (rt, rbot, qft, rft, qinv, rinv, rpu), then bias A and bias B, apart from their reference pairs. Every terminal rises on Metal3. The row is 64 × 24 µm empty between the cascode bias and bias A (x 102.6 to 166.5 µm), which is kept for the VB shunt regulator |
-| Channel (y 33 to 67 µm) | One Metal4 trunk a net, 25 trunks at a 1.4 µm pitch. Every pin drops to its trunk on Metal3. Bias A's loop nets and bias B's lie in two groups with the VCC trunk between them, because coupling between them cost bias A's loop 3° of margin (doc/notes/bias-loop-extracted.md) |
+| Device row (y 4 to 30 µm, x 4 to 420 µm) | The cascode base regulator (below), the enable inverter (rft, qinv, rinv, rpu), then bias A and bias B, apart from their reference pairs. Every low-current terminal rises on Metal3 |
+| Channel (y 33 to 68.5 µm) | 24 Metal4 tracks. Every pin drops to its trunk on Metal3. Trunks are 0.5 µm wide at a 1.4 µm pitch, except VCC and VSS, which are 2 µm. The regulator's local nets (SENSE, REF, TAIL and DRIVE) share tracks with nets that lie elsewhere along the channel, at least 5 µm from their ends. Bias A's loop nets and bias B's lie in two groups with the VCC trunk between them, because coupling between them cost bias A's loop 3° of margin (doc/notes/bias-loop-extracted.md). VB has no trunk |
 | Capacitor row (y 80 to 111 µm) | CT (two MIMs) beside IN, CinA under branch A, CinB under branch B, then the bias capacitors, bias A's and bias B's 10 µm apart. The IN top plates are joined on TopMetal1 |
 | Branch A (x 68 to 228 µm, rows at y 126 and 142 µm) | Two rows of 13 units. Each unit is an npn13G2 with its rsil ballast to the right, both vertical. Bias A's reference pair fills the centre column of both rows, with the same ballast in the same orientation, so its centroid is the array's centre. Each row's collectors join a 2 µm Metal1 and Metal2 bus, and a Metal3 lane in every column gap joins both buses to the cascode |
 | Ground point (x 232 to 282 µm) | RB and the TopMetal2 region where branch A's ground plate, RB's return and every other ground meet. The VSS port is labelled here |
 | Branch B (x 286 to 414 µm) | One row of 16 units. Bias B's reference pair takes the two centre places, and its shared ballast rr sits beneath them in the orientation of RB |
 | Cascode (y 158 µm, x 70 to 264 µm) | 28 units at a 7.2 µm pitch (`cascode_units` in the script). Emitters on a Metal3 to Metal5 bus, collectors on a Metal1 to TopMetal2 bus |
 | Decoupling CD | 14 MIMs in 7 × 2 above the cascode, top plates on VB |
-| Phase trim CB | 8 MIMs in 4 × 2 above branch B, top plates on branch B's emitter net |
+| Phase trim CB | 12 MIMs in 4 × 3 above branch B, top plates on branch B's emitter net |
+| Foot return | A 6 µm TopMetal2 strap along the bottom of the device row from the foot switch to x 232 to 240 µm, where it turns up and ends on the ground point |
 
 The net EB (14 emitters, RB's top and the CB plates) runs on an 8 µm TopMetal1 strip over branch B. Every emitter reaches it through a stack of 42 cuts a level. RB's bottom terminal stacks straight onto the TopMetal2 ground point. Branch A's ballast feet join a Metal4 to TopMetal2 bus under each row, and both buses lie under one 20 µm TopMetal2 plate that ends at the ground point.
 
@@ -52,6 +53,49 @@ The net EB (14 emitters, RB's top and the CB plates) runs on an 8 µm TopMetal1 
 | TRAP, VCC, EN, IREFA, IREFB | Metal4 | left end of their channel trunks |
 
 The branch A emitters that the benches probe (`xcore.xbra.e1` to `xcore.xbra.e24`) are labelled `xbra_e1` to `xbra_e24` in the top cell, row by row from the lower left. Without the labels, the 24 matched emitter nets cannot be told apart and the extraction names them after the device.
+
+## Cascode base regulator
+
+The regulator of `cells/cascode_bias.sp` sits at the left end of the device row, under the VB riser (x 62.5 to 65.5 µm). Its high-current path is drawn by hand, and its other parts with the same row helpers as the bias cells.
+
+The four foot units (xqft1 to xqft4) and the two shunt units (xqs1, xqs2) form one row of six npn13G2 at a 7.2 µm pitch, from x 8.0 µm at y 20 µm. The shunt emitters and the foot collectors meet on a 2 µm Metal2 bus (FOOT) just above the units, and the bases of each group are joined on Metal1 below them. The shunt collectors rise through Metal1 to Metal5 stacks onto a Metal5 VB bus (y 21.8 to 31.3 µm). The same bus takes the lower head of the feed rf, the tops of r1 and rl, and the bottom plate of the Miller capacitor cm, and it overlaps the riser to the cascode. Both heads of rf leave the cell on their full Metal2 width. The upper head is fed by a 2 µm Metal3 drop from the 2 µm VCC trunk, 51 µm from the VCC port. The foot emitters stack from Metal2 to TopMetal2 onto the foot return strap, so the regulator current never shares the VSS trunk with the bias cells.
+
+To the right of cm follow the loop resistor rl, the sense divider r1 and r2, the tail rt, the pair qa and qb, and the reference divider r4 and r3, each drawn as straight rppd segments in series. r1 is drawn as three segments of 15.92 µm (47.76 µm in all, within LVS's 1 % of the 47.75 µm in the cell). The current-density check bounds the current of each segment by 2 V across its own body, and with five segments of 9.55 µm that bound put 0.81 mA into the 0.24 µm Metal2 joins, over their 0.6 mA.
+
+The cascode bases join a 2.1 µm Metal1 bus doubled by a 2 µm Metal2 bus, with Via1 along its whole length. VB enters it at the left end through a Metal1 to TopMetal1 stack at x 63.5 µm, where the TopMetal1 riser to the decoupling CD also starts.
+
+The pieces below carry the regulator current. The density check puts the core's whole supply current (`icore_ma`, 1.42 to 1.82 mA at the 1 dB point over the corners) through every piece of VB and VCC, from the feed to each load in turn. The limits are those of the SG13G2 Process Specification, Section 2.15.
+
+| Piece | Layer | Width or cuts | Limit |
+|---|---|---|---|
+| VCC trunk from the port to the feed | Metal4 | 2 µm | 4 mA |
+| Drop to the feed's upper head | Via3, Metal3, Via2 | 16 cuts, 2 µm, 15 cuts | 6.4, 4 and 6 mA |
+| Each head of rf, inside the generated rppd cell | contacts, Via1 | 8, 7 | 2.4 and 2.8 mA |
+| Lower head of rf to the VB bus | Via2 to Via4 | 15 a level | 6 mA |
+| VB bus | Metal5 | 9.5 µm | 19 mA |
+| Shunt collector stub | Metal1 | 3.2 µm | 3.2 mA |
+| Shunt collector stack | Via1 to Via4 | 24 a level | 9.6 mA |
+| FOOT bus | Metal2 | 2 µm | 4 mA |
+| Foot collector onto the bus, each unit | Via1 | 16 | 6.4 mA |
+| Foot emitter stack, each unit | Via2 to Via4, TopVia1, TopVia2 | 30 a level, 9, 1 | 12, 12.6 and 10 mA |
+| Foot return strap | TopMetal2 | 6 µm along the row, 8 µm up to the ground point | 96 mA |
+| VB riser | Metal5 | 3 µm | 6 mA |
+| Stack onto the cascode base bus | Via1 to Via4, TopVia1 | 35 to 40 a level, 12 | 14 mA |
+| Cascode base bus | Metal1 and Metal2 | 2.1 and 2 µm | 6.1 mA |
+
+The cuts are counted in the GDS written by `make layout`. Under each 3.2 µm stub lies the collector bar of the kit's npn13G2 cell, 1.85 µm of Metal1 (1.85 mA). The check sends the whole `icore_ma` into one shunt collector at a time, which at ff_cold is 1.82 mA, so that bar alone would be at 0.98 of its limit.
+
+The regulator on the extracted core gave the figures below. The tt column is from `signoff sim signoff/alotone.toml compress quiescent disable startup vb_loop --corner tt --samples 0 -j 1` on commit 60058ee. The other corners are from the compress bench at ss_cold and ss_hot on the same commit, and from the compress, disable and startup benches at ff_cold and the disable and startup benches at ss_cold and ss_hot on commit b8d1b9e, which draws the same core. The phase margins at every corner are from the vb_loop bench on commit 5bd6a0b, whose operating point starts at the regulator's setpoint (doc/notes/vb-loop-operating-point.md). The quiescent power is budgeted at tt only, and the cells marked "not run" were not simulated.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Cascode base sag at the 1 dB point (`cascode_base_sag`, at most 30 mV) | 8.1 mV | 3.1 mV | 8.5 mV | 7.6 mV |
+| Output P1dB (`op1db`) | 12.52 dBm | 10.78 dBm | 11.11 dBm | 13.83 dBm |
+| VB loop phase margin (`vb_loop_phase_margin`, at least 45°) | 68.3° | 74.3° | 79.7° | 59.8° |
+| Quiescent power (`quiescent.p_mw`) | 33.36 mW | not run | not run | not run |
+| Supply current with EN low (`disable_current`) | 29.3 µA | 22.7 µA | 25.2 µA | 34.1 µA |
+| Start-up time (`startup`) | 20 ns | 25.9 ns | 21.9 ns | 25.1 ns |
+| VB impedance at 2 GHz | 4.13 Ω | 3.76 Ω | 3.76 Ω | 4.57 Ω |
 
 ## Emitter path resistance
 
@@ -65,10 +109,10 @@ Branch B's emitter net and RB's return, in series with RB:
 | EB strip, RB to the first unit | TopMetal1 | 22.5 × 8 | 2.8 sq | 0.051 |
 | EB strip along the units | TopMetal1 | 120 × 8 | 15 sq, 5 counted | 0.090 |
 | RB top terminal stack | Via2 to Via4, TopVia1 | 6.5 × 5.1 | 154 a level, 48 TopVia1 | 0.221 |
-| RB bottom stack to the ground point | Via2 to Via4, TopVia1, TopVia2 | 6.5 × 6.5 | 196 a level, 59 TopVia1, 7 TopVia2 | 0.332 |
-| Total in series with RB | | | | 0.77 |
+| RB bottom stack to the ground point | Via2 to Via4, TopVia1, TopVia2 | 6.5 × 6.5 | 196 a level, 57 TopVia1, 6 TopVia2 | 0.360 |
+| Total in series with RB | | | | 0.79 |
 
-The cuts of both RB stacks are counted in the GDS written by `make layout`. The drawn RB is 4.30 Ω, so branch B's emitter sees 5.07 Ω with its wiring, the value chosen in doc/notes/branch-b-degeneration.md.
+The cuts of both RB stacks are counted in the GDS written by `make layout`. RB is drawn 10.5 × 5.14 µm (4.28 Ω), wide enough that the 31 contacts and 25 Via1 cuts of each head carry branch B's 7.4 mA at the 1 dB point of ff_cold. With its wiring, branch B's emitter sees 5.07 Ω, the value chosen in doc/notes/branch-b-degeneration.md.
 
 Branch A, for each unit (and for each of bias A's reference units, which are drawn alike):
 
@@ -86,7 +130,7 @@ Bias B's reference ballast rr has 0.66 Ω of wiring: 0.13 Ω in the two emitter 
 
 ## Collector path
 
-The collector net E runs from both rows of branch A to the cascode emitters without a horizontal bus that carries a whole row. A 2 µm Metal3 lane is placed in each of the 14 column gaps (x 8 to 10 µm right of each column, and one left of the first). It takes 16 Via2 cuts from the lower row's bus and 16 from the upper row's bus, and above the upper row it is doubled on Metal4 (88 Via3 cuts) up to the cascode. There it meets a 2.5 µm emitter bus of Metal3, Metal4 and Metal5 that runs over all 28 cascode emitters, each of which drops onto it through 9 Via2 cuts. Branch B's collectors reach the upper row's bus along its extension to the right. The cascode collectors rise through a 4 µm stack from Metal1 to TopMetal2, and the COL port is on that TopMetal2 bus near its middle.
+The collector net E runs from both rows of branch A to the cascode emitters without a horizontal bus that carries a whole row. A 2 µm Metal3 lane is placed in each of the 14 column gaps (x 8 to 10 µm right of each column, and one left of the first). It takes 16 Via2 cuts from the lower row's bus and 16 from the upper row's bus, and above the upper row it is doubled on Metal4 (88 Via3 cuts) up to the cascode. There it meets a 2.5 µm emitter bus of Metal3, Metal4 and Metal5 that runs over all 28 cascode emitters, each of which drops onto it through 9 Via2 cuts. Branch B's collectors reach the upper row's bus along its extension to the right, which is doubled on Metal2 to Metal4 because branch B's current rises to about 6 mA at the 1 dB point (class AB). The cascode collectors rise through a 4 µm stack from Metal1 to TopMetal2, and the COL port is on that TopMetal2 bus near its middle.
 
 The sizes are set for 40 mA DC on E and on COL at the 1 dB point of ff_cold, the worst corner, with 1.4 mA DC for each branch A unit and for each cascode unit. The limits are those of the SG13G2 Process Specification, Section 2.15.
 
@@ -98,11 +142,12 @@ The sizes are set for 40 mA DC on E and on COL at the 1 dB point of ff_cold, the
 | Lane between the rows | Metal3 | 2 µm | 2.8 mA | 4 mA |
 | Lane above the upper row | Metal3 and Metal4 | 2 µm each | 4.8 mA (last lane, with branch B) | 8 mA |
 | Cascode emitter drop | Via2 | 9 cuts | 1.4 mA | 3.6 mA |
+| Branch B's join to the last lane (x 227 to 290 µm) | Metal1 to Metal4 | 2 µm each, 524 to 528 cuts a level | 8 mA | 14 mA |
 | Emitter bus beyond the last lane (5 units) | Metal3 to Metal5 | 2.5 µm each | 7.1 mA | 15 mA |
 | Collector stack, for each cascode unit | Via1 to Via4, TopVia1, TopVia2 | 96 a level, 35, 6 | 1.4 mA | 38, 49 and 60 mA |
 | COL bus either side of the port | TopMetal2 | 4 µm | 20 mA | 64 mA |
 
-The cuts are counted in the GDS written by `make layout` on commit 3e52653. Current flows to the nearest lane, so the design currents assume that each lane takes the units on either side of it. The project's own current-density check, which solves the current in each piece, is what you use to confirm these margins on a simulated corner.
+The cuts are counted in the GDS written by `make layout` on commit 3e52653, and those of branch B's join on commit 60058ee. Current flows to the nearest lane, so the design currents assume that each lane takes the units on either side of it. The project's own current-density check, which solves the current in each piece, is what you use to confirm these margins on a simulated corner.
 
 The resistance of the collector path is counted as the emitter paths are below, with Metal1 at 0.110 Ω/sq. For one unit of the upper row of branch A:
 
@@ -129,7 +174,7 @@ The device row, branch A, branch B and the cascode are each ringed by ptap bars 
 | Branch B | the bottom bar joins rr's guard ring, which is tied to rr's grounded foot |
 | Device row | Metal1 stubs from the bottom bar to every resistor's guard ring, and through the grounded resistors to the VSS trunk |
 
-Every ballast of branch A, RB and rr has its guard ring tied to its own grounded foot through a row of Via1 cuts on the ring's lower side. LVS treats ptap1 as a wire, so the rings only join VSS in the extracted netlist. The VB net runs from the divider to the cascode base on a 3 µm Metal5 riser at x 62.5 to 65.5 µm, so the regulator in the empty part of the device row can join it with a short strap.
+Every ballast of branch A, RB and rr has its guard ring tied to its own grounded foot through a row of Via1 cuts on the ring's lower side. LVS treats ptap1 as a wire, so the rings only join VSS in the extracted netlist. The foot switch's emitters do not touch the device row's ring or the VSS trunk. They return on their own TopMetal2 strap to the ground point.
 
 ## Current density
 
@@ -141,22 +186,34 @@ $PYTHON_EXE layout/density.py --gds build/layout/alotone_core.gds --currents cur
 
 The check finds every net by its label (`COL`, `E`, `VSS`, `VCC`, `VB`, `xbrb_eb` and `xbra_e1` to `xbra_e24`) and every device from the instances in the GDS. A cascode unit is an npn13G2 with its emitter on E and its collector on COL, a branch A unit has its collector on E and its emitter on an `xbra_e` net, and a branch B unit has its collector on E and its emitter on `xbrb_eb`. Each net's metal is cut into horizontal bands, meshed, and solved for the currents that enter at the device terminals and the port labels, with the sheet and via resistances given above (Metal1 0.110 Ω/sq). The current through each wire is judged at its chord across the current, and each via cluster's current is divided by its cuts. Current is shared equally among the units of a branch and of the cascode.
 
-VCC and the VB source path (VB, and the foot net one resistor below it) carry the core's supply current `icore_ma` from their feed to each load in turn, unless the resistor's body at 2 V allows less, so every piece of them is judged at that current. The beta helpers' collectors on VCC carry only base currents and are not judged. The contacts of every resistor head on a judged net are checked at 0.3 mA a contact.
+VCC and the VB source path (VB, and every net one resistor away from it) carry the core's supply current `icore_ma` from their feed to each load in turn, unless the resistor's body at 2 V allows less, so every piece of them is judged at that current. With the regulator, the nets one resistor away from VB are the inner nodes of r1 and rl, because each rppd segment is its own device in the GDS. The beta helpers' collectors on VCC carry only base currents and are not judged. The contacts of every resistor head on a judged net are checked at 0.3 mA a contact.
 
-The figures below are from `signoff sim signoff/alotone.toml density --corner tt` on commit 9b01e54. The other corners were not run. The layout breaks the limits in 70 places, as found in the design review (R20 and R21).
+Note that the check does not reach the regulator's FOOT net, which lies below the shunt units and not below a resistor, and so it does not load the foot switch's emitters into VSS. The FOOT bus and the foot return are sized by hand in the regulator's table above.
 
-| Net | Current at tt (mA) | Narrowest carrying metal | Worst cut cluster | Worst ratio |
+The figures below are from `signoff sim signoff/alotone.toml density --corner CORNER --samples 0 -j 1` on commit 60058ee, run at each corner in turn. Every corner reports `violations = 0`.
+
+| Corner | `icol_ma` | `ia_ma` | `ib_ma` | `icore_ma` | Worst ratio | Where |
+|---|---|---|---|---|---|---|
+| tt | 31.46 | 25.76 | 6.11 | 1.62 | 0.87 | contacts of rl's first segment |
+| ss_cold | 25.73 | 20.32 | 5.55 | 1.42 | 0.87 | contacts of rl's first segment |
+| ss_hot | 29.32 | 24.57 | 5.23 | 1.49 | 0.87 | contacts of rl's first segment |
+| ff_cold | 34.96 | 27.82 | 7.33 | 1.82 | 0.96 | E, a 2 µm Metal3 lane (3.83 mA) |
+
+At ff_cold, the worst corner, each net is judged as follows:
+
+| Net | Current (mA) | Worst wire | Worst cut cluster | Worst ratio |
 |---|---|---|---|---|
-| COL | 29.19 | Metal3 2.0 µm (12.9 mA) | Via2, 1332 cuts | 3.23 |
-| E | 29.51 | Metal3 0.5 µm strap between the rows (12.1 mA) | Via2, 4 cuts (12.1 mA) | 12.09 |
-| xbrb_eb | 5.32 | TopMetal1 6.0 µm (2.1 mA) | Via1, 18 cuts (5.3 mA) | 0.74 |
-| xbra_e1 to xbra_e24 | 1.01 each | Metal2 1.4 µm | Via1, 5 cuts | 0.50 |
-| VSS | 34.38 | Metal4 0.5 µm trunk from the foot switch (4.9 mA) | Via3, 4 cuts (4.9 mA) | 4.88 |
-| VCC | 4.88 | Metal4 0.5 µm trunk (4.9 mA) | Via2, 4 cuts (4.9 mA) | 4.88 |
-| VB | 4.88 | Metal2 0.24 µm strap below rt (4.9 mA) | Via3, 4 cuts (4.9 mA) | 8.13 |
-| VB foot | 4.88 | Metal2 0.24 µm strap below rbot (4.9 mA) | Via3, 4 cuts (4.9 mA) | 8.32 |
-| Resistor contacts | | | | 0.81 |
+| COL | 34.96 | Metal1 1.85 µm stub (1.25 mA) | Via3, 3304 cuts | 0.67 |
+| E | 35.15 | Metal3 2.0 µm lane (3.83 mA) | Via2, 9 cuts (1.26 mA) | 0.96 |
+| xbrb_eb | 7.33 | Metal2 10.2 µm below RB (7.33 mA) | Via1, 25 cuts in RB's head | 0.73 |
+| VSS | 35.15 | TopMetal2 20.1 µm plate (22.1 mA) | Via1, 25 cuts in RB's head | 0.73 |
+| VCC | 1.82 | Metal4 2.0 µm trunk (1.82 mA) | Via1, 7 cuts in rf's head | 0.65 |
+| VB | 1.82 | Metal1 3.2 µm shunt collector stub (1.82 mA) | Via1, 1 cut in rl's head (0.26 mA) | 0.65 |
+| Inner node of rl | 0.26 | Metal2 0.24 µm join | Via1, 1 cut | 0.65 |
+| Inner node of r1 | 0.48 | Metal2 0.24 µm join | Via1, 2 cuts | 0.81 |
+| xbra_e1 to xbra_e24 | 1.16 each | Metal2 1.4 µm link | Via1, 5 cuts | 0.58 |
+| Resistor contacts | | | | 0.87 |
 
-The worst violations are the strap between branch A's rows, the 0.24 µm Metal2 straps and 0.5 µm trunks of the divider path, the Metal1 collector bar of the Nx = 4 foot switch (3.7 mA on 0.44 µm), the cascode drops and the COL bus. The check takes about 8 s for the geometry.
+The check takes about 8 s for the geometry. The first drawing of the regulator failed it in r1 and in branch B's collector join, and the next failed only at ff_cold, in the 22 contacts of each of RB's heads (doc/notes/regulator-layout-density.md).
 
-The planted fault `tests/cases/fault_layout_narrow_strap.patch` draws one branch A emitter link at 0.2 µm. With it applied, `make layout` and `signoff run signoff/alotone_core.toml` still pass DRC, LVS and extraction, and the check reports that link at a ratio of 1.81 for an `ia_ma` of 26 mA (one more violation than without it).
+The planted fault `tests/cases/fault_layout_narrow_strap.patch` draws one branch A emitter link at 0.2 µm. With it applied to a clean copy of commit 60058ee, `make layout` and `signoff run signoff/alotone_core.toml` still pass DRC, LVS and extraction, and the check run on the currents of the tt and ff_cold runs above reports that link (`xbra_e4`) at a ratio of 1.79 and 1.93, its only violation.
