@@ -91,5 +91,27 @@ test density-2.5 {an unknown line in the currents file fails} -body {
     list $status [string match "*unparsed line*" $output]
 } -result {1 1}
 
+# a shunt regulator's foot: 0.2 mA (icore_ma) from the shunt's emitter to the
+# foot switch through a Metal2 strap (2 mA/um)
+set foot [case_gds foot --foot 0.5]
+set foot_wide [case_gds foot_wide --foot 1.0]
+
+test density-3.1 {the foot of a VB shunt unit is followed: strap ratio within 1 %} -body {
+    lassign [density $foot $good] status output
+    list $status [near [net_ratio $output "VB foot" wire] 0.2 0.002]
+} -result {0 ok}
+
+test density-3.2 {the foot strap at twice the width gives half the ratio} -body {
+    lassign [density $foot $good] status narrow
+    lassign [density $foot_wide $good] status wide
+    near [expr {[net_ratio $narrow "VB foot" wire] / [net_ratio $wide "VB foot" wire]}] 2.0 0.02
+} -result ok
+
+test density-3.3 {the foot switch returns the supply current into VSS} -body {
+    lassign [density $full $good] status plain
+    lassign [density $foot $good] status with_foot
+    list [regexp -line {^VSS\s+solved\s+1\.500\s} $plain] [regexp -line {^VSS\s+solved\s+1\.700\s} $with_foot]
+} -result {1 1}
+
 file delete -force $scratch
 cleanupTests

@@ -9,6 +9,7 @@ parser.add_argument("out")
 parser.add_argument("--strap", type=float, default=1.0)
 parser.add_argument("--cuts", type=int, default=4)
 parser.add_argument("--drop", default="")
+parser.add_argument("--foot", type=float, default=0.0)
 args = parser.parse_args()
 
 layout = db.Layout()
@@ -89,6 +90,22 @@ for x, name in ((40, "xbra_e1"), (80, "xbrb_eb")):
     rect(top, "Metal2", x - 0.5, -44.0, x + 0.5, -32.2)
 rect(top, "Metal2", 35, -46.0, 85, -44.0)
 label(top, "Metal2", "VSS", 60, -45)
+
+# VB shunt unit and foot switch: the shunt's collector on VB, its emitter on
+# the foot through a strap of the given width, the foot switch to VSS
+if args.foot > 0:
+    for x in (120, 160):
+        top.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(db.DVector(x, 0))))
+    rect(top, "Metal1", 0.5, -20.5, 123, -19.5)
+    rect(top, "Metal1", 122, -20.5, 123, 1.5)
+    rect(top, "Metal1", 121, 1.0, 123, 1.5)
+    half = args.foot / 2
+    rect(top, "Metal2", 121, -half, 158.5, half)
+    rect(top, "Metal2", 157.5, -half, 158.5, 2.5)
+    rect(top, "Metal2", 157.5, 1.0, 161, 2.5)
+    cuts(top, 159.1, 1.15, 4)
+    rect(top, "Metal2", 159.5, -44.0, 160.5, -0.5)
+    rect(top, "Metal2", 85, -46.0, 165, -44.0)
 
 layout.write(args.out)
 print("wrote %s" % args.out)

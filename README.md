@@ -82,6 +82,8 @@ The same figures at tt on the schematic (`signoff sim signoff/alotone.toml BENCH
 
 The core is drawn by one Magic script, `layout/alotone_core.tcl`, from the kit's npn13G2 cell and Magic's rsil, rppd and cap_cmim generators. doc/layout.md gives the floorplan, the ports and the count of the emitter-path metal, and `doc/layout.png` is a picture of it. The core's ground port is named VSS, because ngspice joins any node named GND to its global ground, which would short out whatever the bench puts in series with the core's return.
 
+The extraction carries no wire resistance, and signoff judges no current density, so the project checks both itself. The command bench `density` (`layout/density.tcl` and `layout/density.py`) simulates the compress sweep on the extracted core at each corner, takes the DC currents at the output 1 dB point, and solves the current in every wire and via of the high-current nets of the built GDS (COL, E, VSS, VCC, branch B's emitter net, each branch A emitter link, and the VB regulator's path). The row `current_density` holds the number of wires and via clusters over the kit's limits at 0, and the planted fault `tests/cases/fault_layout_narrow_strap.patch` (one branch A emitter link drawn at minimum width) must be caught by it. The rows `cascode_unit_current` and `branch_a_unit_current` hold every unit under the kit's ICMAX at the 1 dB point, and `overdrive_vcb` and `overdrive_recovery` hold the cascode at +8 dBm available (doc/safe_operation.md).
+
 The ground return matters. `make ground-sweep` puts inductance in series with VSS on the extracted core (doc/ground_sweep.md). At 50 pH IM3 at tt rises from −57.0 to −52.7 dBc and OIP3 falls from +25.5 to +23.3 dBm, so the package and board must keep the core's ground within a few tens of picohenries. `make bias-ratio` moves IREFB by ±20 % with IREFA fixed (doc/bias_ratio.md), and IM3 at tt stays within 0.3 dB.
 
 The crossings of process, supply and temperature outside the configured corners are in doc/crossings.md. Bias line A misses its 20 MHz row at the crossing of fast transistors with slow passives, and stands in `signoff/pending`.

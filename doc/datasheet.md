@@ -19,7 +19,7 @@ The IP consists of the drawn core `alotone_core` and the external networks `alot
  IREFA ─ bias_a   IREFB ─ bias_b   EN ─ cascode_bias ─ VB, ENB (clamps in bias_a, bias_b)
 ```
 
-Branch A has 24 npn13G2 units, each with its own rsil ballast of 22.9 Ω, and runs at 12 × IREFA (14.4 mA at 27 °C). Branch B has 14 units over a shared emitter resistor RB with the phase-trim capacitor CB in parallel, and runs at 7 × IREFB (1.05 mA at 27 °C). Both feed the common-base cascode QCAS, whose base VB is held by a divider with 19 pF of decoupling. The trap capacitor CT (2.26 pF) is inside the core and resonates with the external LT at 4.0 GHz. The derivation of the split is in doc/split.md.
+Branch A has 24 npn13G2 units, each with its own rsil ballast of 22.9 Ω, and runs at 12 × IREFA (14.4 mA at 27 °C). Branch B has 14 units over a shared emitter resistor RB with the phase-trim capacitor CB in parallel, and runs at 7 × IREFB (1.05 mA at 27 °C). Both feed the common-base cascode QCAS of 28 units, whose base VB is held near 0.83 VCC by an npn13G2 shunt regulator with 19 pF of decoupling. The trap capacitor CT (2.26 pF) is inside the core and resonates with the external LT at 4.0 GHz. The derivation of the split is in doc/split.md.
 
 ## Ports
 
@@ -54,7 +54,7 @@ The reference currents must be PTAT, that is, proportional to absolute temperatu
 
 The testbenches feed VCC through a bond wire of 1 nH and 0.2 Ω, with the decoupling of the networks at the pin. Supply, references and EN rise together in 10 ns after a 1 ns delay, and EN is driven to VCC through 1 kΩ. Only this joint rise is simulated, and the startup row holds the time from it to the supply current within 1 % of its final value.
 
-With EN low, the foot switch of the cascode divider turns off, and an npn13G2 inverter drives ENB high, which clamps both reference nodes. The core then draws almost nothing from VCC, while IREFA and IREFB keep flowing into the clamps. The disable rows give the VCC current and the isolation in this state.
+With EN low, the foot switch of the VB regulator turns off, and an npn13G2 inverter drives ENB high, which clamps both reference nodes. The core then draws almost nothing from VCC, while IREFA and IREFB keep flowing into the clamps. The disable rows give the VCC current and the isolation in this state.
 
 ## External networks
 
@@ -191,16 +191,16 @@ Already at 50 pH the OIP3 stretch figure of +23 dBm is nearly used up, so your p
 
 *The drawn core, made by `make layout-png` from build/layout/alotone_core.gds.*
 
-The core is drawn by one Magic script, `layout/alotone_core.tcl`, and measures 588.9 × 221.5 µm (130,442 µm²). `signoff run signoff/alotone_core.toml` on commit 3aea77f gave zero DRC errors with the kit's KLayout deck, an LVS match in netgen and 1.40 pF of extracted wiring capacitance. The mirror reference units sit at the centroid of their branch arrays. doc/layout.md gives the floorplan.
+The core is drawn by one Magic script, `layout/alotone_core.tcl`, and measures 588.9 × 244.2 µm (143,815 µm²). `signoff run signoff/alotone_core.toml` on commit 3aea77f gave zero DRC errors with the kit's KLayout deck, an LVS match in netgen and 1.40 pF of extracted wiring capacitance. The mirror reference units sit at the centroid of their branch arrays. doc/layout.md gives the floorplan.
 
 | Port | Layer | Place |
 |---|---|---|
 | IN | TopMetal1 | joined input plates, over CinA |
-| COL | Metal3 | cascode collector bus |
+| COL | TopMetal2 | cascode collector bus |
 | VSS | TopMetal2 | ground point between the branches |
 | TRAP, VCC, EN, IREFA, IREFB | Metal4 | left end of their channel trunks |
 
-The extraction carries capacitance only. The metal in the low-ohm emitter paths is counted by hand instead: 0.77 Ω in series with RB, 0.66 Ω with the bias B ballast and 0.88 Ω with each branch A ballast. RB and the bias B ballast are drawn smaller by their metal's share. Note that the paths of the 4.5 mA cascode divider current have not been checked against the kit's electromigration rules, and they must be widened or checked before the core goes into a product.
+The extraction carries capacitance only. The metal in the low-ohm emitter and collector paths is counted by hand instead (doc/layout.md): 0.79 Ω in series with RB, 0.66 Ω with the bias B ballast and 0.88 Ω with each branch A ballast. RB and the bias B ballast are drawn smaller by their metal's share. The wires and vias of the high-current nets are held to the kit's DC limits (SG13G2 Process Specification, Section 2.15) at the 1 dB point of every corner by the project's own check, the row `current_density`, and every ptap ring and resistor guard ring is tied to VSS. doc/safe_operation.md gives the currents and voltages of the devices against their ratings.
 
 ## Model
 
