@@ -22,6 +22,11 @@ itestb 0 IREFB dc 0 ac 0
 cnulla xcore.xbiasa.br 0 1e-18
 cnullb xcore.xbiasb.br 0 1e-18
 
+* operating point guess
+* On the extracted core at ss_cold the operating point fails after gmin and
+* source stepping unless VB starts near its setpoint (0.834 VCC).
+.nodeset v(xcore.vb)={0.834*vdd}
+
 .control
 set num_threads=1
 save IREFA IREFB

@@ -15,6 +15,11 @@ lgnd GC 0 {lgnd}
 vp1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 vp2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
+* operating point guess
+* On the extracted core at ss_cold the operating point fails after gmin and
+* source stepping unless VB starts near its setpoint (0.834 VCC).
+.nodeset v(xcore.vb)={0.834*vdd}
+
 .control
 set num_threads=1
 op

@@ -1,4 +1,4 @@
-# Operating point of the VB loop bench at ss_cold
+# Operating point of the benches at ss_cold
 
 ## Failure
 
@@ -11,3 +11,7 @@ The regulator's DC solution is hard to find from zero at −40 °C with the kit'
 ## Fix
 
 The bench sets `.nodeset v(xcore.vb)={0.834*vdd}`, the regulator's setpoint. The margin on the extracted core is then 74.3° at ss_cold, and the figures at tt, ss_hot and ff_cold are the same as without the nodeset.
+
+## The other benches that start from an operating point
+
+The first whole sign-off run of the drawn regulator (`make check` in a clean clone of commit 72be3be) met the same failure in the stability and bias_loop benches at ss_cold, so their four rows got no value there. sparam, stability and bias_loop now carry the same nodeset. `signoff sim signoff/alotone.toml stability bias_loop --corner ss_cold --samples 0` then gave K of at least 15.6 and loop margins of 52.1° (A) and 51.4° (B). The disable bench needs none, because with EN low the regulator is off.
