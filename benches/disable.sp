@@ -16,6 +16,13 @@ xnetac RFINA RFOUTA VCCA 0 INA COLA TRAPA alotone_networks
 vp1 RFINA 0 dc 0 ac 1 portnum 1 z0 50
 vp2 RFOUTA 0 dc 0 ac 0 portnum 2 z0 50
 
+* 1 Tohm from every node to ground
+* With EN low nothing conducts, so a node that a wiring slip leaves without a
+* DC path (a base cut off from its bias cell) makes the operating point
+* singular at ff_cold. The shunt gives every node one, and moved the figures
+* at ff_cold by less than 0.01 uA and 0.002 dB.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 

@@ -54,7 +54,7 @@ proc main {} {
 
     # simulate the compress sweep on the configured netlist
     set folder [file join $bench::dir compress]
-    bench::ngspice [bench::deck compress $folder {}]
+    bench::ngspice [bench::deck compress $folder $bench::sweep_only]
 
     # write the currents at the 1 dB point
     set path [file join $bench::dir currents.txt]

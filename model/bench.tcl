@@ -17,6 +17,17 @@ namespace eval bench {
 
     # -3 dBm per output tone into 50 ohm, peak volts
     variable tone_v 0.2238721
+
+    # The compress deck's drive sweep without its +8 dBm overdrive, which
+    # only the overdrive rows of the compress bench read
+    variable sweep_only {
+        "tran 10p 1200n 0 10p" "tran 10p 1050n 0 10p"
+        "* overdrive at +8 dBm available, then back to small signal" "quit"
+    }
+
+    # runs still going in ngspice_all, and how each ended
+    variable running 0
+    variable ended
 }
 
 proc bench::say {message} {
@@ -99,20 +110,63 @@ proc bench::flat {netlist} {
     return [expr {[llength $names] == 1}]
 }
 
-# Run one deck in its folder; returns its log
-proc bench::ngspice {deck} {
-    set deck [file normalize $deck]
-    set folder [file dirname $deck]
-    set log [file rootname $deck].log
-    say "running ngspice on [file tail $folder]/[file tail $deck]"
+# Run decks at once, each in its own folder with one ngspice thread;
+# returns their logs in the order given. Every run is waited for before
+# a failure of any of them is reported.
+proc bench::ngspice_all {decks} {
+    variable running
+    variable ended
     set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b [file tail $deck] >& $log} message]
-    cd $here
-    set text [read_file $log]
-    if {$code} {
-        error "ngspice failed on $deck (see $log): $message"
+    set runs {}
+    set ended [dict create]
+    foreach deck $decks {
+        set deck [file normalize $deck]
+        set folder [file dirname $deck]
+        set log [file rootname $deck].log
+        say "running ngspice on [file tail $folder]/[file tail $deck]"
+        cd $folder
+        set channel [open |[list ngspice -b [file tail $deck] 2>@1] r]
+        cd $here
+        set copy [open $log w]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list bench::end_run $channel $copy]
+        lappend runs $channel $deck $log
+        incr running
     }
+    while {$running > 0} {
+        vwait bench::running
+    }
+    set logs {}
+    foreach {channel deck log} $runs {
+        lassign [dict get $ended $channel] code message
+        if {$code} {
+            error "ngspice failed on $deck (see $log): $message"
+        }
+        lappend logs [check_log $log]
+    }
+    return $logs
+}
+
+# Copy a run's output into its log; at its end, its exit status comes
+# with close
+proc bench::end_run {channel copy} {
+    variable running
+    variable ended
+    puts -nonewline $copy [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $copy
+    fconfigure $channel -blocking 1
+    set code [catch {close $channel} message]
+    dict set ended $channel [list $code $message]
+    incr running -1
+}
+
+# The text of an ngspice log, which must hold no error and no second
+# definition of a cell
+proc bench::check_log {log} {
+    set text [read_file $log]
     foreach line [split $text \n] {
         if {[string match -nocase "*redefinition*" $line]} {
             error "$log: \"$line\": a cell was defined twice, so the run may not\
@@ -123,6 +177,11 @@ proc bench::ngspice {deck} {
         }
     }
     return $text
+}
+
+# Run one deck in its folder; returns its log
+proc bench::ngspice {deck} {
+    return [lindex [ngspice_all [list $deck]] 0]
 }
 
 # The number printed as "name = number" in a log, exactly once
@@ -151,24 +210,25 @@ proc bench::measure {script path} {
     return $figures
 }
 
-# Transistor runs at this corner
+# Transistor runs at this corner, all at once
 proc bench::transistors {} {
     variable dir
     variable fit_carriers
     variable carrier
+    variable sweep_only
     set runs [dict create]
+    set decks [list [deck compress [file join $dir compress] $sweep_only]]
+    dict set runs compress [file join $dir compress compress.table]
     foreach fc [concat $fit_carriers [list $carrier]] {
         set ghz [format %.1f [expr {$fc / 1e9}]]
         set folder [file join $dir twotone_$ghz]
-        ngspice [deck twotone $folder [list ".param fc=2.0g" ".param fc=${ghz}g"]]
+        lappend decks [deck twotone $folder [list ".param fc=2.0g" ".param fc=${ghz}g"]]
         dict set runs twotone_$ghz [file join $folder twotone.spectrum]
     }
-    ngspice [deck compress [file join $dir compress] {}]
-    dict set runs compress [file join $dir compress compress.table]
-    set log [ngspice [deck disable [file join $dir disable] {}]]
-    dict set runs ioff_ua [printed $log ivcc_ua "disable run"]
-    set log [ngspice [deck startup [file join $dir startup] {}]]
-    dict set runs tstart_ns [printed $log settle_ns "startup run"]
+    lappend decks [deck disable [file join $dir disable] {}] [deck startup [file join $dir startup] {}]
+    set logs [ngspice_all $decks]
+    dict set runs ioff_ua [printed [lindex $logs end-1] ivcc_ua "disable run"]
+    dict set runs tstart_ns [printed [lindex $logs end] settle_ns "startup run"]
     return $runs
 }
 
