@@ -99,6 +99,18 @@ std $dir/gain_x2.spectrum [list out [dict create 200 0.4] emf [dict create 200 $
 # = 0.258925, so Pout = Psat x/(1+x) = 0.205672 Psat: op1db = +3.1318 dBm,
 # ip1db = op1db - 18 dB = -14.8682 dBm. The voltage and current columns are
 # linear in pin.
+# Copy a whitespace-separated file, keeping the fields 0 to last of each line
+proc keep_fields {from to last} {
+    set fh [open $from r]
+    set lines [split [read -nonewline $fh] \n]
+    close $fh
+    set fh [open $to w]
+    foreach line $lines {
+        puts $fh [join [lrange [regexp -all -inline {\S+} $line] 0 $last] " "]
+    }
+    close $fh
+}
+
 proc limiter_table {path psat pins} {
     set fh [open $path w]
     puts $fh "pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma\
@@ -132,14 +144,7 @@ puts $fh [join $lines \n]
 close $fh
 
 # a table of the base columns alone, as the fit and the plots accept
-set fh [open $dir/compress_softlimit.table r]
-set lines [split [read -nonewline $fh] \n]
-close $fh
-set fh [open $dir/compress_base.table w]
-foreach line $lines {
-    puts $fh [join [lrange [regexp -all -inline {\S+} $line] 0 6] " "]
-}
-close $fh
+keep_fields $dir/compress_softlimit.table $dir/compress_base.table 6
 
 # a table without the supply current column
 set fh [open $dir/compress_softlimit.table r]
@@ -274,14 +279,7 @@ cubic_spectrum $dir/fit_upper_2.2.spectrum 2.2e9 $g_22 $c3_22 [expr {pow(10, 0.1
 
 # a two-tone spectrum without the emf vector
 cubic_spectrum $dir/fit_noemf.spectrum 1.8e9 $g_18 $c3_18
-set fh [open $dir/fit_noemf.spectrum r]
-set lines [split [read -nonewline $fh] \n]
-close $fh
-set fh [open $dir/fit_noemf.spectrum w]
-foreach line $lines {
-    puts $fh [join [lrange [regexp -all -inline {\S+} $line] 0 2] " "]
-}
-close $fh
+keep_fields $dir/fit_noemf.spectrum $dir/fit_noemf.spectrum 2
 
 # ---- compress tables with the supply current ---------------------------
 # The output follows S(g0 |x| |1 + c3 |x|^2|) with c3 interpolated at
