@@ -183,6 +183,88 @@ Review of the drawn-core plan and the first cut
      - quiescent bench at every corner.
      - sim on commit 1870504: branch A −0.3 to +5.8 % of 12 × IREFA, branch B +1.9 to +8.8 % of 7 × IREFB, highest at ss_hot.
 
+Review of the drawn core as a tape-out candidate, and of the plan for the later work
+-----------------------------------------------------------------------------------
+
+R20 to R24 were found in a reading of the Magic script, the built GDS, the cells and the kit's process specification. R25 to R30 were found in a review of the plan for the gain trim, the model's second version and the differential version, and R26, R29 and R30 bind the repairs. Figures marked *run fcc598f* come from ``signoff run signoff/alotone.toml`` and ``signoff run signoff/alotone_core.toml`` in ``make check`` on a clean clone of commit fcc598f, with every row on ``alotone_core`` simulated on the extracted core at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - R20
+     - Half of branch A reached the cascode through one 0.5 µm Metal3 strap with four-cut stacks, which carried about 13 mA at the 1 dB point against 1.0 mA and put about 11.8 Ω in series with half the branch. The cascode drops and the 2 µm COL bus were over their limits too.
+     - blocker
+     - A 2 µm Metal3 lane in each of the 14 column gaps joins both row buses to the cascode emitter bus, doubled on Metal4 above the upper row. Each cascode emitter drops through 9 Via2 cuts, the collectors rise on a Metal1 to TopMetal2 stack, and COL is a TopMetal2 bus. The collector path's resistance is counted in doc/layout.md (1.05 Ω for an upper-row unit, 1.75 Ω for a lower-row unit).
+     - The project's current-density check, bench ``density``, row ``current_density`` (no violation, every corner), with the planted fault ``tests/cases/fault_layout_narrow_strap.patch``. twotone at tt.
+     - run fcc598f: 0 violations at every corner. Worst on the collector path 0.96 of the limit (a Metal3 lane at 3.86 mA, ff_cold). With the planted narrow strap applied and the layout rebuilt, 1 violation at every corner, so it was caught. IM3 at tt −55.72 dBc (lower) and −62.68 dBc (upper), OIP3 +24.87 dBm.
+   * - R21
+     - The 4.5 mA divider of the cascode base ran on 0.24 to 0.5 µm metal, four to seven times over its limit, returned through about 57 Ω of trunk, and cost 8.1 mW.
+     - blocker
+     - The npn13G2 shunt regulator of R30 draws about 1.3 mA at tt. Its feed, VB bus, shunt stacks and foot switch are drawn for the core's whole supply current at the 1 dB point, and the foot returns on its own 6 µm TopMetal2 strap to the ground point (doc/layout.md, section Cascode base regulator).
+     - ``density`` at every corner, row ``cascode_base_sag`` at every corner, row ``quiescent_power_target`` (at most 34 mW, tt).
+     - run fcc598f: no violation on VCC, VB or the foot. Sag 8.1 mV (tt), 3.1 mV (ss_cold), 8.5 mV (ss_hot), 7.6 mV (ff_cold). Quiescent power 33.36 mW at tt, 38.86 mW with the divider.
+   * - R22
+     - At the 1 dB point a cascode unit of 20 peaked near 4.4 mA at ff_cold against ICMAX of 3.5 mA, and its Vce passed BVceo with no row on either.
+     - major
+     - 28 cascode units, sized from the simulated peak at ff_cold. Vce above BVceo is allowed because the shunt regulator holds the base at a few ohms at RF and under 40 Ω at baseband, and can sink a reversed base current (doc/safe_operation.md).
+     - compress bench at every corner, rows ``cascode_unit_current`` and ``branch_a_unit_current`` (at most 3.5 mA at the 1 dB point), ``overdrive_vcb`` (below 3.5 V at +8 dBm available) and ``overdrive_recovery`` (at most 0.1 dB). vb_loop bench at every corner for the VB impedance.
+     - run fcc598f: cascode unit at most 3.37 mA and branch A unit at most 3.23 mA (ff_cold). Cascode Vcb at +8 dBm at most 2.29 V, gain change after it at most 0.007 dB, VB 10 to 54 mV lower at +8 dBm (net base current still drawn). VB impedance 7.7 to 32.0 Ω at 1 MHz, 3.8 to 4.6 Ω at 2 GHz.
+   * - R23
+     - Of 83 contacted guard-ring pieces two reached ground, and no HBT array had a grounded substrate tie near it.
+     - major
+     - ptap rings round the device row, branch A, branch B and the cascode, tied to VSS, and every resistor's guard ring tied to its grounded foot or to VSS (doc/layout.md, section Substrate ties).
+     - DRC and LVS of the core (``signoff run signoff/alotone_core.toml``), and the S21 and IM3 rows on the rebuilt extraction.
+     - run fcc598f: 0 DRC errors, LVS match. S21 CORE_S21. IM3 at most −49.14 dBc (ss_cold).
+   * - R24
+     - CB (10.8 pF) was chosen with RB at 1.63 Ω. With RB at 5.07 Ω its phase rotation was 0.60 rad, and the comment beside CB cited a sweep that doc/split.md contradicted.
+     - medium
+     - CB swept again on the extracted core at tt, ss_cold and ff_cold and in the mismatch run, and set to 16.2 pF (12 MIMs), where ss_cold, the binding corner, is best. The comment and the value tables of doc/split.md follow.
+     - twotone at tt, ss_cold and ff_cold with CB moved in the bench, and the 30-sample mismatch run (doc/split.md, section CB on the drawn core).
+     - Scratch runs on the repaired core (commit fc1cccb, doc/split.md): the worse product at ss_cold −48.98, −49.14, −49.16 and −49.07 dBc at 13.5, 16.2, 18.9 and 21.6 pF. run fcc598f: IM3 −55.72 dBc (tt), −49.14 dBc (ss_cold) and −56.45 dBc (ff_cold), 30 mismatch samples −57.81 to −53.18 dBc.
+   * - R25
+     - Two cores in anti-phase with one shared ground inductor gave IM3 14 dB worse at 200 pH, because the even-order currents of both halves add in the shared return.
+     - blocker for the differential version
+     - The second-harmonic loops close inside the core.
+     - The two-core run at 0 and 200 pH on the differential core's extraction, at tt and ff_cold.
+     - Waiting for the differential version, which is not built.
+   * - R26
+     - Sizing the cascode for ICMAX at +8 dBm would need about 36 units, which leaves the gain trim too little range.
+     - major
+     - ICMAX is held at the 1 dB point for every unit, branch A's included, and only Vcb and the recovery at the overdrive. The cascode has 28 units from the simulated peak at ff_cold.
+     - Rows ``cascode_unit_current`` and ``branch_a_unit_current`` at every corner. The trim-range row belongs to the gain trim.
+     - run fcc598f: as R22. At +8 dBm a cascode unit peaks at 4.78 mA (ff_cold), which no row holds (doc/safe_operation.md). The trim range waits for the gain trim, which is not built.
+   * - R27
+     - Trim base nets switched by clamps cannot meet sag, settling and current together.
+     - major
+     - Each trim base net is driven by a source that sources and sinks, switched through a high-ohm path, make before break.
+     - The trim rows and the disable bench at the highest code.
+     - Waiting for the gain trim, which is not built.
+   * - R28
+     - A fifth-order term cannot hold the model within ±1 dB over the whole drive sweep.
+     - major
+     - A higher-order fit in \|x\|² from a sweep of four to six drive levels, outside CI.
+     - The drive sweep against transistor two-tones on both sides.
+     - Waiting for the model's second version, which is not built.
+   * - R29
+     - ``make check`` took 20.6 minutes and 105.6 CPU-minutes on 8 cores before the later work adds its rows.
+     - major
+     - The plan's CPU table. The repairs add one command bench (``density``, one compress run and about 9 s of geometry a corner), the VB loop bench and the overdrive in the compress run.
+     - The wall and CPU time of the closing ``make check``, recorded by GNU time in ``build/signoff/check.time`` and printed in the README.
+     - CPU_R29
+   * - R30
+     - A follower cannot hold VB from a 1.8 V supply: at ss_cold its base would need about 2.27 V.
+     - major
+     - An npn13G2 shunt regulator fed by rppd from VCC, with an error amplifier comparing a tap of VB with a tap of VCC, so VB tracks 0.834 VCC as the divider did (doc/notes/vb-shunt-regulator.md).
+     - compress bench at every corner (``cascode_base_sag``, VB at the 1 dB point and at +8 dBm), vb_loop bench (``vb_loop_phase_margin``, at least 45°), quiescent power at tt.
+     - run fcc598f: VB at the 1 dB point 1.496 V (tt), 1.417 V (ss_cold), 1.434 V (ss_hot) and 1.563 V (ff_cold), 0.83 to 0.84 of each corner's VCC. Phase margin 68.3° (tt), 74.3° (ss_cold), 79.7° (ss_hot), 59.8° (ff_cold).
+
 Found in design
 ---------------
 
@@ -208,3 +290,15 @@ Found in design
      - Shunt 2.4 pF at COL and a retuned output match (doc/notes/collector-harmonic-ringing.md).
      - compress bench, row ``vcb_cas_peak``.
      - run 1870504: peak Vcb 1.34 V at tt, 1.70 V at ff_cold.
+   * - N3
+     - On the drawn regulator the operating points of vb_loop, sparam, stability and bias_loop failed at ss_cold, so their rows got no value there.
+     - major
+     - Those benches start with VB at the regulator's setpoint (``.nodeset``), as the compress bench's supply ramp does (doc/notes/vb-loop-operating-point.md).
+     - vb_loop, sparam, stability and bias_loop at every corner.
+     - run fcc598f: every row of the four benches has a value at every corner.
+   * - N4
+     - Under the planted bias B fault, branch B's base has no DC path, and with EN low the disable run at ff_cold had a singular operating point, so the fault was not caught.
+     - major
+     - The disable bench puts 1 TΩ from every node to ground (doc/notes/disable-floating-base.md).
+     - The bias B fault in the faults group, and the disable rows at every corner.
+     - run fcc598f: FAULT_B_R

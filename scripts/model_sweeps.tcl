@@ -105,23 +105,25 @@ proc transistor_drive {fit} {
     set ::env(SPICE_USERINIT_DIR) $init
     set bench::header [file normalize [file join $fit header.spice]]
     set bench::netlist [file normalize [file join $fit cells.spice]]
-    set results {}
+    # every level but the fit run's own at once
+    set spectra {}
+    set decks {}
     foreach level $transistor_levels {
         if {$level == -3} {
-            set spectrum [file join $fit twotone_2.0 twotone.spectrum]
+            lappend spectra [file join $fit twotone_2.0 twotone.spectrum]
         } else {
             set target [expr {$bench::tone_v * pow(10, ($level + 3) / 20.0)}]
             set guess [expr {0.056 * pow(10, ($level + 3) / 20.0)}]
             set folder [file join $out transistor level_$level]
-            bench::ngspice [bench::deck twotone $folder [list \
+            lappend decks [bench::deck twotone $folder [list \
                 "set tt_ain = 0.056" "set tt_ain = [format %.6g $guess]" \
                 "let tt_new = \$tt_ain * 0.2238721/sqrt(tt_lo*tt_hi)" \
                 "let tt_new = \$tt_ain * [format %.7g $target]/sqrt(tt_lo*tt_hi)"]]
-            set spectrum [file join $folder twotone.spectrum]
+            lappend spectra [file join $folder twotone.spectrum]
         }
-        lappend results [measured $spectrum 200]
     }
-    return $results
+    bench::ngspice_all $decks
+    return [lmap spectrum $spectra {measured $spectrum 200}]
 }
 
 # The model at the transistors' input levels

@@ -56,6 +56,12 @@ The testbenches feed VCC through a bond wire of 1 nH and 0.2 Ω, with the decoup
 
 With EN low, the foot switch of the VB regulator turns off, and an npn13G2 inverter drives ENB high, which clamps both reference nodes. The core then draws almost nothing from VCC, while IREFA and IREFB keep flowing into the clamps. The disable rows give the VCC current and the isolation in this state.
 
+## Input drive
+
+Alotone is rated for continuous drive up to its input 1 dB point, which is −5.0 dBm available at tt and −5.7 dBm at ss_cold, the lowest corner (compress bench on the extracted core, in the run that the results table names). Up to there no transistor unit carries more than the kit's ICMAX of 3.5 mA (rows `cascode_unit_current` and `branch_a_unit_current`, at most 3.37 mA at ff_cold), and the cascode's base is held stiffly enough that its Vce may pass BVceo (doc/safe_operation.md).
+
+Above the 1 dB point the cascode units pass ICMAX. A 50 ns burst at +8 dBm available was simulated at every corner: the cascode's Vcb stayed at or below 2.29 V (ff_cold), under BVcbo of 3.8 V, and 50 ns after the burst the gain was back within 0.007 dB of its value before (rows `overdrive_vcb` and `overdrive_recovery`). Treat drive above the 1 dB point as a fault condition and keep it short. How long the devices tolerate it is not rated.
+
 ## External networks
 
 The networks are in `cells/alotone_networks.sp`. Every inductor is modelled with a series resistance that gives Q 12 at 2 GHz, except the trap inductor, which has Q 12 at 4 GHz, where it works. The capacitors are the kit's cap_cmim, and the values marked "about" are scaled by area from the kit's 1.355 pF for 30 × 30 µm at tt (doc/split.md).
@@ -163,11 +169,11 @@ Rows on `alotone_core` are simulated on the extraction of the drawn core with th
 
 ### Mismatch
 
-The `im3_mismatch` row runs 30 samples at tt with a fixed seed for each, loading the kit's sections `hbt_typ_mismatch`, `res_typ_mismatch` and `cap_typ_mismatch`. Every npn13G2, rsil, rppd and cap_cmim in the extracted core draws its own deviation, the reference units, helpers and ballasts of both bias cells among them. In `signoff run signoff/alotone.toml` on commit 3aea77f the samples gave −58.3 to −54.5 dBc against the limit of −40 dBc.
+The `im3_mismatch` row runs 30 samples at tt with a fixed seed for each, loading the kit's sections `hbt_typ_mismatch`, `res_typ_mismatch` and `cap_typ_mismatch`. Every npn13G2, rsil, rppd and cap_cmim in the extracted core draws its own deviation, the reference units, helpers and ballasts of both bias cells among them. In `signoff run signoff/alotone.toml` on commit fcc598f the samples gave −57.81 to −53.18 dBc against the limit of −40 dBc.
 
 ### Crossings
 
-The configured corners move process, supply and temperature together, and the crossings in doc/crossings.md (commit cf667cd) pull them apart. The shortest bench of each block ran at three crossings, on the extracted core except for the bias-line rows, which stay on the bias cells' schematics. The crossings are fast transistors and passives hot at 1.71 V (ff_hot_low_supply), and slow transistors with fast passives and the reverse, both at 1.8 V and 27 °C. Every row was met at every crossing except one. Bias line A reads 39.1 Ω at 20 MHz against at most 30 Ω where fast HBTs meet slow passives (hbt_fast_passives_slow). IM3 there is −54.8 dBc, so the higher line impedance does not move the linearity. The miss stands in `signoff/pending`. Across the crossings S21 stays between 18.2 and 19.2 dB, IM3 between −63.0 and −54.8 dBc and OIP3 at least +24.4 dBm.
+The configured corners move process, supply and temperature together, and the crossings in doc/crossings.md (commit cf667cd, on the core before the tape-out repairs of the current-density and safe-operation rows, and not run since) pull them apart. The shortest bench of each block ran at three crossings, on the extracted core except for the bias-line rows, which stay on the bias cells' schematics. The crossings are fast transistors and passives hot at 1.71 V (ff_hot_low_supply), and slow transistors with fast passives and the reverse, both at 1.8 V and 27 °C. Every row was met at every crossing except one. Bias line A reads 39.1 Ω at 20 MHz against at most 30 Ω where fast HBTs meet slow passives (hbt_fast_passives_slow). IM3 there is −54.8 dBc, so the higher line impedance does not move the linearity. The miss stands in `signoff/pending`. Across the crossings S21 stays between 18.2 and 19.2 dB, IM3 between −63.0 and −54.8 dBc and OIP3 at least +24.4 dBm.
 
 ### Bias ratio
 
@@ -191,7 +197,7 @@ Already at 50 pH the OIP3 stretch figure of +23 dBm is nearly used up, so your p
 
 *The drawn core, made by `make layout-png` from build/layout/alotone_core.gds.*
 
-The core is drawn by one Magic script, `layout/alotone_core.tcl`, and measures 588.9 × 244.2 µm (143,815 µm²). `signoff run signoff/alotone_core.toml` on commit 3aea77f gave zero DRC errors with the kit's KLayout deck, an LVS match in netgen and 1.40 pF of extracted wiring capacitance. The mirror reference units sit at the centroid of their branch arrays. doc/layout.md gives the floorplan.
+The core is drawn by one Magic script, `layout/alotone_core.tcl`, and measures 588.9 × 244.2 µm (143,815 µm²). `signoff run signoff/alotone_core.toml` on commit fcc598f gave zero DRC errors with the kit's KLayout deck, an LVS match in netgen and 1.84 pF of extracted wiring capacitance. The mirror reference units sit at the centroid of their branch arrays. doc/layout.md gives the floorplan.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -200,7 +206,7 @@ The core is drawn by one Magic script, `layout/alotone_core.tcl`, and measures 5
 | VSS | TopMetal2 | ground point between the branches |
 | TRAP, VCC, EN, IREFA, IREFB | Metal4 | left end of their channel trunks |
 
-The extraction carries capacitance only. The metal in the low-ohm emitter and collector paths is counted by hand instead (doc/layout.md): 0.79 Ω in series with RB, 0.66 Ω with the bias B ballast and 0.88 Ω with each branch A ballast. RB and the bias B ballast are drawn smaller by their metal's share. The wires and vias of the high-current nets are held to the kit's DC limits (SG13G2 Process Specification, Section 2.15) at the 1 dB point of every corner by the project's own check, the row `current_density`, and every ptap ring and resistor guard ring is tied to VSS. doc/safe_operation.md gives the currents and voltages of the devices against their ratings.
+The extraction carries capacitance only. The metal in the low-ohm emitter and collector paths is counted by hand instead (doc/layout.md): 0.79 Ω in series with RB, 0.66 Ω with the bias B ballast, 0.88 Ω with each branch A ballast, and 1.05 to 1.75 Ω in each branch A unit's collector path to the cascode. RB and the bias B ballast are drawn smaller by their metal's share. The wires and vias of the high-current nets are held to the kit's DC limits (SG13G2 Process Specification, Section 2.15) at the 1 dB point of every corner by the project's own check, the row `current_density`, and every ptap ring and resistor guard ring is tied to VSS. doc/safe_operation.md gives the currents and voltages of the devices against their ratings.
 
 ## Model
 

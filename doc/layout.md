@@ -178,7 +178,7 @@ Every ballast of branch A, RB and rr has its guard ring tied to its own grounded
 
 ## Current density
 
-The wires and vias of the high-current nets are checked against the kit's DC limits (SG13G2 Process Specification, Section 2.15, 11 years at 105 °C) by the bench `density` (`layout/density.tcl`), whose row `current_density` must report no violation at every corner. The bench simulates the compress sweep on the extracted core, takes the DC currents at the output 1 dB point (`icol_ma`, `ia_ma`, `ib_ma` and `icore_ma` of `compress.table`), and runs `layout/density.py` on `build/layout/alotone_core.gds`. You can run the geometry alone on a currents file of `name = value` lines:
+The wires and vias of the high-current nets are checked against the kit's DC limits (SG13G2 Process Specification, Section 2.15, 11 years at 105 °C) by the bench `density` (`layout/density.tcl`), whose row `current_density` must report no violation at every corner. The bench simulates the compress sweep on the extracted core (without the +8 dBm overdrive that follows it in the compress bench), takes the DC currents at the output 1 dB point (`icol_ma`, `ia_ma`, `ib_ma` and `icore_ma` of `compress.table`), and runs `layout/density.py` on `build/layout/alotone_core.gds`. You can run the geometry alone on a currents file of `name = value` lines:
 
 ```
 $PYTHON_EXE layout/density.py --gds build/layout/alotone_core.gds --currents currents.txt
@@ -186,34 +186,35 @@ $PYTHON_EXE layout/density.py --gds build/layout/alotone_core.gds --currents cur
 
 The check finds every net by its label (`COL`, `E`, `VSS`, `VCC`, `VB`, `xbrb_eb` and `xbra_e1` to `xbra_e24`) and every device from the instances in the GDS. A cascode unit is an npn13G2 with its emitter on E and its collector on COL, a branch A unit has its collector on E and its emitter on an `xbra_e` net, and a branch B unit has its collector on E and its emitter on `xbrb_eb`. Each net's metal is cut into horizontal bands, meshed, and solved for the currents that enter at the device terminals and the port labels, with the sheet and via resistances given above (Metal1 0.110 Ω/sq). The current through each wire is judged at its chord across the current, and each via cluster's current is divided by its cuts. Current is shared equally among the units of a branch and of the cascode.
 
-VCC and the VB source path (VB, and every net one resistor away from it) carry the core's supply current `icore_ma` from their feed to each load in turn, unless the resistor's body at 2 V allows less, so every piece of them is judged at that current. With the regulator, the nets one resistor away from VB are the inner nodes of r1 and rl, because each rppd segment is its own device in the GDS. The beta helpers' collectors on VCC carry only base currents and are not judged. The contacts of every resistor head on a judged net are checked at 0.3 mA a contact.
+VCC and the VB source path carry the core's supply current `icore_ma` from their feed to each load in turn, unless the resistor's body at 2 V allows less, so every piece of them is judged at that current. The VB source path is VB, every net one resistor away from it, and the foot net (FOOT) of the shunt units, whose collectors are on VB. With the regulator, the nets one resistor away from VB are the inner nodes of r1 and rl, because each rppd segment is its own device in the GDS. On FOOT the current enters at the shunt emitters and leaves at the foot switch's collectors and at the divider and tail resistors, and the foot switch's emitters return it into VSS. The beta helpers' collectors on VCC carry only base currents and are not judged. The contacts of every resistor head on a judged net are checked at 0.3 mA a contact.
 
-Note that the check does not reach the regulator's FOOT net, which lies below the shunt units and not below a resistor, and so it does not load the foot switch's emitters into VSS. The FOOT bus and the foot return are sized by hand in the regulator's table above.
+The 2 V bound is conservative for the regulator's resistors. It puts 0.59 mA into a 0.24 µm Metal2 join of an rppd segment on FOOT, where the divider and the tail carry tens of microamps, and that join is the worst piece of the core at every corner.
 
-The figures below are from `signoff sim signoff/alotone.toml density --corner CORNER --samples 0 -j 1` on commit 60058ee, run at each corner in turn. Every corner reports `violations = 0`.
+The figures below are from the closing sign-off run, `signoff run signoff/alotone.toml` in `make check` on a clean clone of commit fc1cccb. Every corner reports `violations = 0`.
 
-| Corner | `icol_ma` | `ia_ma` | `ib_ma` | `icore_ma` | Worst ratio | Where |
+| Corner | `icol_ma` | `ia_ma` | `ib_ma` | `icore_ma` | Worst ratio | Worst on the collector path |
 |---|---|---|---|---|---|---|
-| tt | 31.46 | 25.76 | 6.11 | 1.62 | 0.87 | contacts of rl's first segment |
-| ss_cold | 25.73 | 20.32 | 5.55 | 1.42 | 0.87 | contacts of rl's first segment |
-| ss_hot | 29.32 | 24.57 | 5.23 | 1.49 | 0.87 | contacts of rl's first segment |
-| ff_cold | 34.96 | 27.82 | 7.33 | 1.82 | 0.96 | E, a 2 µm Metal3 lane (3.83 mA) |
+| tt | 31.46 | 25.76 | 6.14 | 1.62 | 0.99 (FOOT join) | 0.84, E, a 2 µm Metal3 lane (3.37 mA) |
+| ss_cold | 25.73 | 20.32 | 5.52 | 1.42 | 0.99 (FOOT join) | 0.71, E, a 2 µm Metal3 lane (2.84 mA) |
+| ss_hot | 29.32 | 24.57 | 5.21 | 1.49 | 0.99 (FOOT join) | 0.76, E, a 2 µm Metal3 lane (3.05 mA) |
+| ff_cold | 34.96 | 27.81 | 7.45 | 1.82 | 0.99 (FOOT join) | 0.96, E, a 2 µm Metal3 lane (3.86 mA) |
 
 At ff_cold, the worst corner, each net is judged as follows:
 
-| Net | Current (mA) | Worst wire | Worst cut cluster | Worst ratio |
-|---|---|---|---|---|
-| COL | 34.96 | Metal1 1.85 µm stub (1.25 mA) | Via3, 3304 cuts | 0.67 |
-| E | 35.15 | Metal3 2.0 µm lane (3.83 mA) | Via2, 9 cuts (1.26 mA) | 0.96 |
-| xbrb_eb | 7.33 | Metal2 10.2 µm below RB (7.33 mA) | Via1, 25 cuts in RB's head | 0.73 |
-| VSS | 35.15 | TopMetal2 20.1 µm plate (22.1 mA) | Via1, 25 cuts in RB's head | 0.73 |
-| VCC | 1.82 | Metal4 2.0 µm trunk (1.82 mA) | Via1, 7 cuts in rf's head | 0.65 |
-| VB | 1.82 | Metal1 3.2 µm shunt collector stub (1.82 mA) | Via1, 1 cut in rl's head (0.26 mA) | 0.65 |
-| Inner node of rl | 0.26 | Metal2 0.24 µm join | Via1, 1 cut | 0.65 |
-| Inner node of r1 | 0.48 | Metal2 0.24 µm join | Via1, 2 cuts | 0.81 |
-| xbra_e1 to xbra_e24 | 1.16 each | Metal2 1.4 µm link | Via1, 5 cuts | 0.58 |
-| Resistor contacts | | | | 0.87 |
+| Net | Current (mA) | Narrowest metal that carries current | Worst wire | Worst cut cluster | Worst ratio |
+|---|---|---|---|---|---|
+| COL | 34.96 | TopMetal2 4.12 µm (17.46 mA) | Metal1 1.85 µm stub (1.25 mA) | Via3, 3304 cuts (34.96 mA) | 0.67 |
+| E | 35.27 | Metal1 158.2 µm (13.91 mA) | Metal3 2.0 µm lane (3.86 mA) | Via2, 9 cuts (1.26 mA) | 0.96 |
+| xbrb_eb | 7.45 | TopMetal1 6.0 µm (2.92 mA) | Metal2 10.23 µm below RB (7.45 mA) | Via1, 25 cuts in RB's head (7.45 mA) | 0.75 |
+| VSS | 37.08 | TopMetal2 20.12 µm (22.09 mA) | Metal1 0.21 µm (0.13 mA) | Via1, 25 cuts in RB's head (7.45 mA) | 0.75 |
+| VCC | 1.82 | Metal3 2.0 µm (1.82 mA) | Metal4 2.0 µm trunk (1.82 mA) | Via1, 7 cuts in rf's head (1.82 mA) | 0.65 |
+| VB | 1.82 | Metal2 0.7 µm (0.48 mA) | Metal1 3.2 µm shunt collector stub (1.82 mA) | Via1, 1 cut in rl's head (0.26 mA) | 0.65 |
+| Inner node of rl | 0.26 | Metal2 0.24 µm | Metal2 0.24 µm join (0.26 mA) | Via1, 1 cut (0.26 mA) | 0.65 |
+| Inner node of r1 | 0.48 | Metal2 0.24 µm | Metal2 0.24 µm join (0.48 mA) | Via1, 2 cuts (0.48 mA) | 0.81 |
+| FOOT | 1.82 | Metal2 0.24 µm (0.59 mA) | Metal2 0.24 µm join (0.59 mA) | Via1, 2 cuts (0.59 mA) | 0.99 |
+| xbra_e1 to xbra_e24 | 1.16 each | Metal2 1.4 µm | Metal2 1.4 µm link (1.16 mA) | Via1, 5 cuts (1.16 mA) | 0.58 |
+| Resistor contacts | | | | | 0.87 |
 
-The check takes about 8 s for the geometry. The first drawing of the regulator failed it in r1 and in branch B's collector join, and the next failed only at ff_cold, in the 22 contacts of each of RB's heads (doc/notes/regulator-layout-density.md).
+The check takes about 9 s for the geometry. The first drawing of the regulator failed it in r1 and in branch B's collector join, and the next failed only at ff_cold, in the 22 contacts of each of RB's heads (doc/notes/regulator-layout-density.md).
 
-The planted fault `tests/cases/fault_layout_narrow_strap.patch` draws one branch A emitter link at 0.2 µm. With it applied to a clean copy of commit 60058ee, `make layout` and `signoff run signoff/alotone_core.toml` still pass DRC, LVS and extraction, and the check run on the currents of the tt and ff_cold runs above reports that link (`xbra_e4`) at a ratio of 1.79 and 1.93, its only violation.
+The planted fault `tests/cases/fault_layout_narrow_strap.patch` draws one branch A emitter link at 0.2 µm. In the faults group of the same run, with the fault applied and the layout rebuilt, `current_density` read 1 violation at every corner, so the fault was caught. Applied by hand to a clean copy of commit 60058ee, the check reported that link (`xbra_e4`) at a ratio of 1.79 at tt and 1.93 at ff_cold, its only violation, while DRC, LVS and extraction still passed.

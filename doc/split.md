@@ -8,7 +8,7 @@ The common-emitter stage of Alotone has two branches on the shared input node IN
 |---|---|---|
 | npn13G2 units (Nx = 1) | 24 | 14 |
 | Current at 27 °C | 14.4 mA (0.6 mA a unit) | 1.05 mA (75 µA a unit) |
-| Emitter degeneration | rsil 2 × 5.3 µm per unit, 22.9 Ω | RB, one rsil 7.57 × 3.37 µm, shared: 4.30 Ω drawn, 5.07 Ω with its metal (1.63 Ω in the schematic split below) |
+| Emitter degeneration | rsil 2 × 5.3 µm per unit, 22.9 Ω | RB, one rsil 10.5 × 5.14 µm, shared: 4.28 Ω drawn, 5.07 Ω with its 0.79 Ω of metal (1.63 Ω in the schematic split below) |
 | Emitter capacitor | none | CB, 12 cap_cmim of 30 × 30 µm, 16.2 pF (10.8 pF in the schematic split below) |
 | Coupling capacitor | CinA, 4 cap_cmim of 30 × 30 µm, 5.4 pF | CinB, 4 cap_cmim of 30 × 30 µm, 5.4 pF |
 | Base voltage at tt (ideal bias, behind 10 Ω) | 867.9 mV | 783.7 mV |
@@ -135,7 +135,7 @@ The figures above hold with ideal bias. The first bias cells undid most of the c
 
 ## On the drawn core
 
-The split above was made on the schematic. On the extracted core, with the repaired input network and trap, IM3 improved at every corner as RB rose from 1.63 Ω to about 5 Ω, and RB is now 5.07 Ω with its metal (doc/notes/branch-b-degeneration.md). Branch B then no longer carries exactly the same share of rsil as branch A. The rows at every corner hold the result: IM3 −48.8 dBc at ss_cold and −57.0 dBc at tt in the run named in the README.
+The split above was made on the schematic. On the extracted core, with the repaired input network and trap, IM3 improved at every corner as RB rose from 1.63 Ω to about 5 Ω, and RB is now 5.07 Ω with its metal (doc/notes/branch-b-degeneration.md). Branch B then no longer carries exactly the same share of rsil as branch A. The rows at every corner hold the result: on the repaired core IM3 is −49.14 dBc at ss_cold and −55.72 dBc at tt in the sign-off run of commit fc1cccb (section CB on the drawn core).
 
 ### CB on the drawn core
 
@@ -150,5 +150,16 @@ CB was chosen with RB at 1.63 Ω. With RB at 5.07 Ω it was swept again on the e
 | 16.2 pF (chosen) | −56.0 dBc | −49.3 dBc | −57.2 dBc |
 | 21.6 pF | −54.4 dBc | −49.3 dBc | −55.6 dBc |
 
-ss_cold binds IM3 at every CB, so CB is set where ss_cold is best, at 16.2 pF, which costs 1.1 dB at tt, where the margin is widest. With 16.2 pF on the same scratch core, `signoff sim signoff/alotone.toml twotone --samples 30` gave −52.6 dBc at ss_hot and −58.2 to −53.2 dBc over the 30 mismatch samples at tt, against −58.3 to −54.5 dBc with 10.8 pF in the sign-off run of commit 3aea77f. The figures of the repaired core with 16.2 pF are those of the sign-off run that the README names.
+ss_cold binds IM3 at every CB, so CB is set where ss_cold is best, at 16.2 pF, which costs 1.1 dB at tt, where the margin is widest. With 16.2 pF on the same scratch core, `signoff sim signoff/alotone.toml twotone --samples 30` gave −52.6 dBc at ss_hot and −58.2 to −53.2 dBc over the 30 mismatch samples at tt, against −58.3 to −54.5 dBc with 10.8 pF in the sign-off run of commit 3aea77f. 
+
+The tape-out repairs then changed the core around branch B: 28 cascode units, the VB shunt regulator, the collector lanes and CB drawn as 12 MIMs. On the repaired core the sweep was repeated about 16.2 pF, with an ideal capacitor added to or taken off branch B's emitter net in the testbench as above, by `signoff sim signoff/alotone.toml twotone --corner CORNER --samples 0 -j 1` on scratch copies of commit fc1cccb. The 16.2 pF row is from the sign-off run of that commit in a clean-clone `make check`. Each cell gives the lower and the upper product.
+
+| CB | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| 13.5 pF | −56.31 / −64.23 dBc | −48.98 / −53.19 dBc | −56.71 / −62.63 dBc |
+| 16.2 pF (drawn) | −55.72 / −62.68 dBc | −49.14 / −54.35 dBc | −56.45 / −61.38 dBc |
+| 18.9 pF | not run | −49.16 / −55.40 dBc | not run |
+| 21.6 pF | −54.32 / −59.34 dBc | −49.07 / −56.26 dBc | −55.20 / −58.31 dBc |
+
+The lower product binds at every corner and every CB. At ss_cold it stays within 0.2 dB from 13.5 to 21.6 pF, while tt and ff_cold lose 1.4 and 1.5 dB over the same range, so CB stays at 16.2 pF. In the same sign-off run the 30 mismatch samples at tt gave −57.81 to −53.18 dBc.
 

@@ -39,3 +39,7 @@ The divider is 68 Ω over 305 Ω (rppd 16 × 3.86 µm over 16 × 18.56 µm, 55 �
 | ff_cold | 14.7 mV | +13.00 dBm | 0.83 V | 1.68 V |
 
 The divider now draws about 4.5 mA, and quiescent power at tt rises from 32.8 mW to 38.8 mW (quiescent bench at tt, commit 5421f04), against the specification's 45 mW.
+
+## Later
+
+The divider broke the kit's current-density limits in the drawn core and cost 8.1 mW, so VB is now held by an npn13G2 shunt regulator of about 1.3 mA (doc/notes/vb-shunt-regulator.md), and the cascode has 28 units for the kit's ICMAX. On the extracted core the sag is 8.1 mV at tt, 3.1 mV at ss_cold, 8.5 mV at ss_hot and 7.6 mV at ff_cold (`signoff run signoff/alotone.toml` in `make check` on a clean clone of commit fcc598f).

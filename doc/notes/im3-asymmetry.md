@@ -29,3 +29,16 @@ Branch B's phase trim CB rotates branch B's emitter impedance at 2 GHz, so it mo
 ## Runs
 
 Every figure above comes from `signoff sim signoff/alotone.toml twotone --corner CORNER --samples 0` on scratch copies of commit 630528a (the extracted core with 20 cascode units and the 68/305 Ω divider, before the tape-out repairs), each with the named elements added to `benches/twotone.sp` beside `rload`. The copies are not kept.
+
+## On the repaired core
+
+After the tape-out repairs (28 cascode units, the VB shunt regulator, the collector lanes, the ties and CB at 16.2 pF) the lower product is still the worse one at every corner. In `signoff run signoff/alotone.toml` within `make check` on a clean clone of commit fcc598f the two-tone bench gave:
+
+| Corner | Lower (dBc) | Upper (dBc) | Difference |
+|---|---|---|---|
+| tt | −55.72 | −62.68 | 6.96 dB |
+| ss_cold | −49.14 | −54.35 | 5.21 dB |
+| ss_hot | −52.29 | −58.27 | 5.98 dB |
+| ff_cold | −56.45 | −61.38 | 4.93 dB |
+
+The worse product at ss_cold moved from −48.8 to −49.14 dBc, short of the −52 dBc aimed at. The experiments above were not repeated on the repaired core.

@@ -19,7 +19,7 @@ Because both taps are ratios of rppd, VB follows 0.83 VCC as the divider did, an
 | xqb | DRIVE REF TAIL | npn13G2 Nx=1 | pair, reference side |
 | xrt | TAIL FOOT | rppd w=0.5u l=18u | tail, about 35 µA at tt |
 | xrl | VB DRIVE | rppd w=0.5u l=59u | load of qb, about 23 µA at tt |
-| xqft | FOOT ENS VSS | npn13G2 Nx=4 | foot switch, unchanged |
+| xqft1 to xqft4 | FOOT ENS VSS | npn13G2 Nx=1 each | foot switch, in place of the divider's one Nx = 4 device, whose collector bar is too narrow for 1.3 mA |
 | xrft | EN ENS | rppd w=0.5u l=60u | foot switch base, unchanged |
 | xcd1 to xcd14 | VB VSS | cap_cmim w=30u l=30u each | decoupling, unchanged |
 | xqinv | ENB ENI VSS | npn13G2 Nx=1 | enable inverter, unchanged |
@@ -46,7 +46,7 @@ The hand loop gain ignores the load's return to VB and the Early effect, and rea
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. The drawn core still holds the old divider, so every row whose cell is `alotone_core` simulates a core without the regulator until the core is redrawn. The benches were run with `signoff sim signoff/alotone.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --schematic` on the cells of commit 2012d40, whose circuit is unchanged since (the compress figures with the bench of commit 7811927). The twotone run was stopped in its mismatch samples, so `im3_mismatch` was not run. VB at rest and the standing currents are from operating points of the whole amplifier in scratch decks with 0 V meters in the feed, the shunt and the foot. The divider's VB is from the same deck with the old cell and 28 cascode units.
+Every figure below is from the schematic with estimated wire loads. When they were run, the drawn core still held the old divider. The figures of the drawn regulator are in doc/layout.md and in the sign-off run that the README names. The benches were run with `signoff sim signoff/alotone.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --schematic` on the cells of commit 2012d40, whose circuit is unchanged since (the compress figures with the bench of commit 7811927). The twotone run was stopped in its mismatch samples, so `im3_mismatch` was not run. VB at rest and the standing currents are from operating points of the whole amplifier in scratch decks with 0 V meters in the feed, the shunt and the foot. The divider's VB is from the same deck with the old cell and 28 cascode units.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -99,4 +99,4 @@ Without xcm the loop had 43.8° of margin at tt with a crossover at 395 MHz. The
 
 The `vb_loop` bench injects a test current into VB in the whole amplifier and takes the loop gain from Blackman's ratio of the VB impedance with the loop running and with the shunt base held to the foot at AC. Every loop of the regulator passes through the shunt devices' base-emitter voltage, and with VB shorted their current returns nowhere, so the shorted-port return ratio is zero. The null also moves xcm from DRIVE to ground, which can change the nulled impedance by at most about 2 % because xcm is about 2 % of the VB decoupling.
 
-On the extracted core the bench cannot run, because the drawn core has no DRIVE or FOOT net yet. The row `vb_loop_phase_margin` stands in `signoff/pending` until the regulator is drawn.
+On the extracted core of the drawn regulator the row `vb_loop_phase_margin` gave 68.3° at tt, 74.3° at ss_cold, 79.7° at ss_hot and 59.8° at ff_cold (`signoff run signoff/alotone.toml` in `make check` on a clean clone of commit fcc598f), with the operating point started at the setpoint (doc/notes/vb-loop-operating-point.md).
