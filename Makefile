@@ -38,7 +38,7 @@ table:
 	@mkdir -p build/table
 	@for bench in sparam twotone compress; do \
 	  echo "== $$bench at tt on the schematic"; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --schematic > build/table/$$bench.txt || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --schematic --out build/table/$$bench > build/table/$$bench.txt || exit 1; \
 	done
 	tclsh scripts/results_table.tcl build/signoff/alotone build/signoff/alotone_core build/table README.md doc/datasheet.md
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Alotone was reviewed before design work by reviewers who had no part in it, and a second reading of the plan and the specification followed. The table keeps every finding that held, with its fix and the test or run that now covers it. Figures marked *run 1870504* come from ``signoff run signoff/alotone.toml`` and ``signoff run signoff/alotone_core.toml`` on commit 1870504, with every row on ``alotone_core`` simulated on the extracted core at every corner. Figures marked *run 3aea77f* come from the same two runs on commit 3aea77f, which added the model bench and the second circuit fault. Figures marked *run 4e7690f* come from the earlier run of the schematic with estimated wire loads, and are kept where no later run repeats them. Figures marked *sim* come from ``signoff sim signoff/alotone.toml BENCH --corner CORNER`` on the commit named. Scratch runs are named as such.
+The plan of Alotone was reviewed before design work by reviewers who had no part in it, and a second reading of the plan and the specification followed. The table keeps every finding that held, with its fix and the test or run that now covers it. Figures marked *run fcc598f* come from ``signoff run signoff/alotone.toml`` and ``signoff run signoff/alotone_core.toml`` in ``make check`` on a clean clone of commit fcc598f, after the tape-out repairs, with every row on ``alotone_core`` simulated on the extracted core at every corner. Figures marked *run 1870504* come from ``signoff run signoff/alotone.toml`` and ``signoff run signoff/alotone_core.toml`` on commit 1870504, with every row on ``alotone_core`` simulated on the extracted core at every corner. Figures marked *run 3aea77f* come from the same two runs on commit 3aea77f, which added the model bench and the second circuit fault. Figures marked *run 4e7690f* come from the earlier run of the schematic with estimated wire loads, and are kept where no later run repeats them. Figures marked *sim* come from ``signoff sim signoff/alotone.toml BENCH --corner CORNER`` on the commit named. Scratch runs are named as such.
 
 Plan review
 -----------
@@ -27,55 +27,55 @@ Plan review
      - major
      - Typical IM3 budget of −50 dBc or better. Beta of about 740 is used for base currents.
      - twotone and reference benches at tt.
-     - run 1870504: IM3 −57.0 dBc at tt, 17.6 dB better than the reference build.
+     - run fcc598f: IM3 −55.72 dBc at tt, 16.26 dB better than the reference build.
    * - R3
      - A decoupled bias line that is at most 30 Ω at 20 MHz is a few ohms at 2 GHz and loads the base drive.
      - major
      - Both impedances come from the helper loop, with no capacitor on the line. The first cells built this way missed both and undid the cancellation (N1), so the loop now has a zero at the CinA pole and larger helpers (doc/notes/bias-loop-compensation.md).
      - ``bias_z`` bench (each cell alone, branch base current drawn through a bench choke) at every corner, rows ``bias_a_*`` and ``bias_b_*``. sparam bench.
-     - run 1870504: at most 28.6 Ω (A) and 29.5 Ω (B) at 20 MHz, at least 325 Ω at 2 and 4 GHz. S21 18.5 dB at tt, 16.8 dB at ss_hot. At the crossing of fast HBTs with slow passives bias line A reads 39.1 Ω at 20 MHz (doc/crossings.md, listed in ``signoff/pending``).
+     - run fcc598f: at most 28.6 Ω (A) and 29.5 Ω (B) at 20 MHz, at least 325 Ω at 2 and 4 GHz. S21 18.59 dB at tt, 16.89 dB at ss_hot. At the crossing of fast HBTs with slow passives bias line A reads 39.1 Ω at 20 MHz (doc/crossings.md, on bias cell A's schematic, listed in ``signoff/pending``).
    * - R4
      - The trap on the input node defeats a series-L, shunt-C match, leaving S11 near −4 dB.
      - blocker for the S11 stretch row
      - A shunt inductor from IN to ground absorbs the trap at 2 GHz and a series inductor completes the match.
      - sparam bench, every corner.
-     - run 1870504: S11 −24.4 dB at tt, at most −14.5 dB (ff_cold). The S11 stretch row is met at every corner (R17).
+     - run fcc598f: S11 −24.7 dB at tt, at most −14.5 dB (ff_cold). The S11 stretch row is met at every corner (R17).
    * - R5
      - At ss_hot the cascode base sags under its base current and quasi-saturates the input devices.
      - major
-     - Cascode divider of 68 Ω over 305 Ω (55 Ω Thevenin) with a four-unit foot switch and 19 pF of decoupling (R16, doc/notes/cascode-base-sag.md).
+     - First a divider of 68 Ω over 305 Ω (55 Ω Thevenin) with a four-unit foot switch (R16, doc/notes/cascode-base-sag.md), since the tape-out repairs the npn13G2 shunt regulator of R21 and R30, with 19 pF of decoupling.
      - compress bench at every corner, printing the cascode base at the 1 dB point, its sag and the least Vce. Row ``cascode_base_sag`` (at most 30 mV, every corner).
-     - run 1870504: sag 15.3 mV (tt), 4.1 mV (ss_cold), 9.8 mV (ss_hot), 14.3 mV (ff_cold). OP1dB at least +9.8 dBm (ss_cold).
+     - run fcc598f: sag 8.1 mV (tt), 3.1 mV (ss_cold), 8.5 mV (ss_hot), 7.6 mV (ff_cold). OP1dB at least +10.78 dBm (ss_cold).
    * - R6
      - With LT = 1 nH and CT = 1.58 pF the trap detunes at the cap corners to 2.8 to 3.3 Ω.
      - major
      - LT = 0.7 nH, CT = 2.26 pF.
      - sparam bench prints the trap's and the input node's greatest abs(Z) from 3.98 to 4.02 GHz at every corner. Row ``trap_impedance`` (at most 3 Ω). twotone at ff_cold.
-     - run 1870504 (trap inductor at Q 12 at 4 GHz, R18): trap 1.55 Ω at tt, 2.45 Ω at ss_cold, 2.46 Ω at ss_hot, 2.44 Ω at ff_cold. IM3 at ff_cold −57.4 dBc.
+     - run fcc598f (trap inductor at Q 12 at 4 GHz, R18): trap 1.56 Ω at tt, 2.45 Ω at ss_cold, 2.46 Ω at ss_hot, 2.44 Ω at ff_cold. IM3 at ff_cold −56.45 dBc.
    * - R7
      - EN low leaves the mirrors on while the references are present (about 29 mW).
      - major
      - An npn13G2 inverter gives ENB, which drives a clamp on each reference node.
      - disable bench at every corner, rows ``disable_current`` (at most 100 µA) and ``disable_isolation`` (at most −20 dB).
-     - run 1870504: 22.7 to 34.1 µA, S21 −67.6 to −68.1 dB on the extracted core (−97 to −100 dB on the schematic in run 4e7690f). The first clamps failed at ss_hot (doc/notes/disable-clamp-ss-hot.md).
+     - run fcc598f: 22.7 to 34.1 µA, S21 −57.3 to −57.6 dB on the extracted core of the repaired layout (−67.6 to −68.1 dB on the first drawn core in run 1870504, −97 to −100 dB on the schematic in run 4e7690f). The first clamps failed at ss_hot (doc/notes/disable-clamp-ss-hot.md).
    * - R8
      - The gain budget was 6 to 11 dB low, so the stability budget was set for a weaker amplifier.
      - major
      - S21 budget of 18 to 22 dB at tt, up to 7 dB of resistive stabilisation (Rstab of 190 Ω at IN).
      - sparam and stability benches at every corner, with the frequency of the least K.
-     - run 1870504: K at least 11.8 (ff_cold), greatest abs(Δ) 0.978 (ff_cold).
+     - run fcc598f: K at least 11.9 (ff_cold), greatest abs(Δ) 0.978 (ff_cold).
    * - R9
      - PTAT bias holds neither F nor IM3 in dBc, so ss_cold binds IM3.
      - major
      - Branch B has the same share of re as branch A (14 units, doc/split.md). RB, first 1.63 Ω, is 5.07 Ω with its metal since the drawn core, where IM3 was better at every corner (doc/notes/branch-b-degeneration.md).
      - twotone at ss_cold and ff_cold, and the reference build at ss_cold as a record.
-     - run 1870504: ss_cold −48.8 dBc, ff_cold −57.4 dBc. Reference build at ss_cold: −34.8 dBc, 13.0 dB worse than the amplifier (sim, reference bench at ss_cold on commit 4e7690f's cells, not repeated since).
+     - run fcc598f: ss_cold −49.14 dBc, ff_cold −56.45 dBc. Reference build at ss_cold: −34.8 dBc, 13.0 dB worse than the amplifier (sim, reference bench at ss_cold on commit 4e7690f's cells, not repeated since).
    * - R10
      - The output chain at ss_cold was budgeted at 0.4 dB of loss and 50 mV of drop, leaving 0.3 dB of P1dB margin.
      - major
      - Budget of 0.6 dB and 60 mV, collector load near 22 Ω.
      - compress bench at ss_cold.
-     - run 1870504: OP1dB +9.8 dBm at ss_cold.
+     - run fcc598f: OP1dB +10.78 dBm at ss_cold.
 
 Second reading of the plan
 --------------------------
@@ -95,25 +95,25 @@ Second reading of the plan
      - major
      - The reference bases take the bias line through a 0.7 GHz RC low-pass, and the RF base is fed from the line unfiltered.
      - compress bench at ss_cold, which logs the supply current of each step. A scratch transient of bias_a with branch A at ss_cold, with and without the filter.
-     - run 1870504: at ss_cold the supply current rises from 16.1 mA in small signal to 39.1 mA at the last step of the drive sweep. Scratch run on commit 4e7690f's cells: branch A rises 42 % with the filter and 3 % without it at the same drive.
+     - run fcc598f: at ss_cold the supply current rises from 13.5 mA in small signal to 39.0 mA at the last step of the drive sweep. Scratch run on commit 4e7690f's cells: branch A rises 42 % with the filter and 3 % without it at the same drive.
    * - S2
      - Kind models alone lets extracted rows pass on schematics with no DRC or LVS.
      - major
      - A configuration of kind analog for the drawn core, holding every extracted row.
      - ``signoff/alotone_core.toml`` (kind analog): zero DRC errors, LVS match, ``s21`` on the extraction at every corner, and the planted layout fault. In ``signoff/alotone.toml`` every row on ``alotone_core`` simulates the extraction.
-     - run 1870504: SIGNOFF PASS for the core, S21 16.8 to 19.9 dB on the extraction.
+     - run fcc598f: SIGNOFF PASS for the core, S21 16.89 to 19.96 dB on the extraction.
    * - S3
      - The bias loops can have little phase margin when CinA and Lsh load the bias line.
      - major
      - A zero in each cell's compensation at the CinA pole, and a PTAT sink on bias_b's line.
      - ``bias_loop`` bench: loop gain from Blackman's ratio of each reference pin's impedance with the loop running and with the mirror nulled, in the whole amplifier at every corner. Rows ``bias_a_phase_margin`` and ``bias_b_phase_margin`` (at least 45°).
-     - run 1870504 (extracted core): A 50.4 to 52.9°, B 53.4 to 57.0°. The first extraction had lost 2 to 6° to coupling between the bias cells (doc/notes/bias-loop-extracted.md). On the schematic of commit 4e7690f a Middlebrook injection in a scratch copy read about 2° less than Blackman's ratio.
+     - run fcc598f (extracted core): A 50.9 to 53.8°, B 51.4 to 55.3°. The first extraction had lost 2 to 6° to coupling between the bias cells (doc/notes/bias-loop-extracted.md). On the schematic of commit 4e7690f a Middlebrook injection in a scratch copy read about 2° less than Blackman's ratio.
    * - S4
      - A model with one constant c3 only repeats its gain curve over frequency.
      - major
      - The model fits a complex G and c3 at 1.8 and 2.2 GHz and interpolates them, |G| in dB with its phase and c3 in its real and imaginary parts (R14).
      - ``make model-sweeps``: gain and OIP3 of the model from 1.8 to 2.2 GHz against transistor two-tones at 1.8, 2.0 and 2.2 GHz (doc/model_sweeps.md).
-     - run 3aea77f at tt: OIP3 +28.3, +25.5 and +23.3 dBm (transistors) at 1.8, 2.0 and 2.2 GHz, the model within 0.14 dB at all three.
+     - ``make model-sweeps`` on commit ac36def, with the model fitted in run fcc598f, at tt: OIP3 +29.2, +24.9 and +23.0 dBm (transistors) at 1.8, 2.0 and 2.2 GHz, the model within 0.32 dB at all three.
 
 Review of the drawn-core plan and the first cut
 -----------------------------------------------
@@ -133,25 +133,25 @@ Review of the drawn-core plan and the first cut
      - blocker
      - Every bench instantiates ``alotone_core`` and ``alotone_networks`` itself and probes ``xcore.*``. Every probed branch A emitter is labelled in the layout.
      - compress and bias_loop at tt on the extraction before the closing run, then every corner in the closing run.
-     - sim on commit 335a660: OP1dB +12.4 dBm, sag 23.3 mV, loop margins 46.8° (A) and 46.0° (B), every row with a value. run 1870504: every row of both benches has a value at every corner.
+     - sim on commit 335a660: OP1dB +12.4 dBm, sag 23.3 mV, loop margins 46.8° (A) and 46.0° (B), every row with a value. run fcc598f: every row of both benches has a value at every corner.
    * - R12
      - A circuit fault inside the drawn core changes nothing that is simulated, because rows read the extraction.
      - major
      - The first circuit fault sits in the external networks (trap inductor at 7 nH, ``tests/cases/fault_trap_inductor.patch``). The second, which moves the model, patches the core's cell and its layout script alike and rebuilds with ``make layout`` (bias B's ballast wired to branch A's base, ``tests/cases/fault_bias_b_to_branch_a.patch``). The layout fault patches the layout script alone (one branch A emitter link left out, ``tests/cases/fault_layout_ballast_open.patch``).
      - faults group of both ``signoff run`` configurations.
-     - run 3aea77f: trap fault caught by ``trap_impedance`` (159 to 163 Ω at every corner). Bias B fault caught by ``model_oip3_target`` (model OIP3 +14.2 to +18.1 dBm at every corner). run 1870504: layout fault caught by LVS (57 nets in the layout, 56 in the schematic).
+     - run fcc598f: trap fault caught by ``trap_impedance`` (159.4 to 162.6 Ω at every corner). Bias B fault caught by ``model_oip3_target`` (model OIP3 +14.59 to +18.34 dBm at every corner). Layout fault caught by LVS (61 nets in the layout, 60 in the schematic).
    * - R13
      - Bias-line rows measured inside the core read CinA and the trap, about 10 Ω whatever the bias cell does.
      - major
      - The bias-line rows stay on the bias cells' schematics, and the README's table marks them schematic and says why.
      - bias_z bench at every corner.
-     - run 1870504: at most 28.6 Ω (A) and 29.5 Ω (B) at 20 MHz, at least 325 Ω at 2 and 4 GHz.
+     - run fcc598f: at most 28.6 Ω (A) and 29.5 Ω (B) at 20 MHz, at least 325 Ω at 2 and 4 GHz.
    * - R14
      - The model rows can fail only through their own fit.
      - major
      - The model bench fits G and c3 from two-tone runs at 1.8 and 2.2 GHz and compares the model with a two-tone run at 2.0 GHz on the specification's drive, so ``model_oip3`` is a prediction. The rows ``model_gain`` (at least 12 dB) and ``model_oip3_target`` (at least +20 dBm) hold the model's own figures at every corner. The bench includes ``$SIGNOFF_NETLIST`` right after the title line, drops the decks' own include of the core, and fails on "redefinition" in an ngspice log.
      - model bench at every corner, and the bias B fault of R12.
-     - run 3aea77f: OIP3 error 0.14 dB at tt (0.20, 0.67 and 1.12 dB at ss_cold, ss_hot and ff_cold, printed but not judged). Model gain 16.3 to 19.6 dB, model OIP3 +21.6 to +25.4 dBm. Under the bias B fault the model's OIP3 fell to +14.2 to +18.1 dBm.
+     - run fcc598f: OIP3 error 0.32 dB at tt (0.43, 0.75 and 0.70 dB at ss_cold, ss_hot and ff_cold, printed but not judged). Model gain 16.4 to 19.7 dB, model OIP3 +22.0 to +25.2 dBm. Under the bias B fault the model's OIP3 fell to +14.6 to +18.3 dBm.
    * - R15
      - RB is as small as its wiring, and the extraction carries no wire resistance.
      - medium
@@ -161,21 +161,21 @@ Review of the drawn-core plan and the first cut
    * - R16
      - The cascode-base-sag row ran only at ss_hot, where it passed, while tt gave 47 mV against 30 mV.
      - major
-     - The row runs at every corner. The cascode's base-collector junctions conduct at the collector's trough, so the divider is 68 Ω over 305 Ω (55 Ω Thevenin) with a four-unit foot switch. The comment in ``cells/cascode.sp`` now names the junction current (doc/notes/cascode-base-sag.md).
+     - The row runs at every corner. The cascode's base-collector junctions conduct at the collector's trough, so the divider is 68 Ω over 305 Ω (55 Ω Thevenin) with a four-unit foot switch. The comment in ``cells/cascode.sp`` now names the junction current (doc/notes/cascode-base-sag.md). The divider has since given way to the shunt regulator of R21 and R30.
      - compress bench at every corner, row ``cascode_base_sag``.
-     - run 1870504: at most 15.3 mV (tt).
+     - run fcc598f: at most 8.5 mV (ss_hot).
    * - R17
      - The S11 stretch row missed at ff_cold (−9.86 dB) and stood on no list.
      - minor
      - Lser 3.2 nH and Lsh 2.2 nH, chosen on the extracted core for the best worst-case S11 (doc/notes/input-match-s11.md). A missed stretch row goes on ``signoff/pending``.
      - sparam bench at every corner, row ``s11_stretch``.
-     - run 1870504: −24.4 dB at tt, at most −14.5 dB (ff_cold).
+     - run fcc598f: −24.7 dB at tt, at most −14.5 dB (ff_cold).
    * - R18
      - The trap inductor had Q 24 at 4 GHz, where it works.
      - medium
      - Its series resistance is 1.466 Ω, Q 12 at 4 GHz. Every other inductor has Q 12 at 2 GHz.
      - sparam and twotone benches at every corner, rows ``trap_impedance``, ``s21`` and ``im3``.
-     - run 1870504: trap at most 2.46 Ω (ss_hot), S21 at least 16.8 dB, IM3 at most −48.8 dBc (ss_cold).
+     - run fcc598f: trap at most 2.46 Ω (ss_hot), S21 at least 16.89 dB, IM3 at most −49.14 dBc (ss_cold).
    * - R19
      - A note claimed branch A within −2.5 % of its ratio at every corner, unchecked at ss_hot.
      - minor
@@ -221,7 +221,7 @@ R20 to R24 were found in a reading of the Magic script, the built GDS, the cells
      - major
      - ptap rings round the device row, branch A, branch B and the cascode, tied to VSS, and every resistor's guard ring tied to its grounded foot or to VSS (doc/layout.md, section Substrate ties).
      - DRC and LVS of the core (``signoff run signoff/alotone_core.toml``), and the S21 and IM3 rows on the rebuilt extraction.
-     - run fcc598f: 0 DRC errors, LVS match. S21 CORE_S21. IM3 at most −49.14 dBc (ss_cold).
+     - run fcc598f: 0 DRC errors, LVS match. S21 18.59 dB (tt), 17.57 dB (ss_cold), 16.89 dB (ss_hot) and 19.96 dB (ff_cold). IM3 at most −49.14 dBc (ss_cold).
    * - R24
      - CB (10.8 pF) was chosen with RB at 1.63 Ω. With RB at 5.07 Ω its phase rotation was 0.60 rad, and the comment beside CB cited a sweep that doc/split.md contradicted.
      - medium
@@ -257,7 +257,7 @@ R20 to R24 were found in a reading of the Magic script, the built GDS, the cells
      - major
      - The plan's CPU table. The repairs add one command bench (``density``, one compress run and about 9 s of geometry a corner), the VB loop bench and the overdrive in the compress run.
      - The wall and CPU time of the closing ``make check``, recorded by GNU time in ``build/signoff/check.time`` and printed in the README.
-     - CPU_R29
+     - run fcc598f: ``make check`` took 22.6 minutes and 144.5 CPU-minutes on 8 cores, and the whole ``.ci/run`` on a clean clone 22.7 minutes. The closing run before it, on commit fc1cccb, with the model bench's decks run one after another and its compress run carrying the overdrive, took 37.0 minutes and 176.0 CPU-minutes.
    * - R30
      - A follower cannot hold VB from a 1.8 V supply: at ss_cold its base would need about 2.27 V.
      - major
@@ -283,13 +283,13 @@ Found in design
      - blocker
      - The loop compensation and helpers of R3 and S3 (doc/notes/bias-helper-distortion.md).
      - reference and twotone benches, and the 30-sample mismatch run.
-     - run 1870504: 17.6 dB better than the reference build at tt, mismatch samples −58.3 to −54.5 dBc.
+     - run fcc598f: 16.3 dB better than the reference build at tt, mismatch samples −57.8 to −53.2 dBc.
    * - N2
      - The collector rang up to several volts at the 1 dB point because COL was inductive at the harmonics.
      - major
      - Shunt 2.4 pF at COL and a retuned output match (doc/notes/collector-harmonic-ringing.md).
      - compress bench, row ``vcb_cas_peak``.
-     - run 1870504: peak Vcb 1.34 V at tt, 1.70 V at ff_cold.
+     - run fcc598f: peak Vcb 1.40 V at tt, 1.74 V at ff_cold.
    * - N3
      - On the drawn regulator the operating points of vb_loop, sparam, stability and bias_loop failed at ss_cold, so their rows got no value there.
      - major
@@ -301,4 +301,4 @@ Found in design
      - major
      - The disable bench puts 1 TΩ from every node to ground (doc/notes/disable-floating-base.md).
      - The bias B fault in the faults group, and the disable rows at every corner.
-     - run fcc598f: FAULT_B_R
+     - run fcc598f: the bias B fault was caught by ``model_oip3_target`` at every corner (+14.59 to +18.34 dBm), and the disable rows have a value at every corner.

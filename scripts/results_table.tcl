@@ -123,18 +123,20 @@ proc row_netlist {name marked tables} {
     return schematic
 }
 
-# Read the figures that one `signoff sim` printed at tt.
-proc read_sim {path bench} {
-    set figures [dict create]
-    foreach line [split [read_file $path] \n] {
-        if {[regexp "^$bench tt: (.*)\$" $line -> pairs]} {
-            set figures [dict merge $figures [figure_pairs $pairs $path]]
+# A figure that a bench printed once in the logs of one run folder: the
+# logs, and not the summary that signoff prints, which may be cut short
+proc logged_figure {folder name} {
+    set found {}
+    foreach log {run.log post.log} {
+        set path [file join $folder $log]
+        if {[file exists $path]} {
+            lappend found {*}[regexp -all -inline -line "^$name = (\\S+)\$" [read_file $path]]
         }
     }
-    if {[dict size $figures] == 0} {
-        error "$path: no figures of $bench at tt"
+    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+        error "$folder: no single figure $name"
     }
-    return $figures
+    return [lindex $found 1]
 }
 
 proc results_table {folder tables pending} {
@@ -207,16 +209,6 @@ proc tt_value {values row} {
     error "no value of row $row at tt"
 }
 
-# A figure that a bench's post script printed at tt in a sign-off run
-proc post_figure {folder bench name} {
-    set path [file join $folder spec $bench tt post.log]
-    set found [regexp -all -inline -line "^$name = (\\S+)\$" [read_file $path]]
-    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
-        error "$path: no single figure $name"
-    }
-    return [lindex $found 1]
-}
-
 # Wall and CPU time of make check, as GNU time wrote them
 proc check_time {folder} {
     set path [file join $folder check.time]
@@ -231,8 +223,8 @@ proc key_figures {folder values core_figures check_folder} {
     set power [tt_value $values quiescent_power]
     set oip3 [tt_value $values oip3_stretch]
     set merit [expr {$oip3 - 10.0 * log10($power)}]
-    set lower [post_figure $folder twotone im3_lower_dbc]
-    set upper [post_figure $folder twotone im3_upper_dbc]
+    set lower [logged_figure [file join $folder spec twotone tt] im3_lower_dbc]
+    set upper [logged_figure [file join $folder spec twotone tt] im3_upper_dbc]
     lassign [check_time $check_folder] wall cpu
     set rows [list "| Figure | Value |" "|---|---|" \
         "| Quiescent power | [format %.2f $power] mW |" \
@@ -287,7 +279,7 @@ proc main {argv} {
     }
     set side [list "| Figure at tt | Schematic | Extracted |" "|---|---|---|"]
     foreach {row bench figure label unit} $pairs {
-        set schematic [dict get [read_sim [file join $schematic_folder $bench.txt] $bench] $figure]
+        set schematic [logged_figure [file join $schematic_folder $bench spec $bench tt] $figure]
         set extracted "-"
         foreach entry [dict get $values $row] {
             lassign $entry where value

@@ -14,7 +14,7 @@ You build the GDS with `make layout`, which writes `build/layout/alotone_core.gd
 
 `signoff run signoff/alotone_core.toml` then checks the drawn core. `make layout-png` redraws the picture above with `scripts/layout_png.py`.
 
-The figures below are from `signoff run signoff/alotone_core.toml` on commit 60058ee (SIGNOFF PASS).
+The figures below are from `signoff run signoff/alotone_core.toml` in `make check` on a clean clone of commit fcc598f (SIGNOFF PASS). The same run on commit 60058ee, which draws the same core, gave the same figures.
 
 | Check | Result |
 |---|---|
@@ -24,7 +24,7 @@ The figures below are from `signoff run signoff/alotone_core.toml` on commit 600
 | Extracted wiring capacitance | 1.84 pF |
 | Planted layout fault (one branch A emitter link left out) | caught by LVS |
 
-On commit 60058ee, with the regulator drawn and CB at 12 MIMs, `signoff sim signoff/alotone.toml twotone --corner tt --samples 0 -j 1` gave IM3 of −55.72 dBc (lower product, the upper at −62.68 dBc) and OIP3 of +24.87 dBm at tt on the extraction. On commit 3e52653, with the divider and CB at 8 MIMs, the same command gave −56.96 dBc and +25.49 dBm. The other corners of the two-tone bench were not run.
+On commit 60058ee, with the regulator drawn and CB at 12 MIMs, `signoff sim signoff/alotone.toml twotone --corner tt --samples 0 -j 1` gave IM3 of −55.72 dBc (lower product, the upper at −62.68 dBc) and OIP3 of +24.87 dBm at tt on the extraction. On commit 3e52653, with the divider and CB at 8 MIMs, the same command gave −56.96 dBc and +25.49 dBm. The other corners of the two-tone bench were not run in those two commands. In the sign-off run of commit fcc598f the two-tone bench gave −55.72 dBc at tt, −49.14 dBc at ss_cold, −52.29 dBc at ss_hot and −56.45 dBc at ff_cold (the lower product at every corner).
 
 ## Floorplan
 
@@ -190,7 +190,7 @@ VCC and the VB source path carry the core's supply current `icore_ma` from their
 
 The 2 V bound is conservative for the regulator's resistors. It puts 0.59 mA into a 0.24 µm Metal2 join of an rppd segment on FOOT, where the divider and the tail carry tens of microamps, and that join is the worst piece of the core at every corner.
 
-The figures below are from the closing sign-off run, `signoff run signoff/alotone.toml` in `make check` on a clean clone of commit fc1cccb. Every corner reports `violations = 0`.
+The figures below are from the closing sign-off run, `signoff run signoff/alotone.toml` in `make check` on a clean clone of commit fcc598f. Every corner reports `violations = 0`.
 
 | Corner | `icol_ma` | `ia_ma` | `ib_ma` | `icore_ma` | Worst ratio | Worst on the collector path |
 |---|---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 This page holds the npn13G2 devices of the core against the kit's ratings (SG13G2 Process Specification, Section 3.1): ICMAX 3.5 mA for a 0.07 × 0.9 µm emitter, BVceo 1.4 V minimum (1.6 V typical), BVcbo 3.8 V minimum and BVebo 1.0 V minimum. The specification's table of npn13G2 parameters gives ICMAX as a maximum with no measurement condition and no dependence on Vce. The current density of the wires and vias is on the layout guide (doc/layout.md, section Current density).
 
-Every figure in the first three tables is from the closing `signoff run signoff/alotone.toml` on commit fc1cccb (SIGNOFF PASS), in which the compress and vb_loop benches ran on the extraction of the drawn core at every corner.
+Every figure in the first three tables is from the closing `signoff run signoff/alotone.toml` in `make check` on a clean clone of commit fcc598f (SIGNOFF PASS), in which the compress and vb_loop benches ran on the extraction of the drawn core at every corner.
 
 ## Peak collector current at the 1 dB point
 

@@ -135,7 +135,7 @@ The figures above hold with ideal bias. The first bias cells undid most of the c
 
 ## On the drawn core
 
-The split above was made on the schematic. On the extracted core, with the repaired input network and trap, IM3 improved at every corner as RB rose from 1.63 Ω to about 5 Ω, and RB is now 5.07 Ω with its metal (doc/notes/branch-b-degeneration.md). Branch B then no longer carries exactly the same share of rsil as branch A. The rows at every corner hold the result: on the repaired core IM3 is −49.14 dBc at ss_cold and −55.72 dBc at tt in the sign-off run of commit fc1cccb (section CB on the drawn core).
+The split above was made on the schematic. On the extracted core, with the repaired input network and trap, IM3 improved at every corner as RB rose from 1.63 Ω to about 5 Ω, and RB is now 5.07 Ω with its metal (doc/notes/branch-b-degeneration.md). Branch B then no longer carries exactly the same share of rsil as branch A. The rows at every corner hold the result: on the repaired core IM3 is −49.14 dBc at ss_cold and −55.72 dBc at tt in the sign-off run of commit fcc598f (section CB on the drawn core).
 
 ### CB on the drawn core
 
@@ -152,7 +152,7 @@ CB was chosen with RB at 1.63 Ω. With RB at 5.07 Ω it was swept again on the e
 
 ss_cold binds IM3 at every CB, so CB is set where ss_cold is best, at 16.2 pF, which costs 1.1 dB at tt, where the margin is widest. With 16.2 pF on the same scratch core, `signoff sim signoff/alotone.toml twotone --samples 30` gave −52.6 dBc at ss_hot and −58.2 to −53.2 dBc over the 30 mismatch samples at tt, against −58.3 to −54.5 dBc with 10.8 pF in the sign-off run of commit 3aea77f. 
 
-The tape-out repairs then changed the core around branch B: 28 cascode units, the VB shunt regulator, the collector lanes and CB drawn as 12 MIMs. On the repaired core the sweep was repeated about 16.2 pF, with an ideal capacitor added to or taken off branch B's emitter net in the testbench as above, by `signoff sim signoff/alotone.toml twotone --corner CORNER --samples 0 -j 1` on scratch copies of commit fc1cccb. The 16.2 pF row is from the sign-off run of that commit in a clean-clone `make check`. Each cell gives the lower and the upper product.
+The tape-out repairs then changed the core around branch B: 28 cascode units, the VB shunt regulator, the collector lanes and CB drawn as 12 MIMs. On the repaired core the sweep was repeated about 16.2 pF, with an ideal capacitor added to or taken off branch B's emitter net in the testbench as above, by `signoff sim signoff/alotone.toml twotone --corner CORNER --samples 0 -j 1` on scratch copies of commit fc1cccb. The 16.2 pF row is from the sign-off run of commit fcc598f in a clean-clone `make check`, whose circuit and benches for these figures are those of fc1cccb (a sign-off run of fc1cccb gave the same 16.2 pF figures). Each cell gives the lower and the upper product.
 
 | CB | tt | ss_cold | ff_cold |
 |---|---|---|---|
