@@ -280,13 +280,7 @@ proc main {argv} {
     set side [list "| Figure at tt | Schematic | Extracted |" "|---|---|---|"]
     foreach {row bench figure label unit} $pairs {
         set schematic [logged_figure [file join $schematic_folder $bench spec $bench tt] $figure]
-        set extracted "-"
-        foreach entry [dict get $values $row] {
-            lassign $entry where value
-            if {$where eq "tt"} {
-                set extracted $value
-            }
-        }
+        set extracted [tt_value $values $row]
         lappend side "| $label | [format %.2f $schematic] $unit | [format %.2f $extracted] $unit |"
     }
 
