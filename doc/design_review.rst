@@ -111,7 +111,7 @@ Second reading of the plan
    * - S4
      - A model with one constant c3 only repeats its gain curve over frequency.
      - major
-     - The model fits a complex G and c3 at 1.8 and 2.2 GHz and interpolates them, |G| in dB with its phase and c3 in its real and imaginary parts (R14).
+     - The model fits a complex G and c3 at 1.8 and 2.2 GHz and interpolates them, \|G\| in dB with its phase and c3 in its real and imaginary parts (R14).
      - ``make model-sweeps``: gain and OIP3 of the model from 1.8 to 2.2 GHz against transistor two-tones at 1.8, 2.0 and 2.2 GHz (doc/model_sweeps.md).
      - ``make model-sweeps`` on commit ac36def, with the model fitted in run fcc598f, at tt: OIP3 +29.2, +24.9 and +23.0 dBm (transistors) at 1.8, 2.0 and 2.2 GHz, the model within 0.32 dB at all three.
 
@@ -184,7 +184,7 @@ Review of the drawn-core plan and the first cut
      - sim on commit 1870504: branch A −0.3 to +5.8 % of 12 × IREFA, branch B +1.9 to +8.8 % of 7 × IREFB, highest at ss_hot.
 
 Review of the drawn core as a tape-out candidate, and of the plan for the later work
------------------------------------------------------------------------------------
+------------------------------------------------------------------------------------
 
 R20 to R24 were found in a reading of the Magic script, the built GDS, the cells and the kit's process specification. R25 to R30 were found in a review of the plan for the gain trim, the model's second version and the differential version, and R26, R29 and R30 bind the repairs. Figures marked *run fcc598f* come from ``signoff run signoff/alotone.toml`` and ``signoff run signoff/alotone_core.toml`` in ``make check`` on a clean clone of commit fcc598f, with every row on ``alotone_core`` simulated on the extracted core at every corner.
 
