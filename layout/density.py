@@ -260,6 +260,7 @@ class Extraction:
 class Mesh:
     def __init__(self, extraction, net):
         self.dbu = extraction.layout.dbu
+        self._components = None
         self.slabs = []
         self.polygon_count = 0
         origin = []
@@ -526,7 +527,10 @@ class Mesh:
         return pieces
 
     def components(self):
-        # label propagation, quick enough for meshes of this size
+        # label propagation, quick enough for meshes of this size; the mesh
+        # does not change between solves, so it runs once
+        if self._components is not None:
+            return self._components
         labels = np.arange(self.size)
         a, b = self.all_a, self.all_b
         while True:
@@ -536,6 +540,7 @@ class Mesh:
             np.minimum.at(new, b, low)
             new = new[new]
             if np.array_equal(new, labels):
+                self._components = labels
                 return labels
             labels = new
 
@@ -873,10 +878,8 @@ def run(gds, currents_path, verbose):
         narrowest = min(carrying, key=lambda p: p["width"])
         wire = worst(pieces)
         cuts = worst(clusters)
-        loaded = [c for c in clusters if c["current"] >= 0.25 * plan.current]
-        fewest = min(loaded, key=lambda c: c["count"]) if loaded else None
         rows.append(dict(name=plan.name, method=plan.method, current=plan.current, wire=wire,
-                         narrowest=narrowest, cuts=cuts, fewest=fewest,
+                         narrowest=narrowest, cuts=cuts,
                          ratio=max(wire["ratio"], cuts["ratio"] if cuts else 0.0)))
 
     contact_ratio = 0.0

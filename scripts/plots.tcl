@@ -1,5 +1,7 @@
 # Datasheet plots
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas compress.tcl]
+
 namespace eval plots {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable number_re {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -113,11 +115,11 @@ proc plots::read_sparam {path} {
     return $result
 }
 
-# The bench's tables carry six current columns after the seven read here.
+# The bench's tables carry the current columns after the base columns read
+# here; both lists are those of meas/compress.tcl.
 proc plots::read_compress {path} {
-    set base {pin_dbm pout_dbm vce_in_min_v vce_in_peak_v vcb_cas_peak_v vbcas_v icc_ma}
-    set currents {icol_ma icas_unit_peak_ma ia_ma ia_unit_peak_ma ib_ma icore_ma}
-    if {[catch {read_table $path [concat $base $currents]} rows]} {
+    set base $::compress_base_columns
+    if {[catch {read_table $path [concat $base $::compress_current_columns]} rows]} {
         set rows [read_table $path $base]
     }
     if {[llength $rows] < 4} {
