@@ -1,0 +1,51 @@
+Alotone gain trim at every code
+.include ../cells/alotone_core.sp
+.include ../cells/alotone_networks.sp
+.include harness.sp
+.include trim_pins.sp
+
+.param code=0
+xsup VCC IREFA IREFB EN 0 supplies ramp=0
+xtrim TRIM0 TRIM1 TRIM2 TRIM3 0 trim_pins code={code}
+xcore IN COL TRAP VCC 0 IREFA IREFB EN TRIM0 TRIM1 TRIM2 TRIM3 alotone_core
+xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
+vp1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+vp2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
+
+* operating point guess
+* On the extracted core at ss_cold the operating point fails after gmin and
+* source stepping unless VB starts near its setpoint (0.834 VCC).
+.nodeset v(xcore.vb)={0.834*vdd}
+
+.control
+set num_threads=1
+
+* gain, phase and match at 2.0 GHz, every code
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $step
+  reset
+  sp lin 3 1.99g 2.01g
+  let s21_db = db(s_2_1[1])
+  let s21_deg = 180/pi*ph(s_2_1[1])
+  let s11_db = db(s_1_1[1])
+  echo "s21_code{$step}_db = $&s21_db"
+  echo "s21_code{$step}_deg = $&s21_deg"
+  echo "s11_code{$step}_db = $&s11_db"
+  destroy all
+end
+
+* Rollett factor and determinant from 0.1 to 10 GHz, lowest and highest code
+foreach step 0 15
+  alterparam code = $step
+  reset
+  sp dec 100 0.1g 10g
+  let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
+  let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2)/(2*mag(s_1_2*s_2_1))
+  let k_min = vecmin(k)
+  let delta_max = vecmax(delta)
+  echo "k_min_code{$step} = $&k_min"
+  echo "delta_max_code{$step} = $&delta_max"
+  destroy all
+end
+.endc
+.end
