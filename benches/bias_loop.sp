@@ -6,7 +6,7 @@ Alotone bias loop gain in the complete amplifier
 
 * supplies at their final values, amplifier between 50 ohm terminations
 xsup VCC IREFA IREFB EN 0 supplies ramp=0
-xcore IN COL TRAP VCC 0 IREFA IREFB EN alotone_core
+xcore IN COL TRAP VCC 0 IREFA IREFB EN 0 0 0 0 alotone_core
 xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 rsource RFIN 0 50
 rload RFOUT 0 50

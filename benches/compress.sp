@@ -4,7 +4,7 @@ Alotone output compression at 2.0 GHz
 .include harness.sp
 
 xsup VCC IREFA IREFB EN 0 supplies ramp=0
-xcore IN COLC TRAP VCCC 0 IREFA IREFB EN alotone_core
+xcore IN COLC TRAP VCCC 0 IREFA IREFB EN 0 0 0 0 alotone_core
 xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 rload RFOUT 0 50
 

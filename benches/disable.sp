@@ -4,14 +4,14 @@ Alotone disabled with references present
 .include harness.sp
 
 xsupoff VCC IREFA IREFB EN 0 supplies enable=0
-xcore IN COL TRAP VCC 0 IREFA IREFB EN alotone_core
+xcore IN COL TRAP VCC 0 IREFA IREFB EN 0 0 0 0 alotone_core
 xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 rsource RFIN 0 50
 rload RFOUT 0 50
 
 * second copy at its final levels, for the off-state S21
 xsupac VCCA IREFAA IREFBA ENA 0 supplies enable=0 ramp=0
-xcoreac INA COLA TRAPA VCCA 0 IREFAA IREFBA ENA alotone_core
+xcoreac INA COLA TRAPA VCCA 0 IREFAA IREFBA ENA 0 0 0 0 alotone_core
 xnetac RFINA RFOUTA VCCA 0 INA COLA TRAPA alotone_networks
 vp1 RFINA 0 dc 0 ac 1 portnum 1 z0 50
 vp2 RFOUTA 0 dc 0 ac 0 portnum 2 z0 50

@@ -4,7 +4,7 @@ Alotone transient gain from power-up
 .include harness.sp
 
 xsup VCC IREFA IREFB EN 0 supplies
-xcore IN COL TRAP VCC 0 IREFA IREFB EN alotone_core
+xcore IN COL TRAP VCC 0 IREFA IREFB EN 0 0 0 0 alotone_core
 xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 
 * -25 dBm available from 50 ohm at 2.0 GHz

@@ -6,7 +6,7 @@ Alotone IM3 against the reference build without branch B
 
 * amplifier
 xsup VCC IREFA IREFB EN 0 supplies ramp=0
-xcore IN COL TRAP VCC 0 IREFA IREFB EN alotone_core
+xcore IN COL TRAP VCC 0 IREFA IREFB EN 0 0 0 0 alotone_core
 xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 rload RFOUT 0 50
 .param ain=0.05

@@ -4,7 +4,7 @@ Alotone small-signal S-parameters and input trap
 .include harness.sp
 
 xsup VCC IREFA IREFB EN 0 supplies ramp=0
-xcore IN COL TRAP VCC GC IREFA IREFB EN alotone_core
+xcore IN COL TRAP VCC GC IREFA IREFB EN 0 0 0 0 alotone_core
 xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 
 * core ground return

@@ -4,7 +4,7 @@ Alotone Rollett stability from 0.1 to 10 GHz
 .include harness.sp
 
 xsup VCC IREFA IREFB EN 0 supplies ramp=0
-xcore IN COL TRAP VCC 0 IREFA IREFB EN alotone_core
+xcore IN COL TRAP VCC 0 IREFA IREFB EN 0 0 0 0 alotone_core
 xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 vp1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 vp2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50

@@ -6,7 +6,7 @@ Alotone two-tone intermodulation at -3 dBm per tone out
 * irefb_scale moves IREFB alone, for make bias-ratio
 .param irefb_scale=1
 xsup VCC IREFA IREFB EN 0 supplies ramp=0 irefb={irefb_scale}
-xcore IN COL TRAP VCC GC IREFA IREFB EN alotone_core
+xcore IN COL TRAP VCC GC IREFA IREFB EN 0 0 0 0 alotone_core
 xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 
 * core ground return

@@ -4,6 +4,7 @@
 .include bias_a.sp
 .include cascode.sp
 .include cascode_bias.sp
+.include trim_bias.sp
 
 .subckt alotone_ref_core IN COL TRAP VCC VSS IREFA EN
 
@@ -12,8 +13,11 @@ xbra IN BA E VSS ds_branch_a
 xbiasa IREFA BA ENB VCC VSS bias_a
 
 * cascode
-xcas E COL VB VSS cascode
-xcasbias VB ENB EN VCC VSS cascode_bias
+xcas E COL VB VCC VBM1 VBM2 VBM4 VBM8 VBD1 VBD2 VBD4 VBD8 VSS cascode
+xcasbias VB ENB EN FOOT VCC VSS cascode_bias
+
+* gain trim at code 0
+xtrim VBM1 VBM2 VBM4 VBM8 VBD1 VBD2 VBD4 VBD8 VSS VSS VSS VSS VB FOOT VCC VSS trim_bias
 
 * second-harmonic trap capacitor
 xct1 IN TRAP cap_cmim w=30u l=30u

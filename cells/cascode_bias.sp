@@ -1,12 +1,11 @@
 * Cascode base regulator and enable
 
-.subckt cascode_bias VB ENB EN VCC VSS
+.subckt cascode_bias VB ENB EN FOOT VCC VSS
 
 * feed resistor
-* About 0.22 kOhm sets 1.3 mA at tt, several times the 0.27 mA that the
-* cascode bases draw at the 1 dB point. The 3 um width is rated for 3.6 mA,
-* twice the 1.6 mA at ff_cold.
-xrf VCC VB VSS rppd w=3u l=2.35u
+* About 0.48 kOhm sets 0.63 mA at tt, which covers the 13 fixed cascode
+* bases at the 1 dB point and the trim drivers' reference taps.
+xrf VCC VB VSS rppd w=3u l=5.3u
 
 * shunt devices
 * Two units keep each near 0.6 mA at rest, with room to sink reversed base
@@ -52,7 +51,7 @@ xqft4 FOOT ENS VSS VSS npn13G2 Nx=1
 xrft EN ENS VSS rppd w=0.5u l=60u
 
 * base decoupling
-* 14 plates of 30 x 30 um give about 19 pF, under 5 ohm at 2 and 4 GHz.
+* 8 plates of 30 x 30 um give about 11 pF for the 13 fixed units.
 xcd1 VB VSS cap_cmim w=30u l=30u
 xcd2 VB VSS cap_cmim w=30u l=30u
 xcd3 VB VSS cap_cmim w=30u l=30u
@@ -61,12 +60,6 @@ xcd5 VB VSS cap_cmim w=30u l=30u
 xcd6 VB VSS cap_cmim w=30u l=30u
 xcd7 VB VSS cap_cmim w=30u l=30u
 xcd8 VB VSS cap_cmim w=30u l=30u
-xcd9 VB VSS cap_cmim w=30u l=30u
-xcd10 VB VSS cap_cmim w=30u l=30u
-xcd11 VB VSS cap_cmim w=30u l=30u
-xcd12 VB VSS cap_cmim w=30u l=30u
-xcd13 VB VSS cap_cmim w=30u l=30u
-xcd14 VB VSS cap_cmim w=30u l=30u
 
 * enable inverter
 * The 20 k pull-up must hold ENB near 1 V while both clamps draw base current
