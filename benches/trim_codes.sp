@@ -20,6 +20,15 @@ vp2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
 
+* Figures are kept in the const plot and printed after the last analysis,
+* because ngspice's notes on stderr can land inside a buffered stdout line
+* when both go to one log.
+let s21_db_all = vector(16)
+let s21_deg_all = vector(16)
+let s11_db_all = vector(16)
+let k_min_all = vector(2)
+let delta_max_all = vector(2)
+
 * gain, phase and match at 2.0 GHz, every code
 foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $step
@@ -28,9 +37,13 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let s21_db = db(s_2_1[1])
   let s21_deg = 180/pi*ph(s_2_1[1])
   let s11_db = db(s_1_1[1])
-  echo "s21_code{$step}_db = $&s21_db"
-  echo "s21_code{$step}_deg = $&s21_deg"
-  echo "s11_code{$step}_db = $&s11_db"
+  set s21_db = "$&s21_db"
+  set s21_deg = "$&s21_deg"
+  set s11_db = "$&s11_db"
+  setplot const
+  let s21_db_all[$step] = $s21_db
+  let s21_deg_all[$step] = $s21_deg
+  let s11_db_all[$step] = $s11_db
   destroy all
 end
 
@@ -43,9 +56,29 @@ foreach step 0 15
   let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2)/(2*mag(s_1_2*s_2_1))
   let k_min = vecmin(k)
   let delta_max = vecmax(delta)
-  echo "k_min_code{$step} = $&k_min"
-  echo "delta_max_code{$step} = $&delta_max"
+  set k_min = "$&k_min"
+  set delta_max = "$&delta_max"
+  setplot const
+  let index = $step/15
+  let k_min_all[index] = $k_min
+  let delta_max_all[index] = $delta_max
   destroy all
+end
+
+* figures
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let value = s21_db_all[$step]
+  echo "s21_code{$step}_db = $&value"
+  let value = s21_deg_all[$step]
+  echo "s21_code{$step}_deg = $&value"
+  let value = s11_db_all[$step]
+  echo "s11_code{$step}_db = $&value"
+end
+foreach step 0 15
+  let value = k_min_all[$step/15]
+  echo "k_min_code{$step} = $&value"
+  let value = delta_max_all[$step/15]
+  echo "delta_max_code{$step} = $&value"
 end
 .endc
 .end

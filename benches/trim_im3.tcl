@@ -36,7 +36,7 @@ proc trim::im3_main {argv} {
 
     # two-tone run at that code
     set folder [file join $bench::dir twotone]
-    bench::ngspice [twotone_deck $code $folder]
+    ngspice [twotone_deck $code $folder]
     set result [bench::measure twotone.tcl [file join $folder twotone.spectrum]]
 
     # figures

@@ -16,6 +16,19 @@ proc bench::say {message} {
     puts "trim: $message"
 }
 
+# Run one deck; returns its log
+# bench::ngspice refuses lines that start with Error, but an aborted
+# analysis prints no such line and the control block runs on.
+proc trim::ngspice {deck} {
+    set log [bench::ngspice $deck]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {timestep too small|simulation\(s\) aborted|simulation interrupted} $line]} {
+            error "[file tail $deck]: \"[string trim $line]\""
+        }
+    }
+    return $log
+}
+
 proc trim::setup {} {
     set bench::dir [bench::need_env SIGNOFF_DIR]
     set bench::header [bench::need_env SIGNOFF_HEADER]
@@ -28,7 +41,7 @@ proc trim::simulate {} {
     variable codes
     variable highest
     set folder [file join $bench::dir trim_codes]
-    set log [bench::ngspice [bench::deck trim_codes $folder {}]]
+    set log [ngspice [bench::deck trim_codes $folder {}]]
     set figures [dict create]
     for {set code 0} {$code < $codes} {incr code} {
         foreach name [list s21_code${code}_db s21_code${code}_deg s11_code${code}_db] {

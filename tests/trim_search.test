@@ -64,11 +64,23 @@ test trim_search-3.1 {a missing figure in the ngspice log fails} -body {
     bench::printed "s21_code0_db = 18.6\n" s21_code1_db "trim_codes run"
 } -returnCodes error -result {trim_codes run: no single figure s21_code1_db}
 
-test trim_search-3.2 {the bench refuses a target that is not a number} -body {
+test trim_search-3.2 {an aborted transient fails the run though no line starts with Error} -setup {
+    rename bench::ngspice saved_ngspice
+    proc bench::ngspice {deck} {
+        return "doAnalyses: TRAN:  Timestep too small; time = 1.1e-08\n\ntran simulation(s) aborted\ntwotone: first run\n"
+    }
+} -body {
+    trim::ngspice twotone.sp
+} -cleanup {
+    rename bench::ngspice {}
+    rename saved_ngspice bench::ngspice
+} -returnCodes error -result {twotone.sp: "doAnalyses: TRAN:  Timestep too small; time = 1.1e-08"}
+
+test trim_search-3.3 {the bench refuses a target that is not a number} -body {
     failure [run_script benches/trim_search.tcl 16.6dB]
 } -match glob -result {failed: trim: usage: *}
 
-test trim_search-3.3 {the bench fails outside signoff} -body {
+test trim_search-3.4 {the bench fails outside signoff} -body {
     set saved [array get ::env SIGNOFF_*]
     foreach name [array names ::env SIGNOFF_*] {
         unset ::env($name)

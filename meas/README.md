@@ -12,6 +12,7 @@ file in place of the fixed name in `SIGNOFF_DIR`; the tests do this.
 | `twotone.tcl` | `twotone.spectrum`, vector `out` | `im3_dbc`, `oip3_dbm`, `pout_tone_dbm` |
 | `gain.tcl` | `gain.spectrum`, vectors `out` and `emf` | `gain_db` |
 | `compress.tcl` | `compress.table` | `op1db_dbm`, `ip1db_dbm`, `vce_in_peak_v`, `vcb_cas_peak_v`, `vce_in_min_v`, `vbcas_v`, `icc_1db_ma` |
+| `trim_settle.tcl` | `trim_settle.data`, columns `time`, `out`, `trim3` | `settle_ns`, `settle_up_ns`, `settle_down_ns`, `step_up_db`, `step_down_db`, `glitch_db`, `glitch_above_db`, `glitch_below_db` |
 
 `spectrum.tcl` is the library that the first two share:
 `spectrum::read FILE ?POINTS? ?RECORD?` (defaults 2048 and 100e-9),
@@ -42,6 +43,23 @@ which the model fit and the model's testbenches use (see the sections below).
   steps near the 1 dB point, a smooth soft limiter came out within 0.004 dB
   of its hand value. The script fails if the sweep never reaches 1 dB of
   compression, or if the table has fewer than 4 rows.
+
+- **trim_settle**: the 2.0 GHz amplitude of `out` is taken by I/Q
+  demodulation over a sliding window of two carrier periods (1 ns), so the
+  record must be evenly sampled with a whole number of samples a period.
+  Each change of code is placed where `trim3` crosses half its swing, and the
+  record must hold exactly one rising edge (`up`, code 7 to 8) and one falling
+  edge (`down`, back to 7). The amplitude before a change is the mean over the
+  10 ns that end 2 ns before its edge, and the final amplitude the mean over
+  the 10 ns that end 2 ns before the next edge or the end of the record. The
+  script fails if the mean 50 ns earlier still differs from the final one by
+  more than 0.02 dB, because the settling time would then read short. The
+  settling time of a change is the last window centre outside 0.1 dB of its
+  final amplitude, counted from the edge, and `settle_ns` is the slower
+  change. `glitch_above_db` and `glitch_below_db` are the largest excursions
+  above the higher and below the lower of the two levels around either
+  change, and `glitch_db` is the larger of them. A change that breaks before
+  it makes shows above the span, an overlap of both units of a pair below it.
 
 ## Spectrum files
 
