@@ -18,7 +18,7 @@ itest 0 xcore.vb dc 0 ac 1
 * Every path round the regulator passes through the shunt devices' base, so
 * holding that base to their emitters at AC stops every loop without moving
 * the operating point. The capacitor is switched in by alter for the second run.
-cnull xcore.xcasbias.drive xcore.xcasbias.foot 1e-18
+cnull xcore.xcasbias.drive xcore.foot 1e-18
 
 * operating point guess
 * On the extracted core at ss_cold the operating point fails after gmin and

@@ -2,7 +2,7 @@
 
 * Shunt regulator for one trim base net
 * The net is compared with REF, which is VB itself while CTRL is low and a
-* tap at 0.87 VB while CTRL is high. The shunt device, the feed resistor
+* tap about 0.2 V below VB while CTRL is high. The shunt device, the feed resistor
 * from VCC and the decoupling scale with the group and are placed in
 * trim_bias.
 .subckt trim_driver NET DRIVE CTRL VB SHUNT VCC FOOT VSS
@@ -12,6 +12,11 @@ xqa VCC NET TAIL VSS npn13G2 Nx=1
 xqb DRIVE REF TAIL VSS npn13G2 Nx=1
 xrt TAIL SHUNT VSS rppd w=0.5u l=55u
 xrl NET DRIVE VSS rppd w=0.5u l=103u
+
+* compensation
+* As in the VB regulator, the capacitor round the shunt device splits the
+* poles of DRIVE and the net. Without it the largest group had 44 deg at tt.
+xcm DRIVE NET cap_cmim w=10u l=10u
 
 * reference tap
 xrr1 VB REF VSS rppd w=0.5u l=25u
