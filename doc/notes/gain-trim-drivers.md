@@ -70,8 +70,14 @@ Every figure is from the schematic at code 0 unless stated. The cells are those 
 | VB impedance at 2 GHz (Ω) | 7.2 | 6.6 | 6.6 | 7.9 |
 | `disable_current` at code 0 and 15 (µA) | 29.8, 29.8 | 23.6, 23.5 | 26.1, 26.0 | 34.5, 34.5 |
 | Quiescent power at code 0 and 15 (mW) | 33.57, 33.76 | not run | not run | not run |
+| `startup` (ns) | 42.5 | 48.1 | 19.7 | 55.7 |
+| Rollett K at code 0 (code 15) | 19.4 | 19.8 | 22.4 | 16.0 (34.5) |
+| IM3 and OIP3 at code 0 | −57.76 dBc, +25.88 dBm | not run | not run | not run |
+| `im3_vs_reference` (dB) | 18.34 | | | |
 
 The on level stays within −1.6 and +3.9 mV of VB at every corner. It is highest at ss_cold, where the tail has the least headroom, and lowest in the small groups at ss_hot, where beta is lowest. The first step exceeds 0.3 dB at every corner, and the steps rise monotonically to 0.72 dB at code 15.
+
+Start-up takes 20 to 35 ns longer than with the 28 units on VB (19.9 ns at tt before), because the supply current settles only once the VCC-side switches have charged their delayed bases and the VCC-side nets have turned off. It stays far inside the specification's 1000 ns.
 
 Output P1dB is 0.3 dB lower at tt than with the 28 units on VB (11.97 dBm before), because the trim nets sag more than VB beyond the 1 dB point, where their feeds no longer cover the bases' current.
 
