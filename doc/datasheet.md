@@ -23,7 +23,7 @@ Branch A has 24 npn13G2 units, each with its own rsil ballast of 22.9 Ω, and ru
 
 ## Ports
 
-The first seven ports are those of the top cell `alotone`. IN, COL and TRAP are the core's connections to the external networks, and you only reach them if you build your own networks.
+The first eleven ports are those of the top cell `alotone`. IN, COL and TRAP are the core's connections to the external networks, and you only reach them if you build your own networks.
 
 | Port | Direction | Meaning | Level |
 |---|---|---|---|
@@ -34,6 +34,7 @@ The first seven ports are those of the top cell `alotone`. IN, COL and TRAP are 
 | IREFA | input | reference current of bias cell A, sets branch A at 12 × IREFA | 1.2 mA at 27 °C, PTAT, into the pin |
 | IREFB | input | reference current of bias cell B, sets branch B at 7 × IREFB | 0.15 mA at 27 °C, PTAT, into the pin |
 | EN | input | enable, active high | VCC for on, 0 V for off |
+| TRIM0 to TRIM3 | input | gain trim code, TRIM0 the least significant bit; code n steers n of the 28 cascode units into VCC, so the gain falls by about 20·log10(1 − n/28) | static, VCC or 0 V, at most 27 µA into each pin at code 15 (schematic) |
 | IN | inout | shared input node of both branches and top of the trap capacitor | about 100 Ω with Rstab at 2 GHz |
 | COL | output | cascode collector | about 22 Ω load at 2 GHz, DC from VCC through the choke |
 | TRAP | inout | bottom of the trap capacitor CT | LT of 0.7 nH to VSS |
@@ -48,6 +49,8 @@ The first seven ports are those of the top cell `alotone`. IN, COL and TRAP are 
 | IREFB into the pin | 0.116 mA | 0.15 mA | 0.174 mA |
 | EN high | | VCC | |
 | EN low | | 0 V | |
+| TRIM0 to TRIM3 high | | VCC | |
+| TRIM0 to TRIM3 low | | 0 V | |
 | Carrier | | 2.0 GHz | |
 
 The reference currents must be PTAT, that is, proportional to absolute temperature, because the branch split was derived for PTAT branch currents. The minimum and maximum above are the pin currents at the cold and hot corners (doc/notes/mirror-self-heating.md). The testbenches model your bias generator as a PTAT current of 1.185 mA (IREFA) and 0.1325 mA (IREFB) at 27 °C, each with 100 kΩ and 0.5 pF to the generator's rail. The rail is 3.3 V at tt, 3.0 V at the slow corners and 3.6 V at ff_cold. The part of the current that flows through the 100 kΩ brings the pins to 1.2 mA and 0.15 mA at tt. At tt the IREFA pin sits near 1.7 V and the IREFB pin near 1.55 V (doc/notes/reference-generator-impedance.md), and both rise with Vbe in the cold, so your generator must hold its current at these voltages. Note that the ratio of the two references sets the cancellation, but IM3 at tt stays within 0.6 dB when IREFB alone is off by ±20 % (see Bias ratio).

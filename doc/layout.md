@@ -26,6 +26,10 @@ The figures below are from `signoff run signoff/alotone_core.toml` in `make chec
 
 On commit 60058ee, with the regulator drawn and CB at 12 MIMs, `signoff sim signoff/alotone.toml twotone --corner tt --samples 0 -j 1` gave IM3 of −55.72 dBc (lower product, the upper at −62.68 dBc) and OIP3 of +24.87 dBm at tt on the extraction. On commit 3e52653, with the divider and CB at 8 MIMs, the same command gave −56.96 dBc and +25.49 dBm. The other corners of the two-tone bench were not run in those two commands. In the sign-off run of commit fcc598f the two-tone bench gave −55.72 dBc at tt, −49.14 dBc at ss_cold, −52.29 dBc at ss_hot and −56.45 dBc at ff_cold (the lower product at every corner).
 
+## Gain trim, not yet drawn
+
+The cells now hold the gain trim (doc/notes/gain-trim-drivers.md): 13 fixed cascode units and 15 unit pairs, the base drivers of `cells/trim_bias.sp` with their decoupling, a smaller VB feed and 8 VB decoupling plates. The script below still draws the core before the trim, with 28 cascode units on VB, the 14 VB plates and no TRIM ports, so signoff cannot extract the drawn core (it finds no label for the ports TRIM0 to TRIM3), and every row whose cell is `alotone_core` gives no value in `signoff run` until the trim is drawn. The rows can be run on the schematic with `--schematic` meanwhile. Everything below describes that drawn core.
+
 ## Floorplan
 
 The rows are described from the bottom edge upwards.
