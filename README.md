@@ -109,6 +109,48 @@ The ground return matters. `make ground-sweep` puts inductance in series with VS
 
 The crossings of process, supply and temperature outside the configured corners are in doc/crossings.md, run on the core before the tape-out repairs and not since. Bias line A misses its 20 MHz row at the crossing of fast transistors with slow passives, and stands in `signoff/pending`. That row is judged on bias cell A's schematic, which the repairs did not change.
 
+## Gain trim
+
+The gain trim holds each part at one gain over process, supply and temperature. Thirteen fixed cascode units sit beside binary groups of 1, 2, 4 and 8 unit pairs, and TRIM0 (LSB) to TRIM3 steer each group's signal current from COL into VCC. Code n steers n of the 28 units, so the ideal gain falls by 20·log10(1 − n/28). The TRIM pins are static CMOS levels, and every bench that does not test the trim ties them low (code 0).
+
+The trim search is the command bench `trim` (`benches/trim_search.tcl 16.6`). It simulates S21 and S11 at 2.0 GHz at all 16 codes, and Rollett K and abs(Δ) from 0.1 to 10 GHz at codes 0 and 15, in one ngspice run of `benches/trim_codes.sp` on the configured core. It then picks the code whose S21 lies nearest the 16.6 dB target. The deck prints `s21_code<n>_db`, `s21_code<n>_deg` and `s11_code<n>_db` for every code, and the model's TRIM input is fitted from the same deck. The steps are judged from code 0 to the first code at least 3.5 dB below it, and a step that is not a fall reads zero or less. The bench `trim_im3` repeats the search and runs the two-tone deck at the picked code. `trim_settle` switches the code from 7 to 8 and back with 1 ns edges under a −25 dBm tone, and `meas/trim_settle.tcl` takes the settling time and the glitch from the output amplitude.
+
+| Row | Figure | Limit | Corners |
+|---|---|---|---|
+| `trim_range` | `trim.range_db`, S21 at code 0 less code 15 | at least 3.5 dB | tt |
+| `trim_step_max`, `trim_step_min` | `trim.step_max_db`, `trim.step_min_db` | 0.3 to 0.7 dB | all |
+| `trim_error` | `trim.gain_error_db`, distance from 16.6 dB at the picked code | at most 0.35 dB | all |
+| `trim_s11_change` | `trim.s11_change_db`, largest less smallest S11 over the codes | at most 0.5 dB | all |
+| `trim_k_low`, `trim_k_high` | `trim.k_min_code0`, `trim.k_min_code15` | above 1 | all |
+| `trim_delta_low`, `trim_delta_high` | `trim.delta_max_code0`, `trim.delta_max_code15` | below 1 | all |
+| `trim_im3` | `trim_im3.im3_dbc` at the picked code | at most −40 dBc | ss_cold, ff_cold |
+| `trim_supply_change` | `quiescent.isupply_change_pct`, VCC current at code 15 against code 0 | at most 2 % | all |
+| `trim_pin_current` | `quiescent.itrim_max_ua` at code 15 | at most 50 µA | all |
+| `disable_current_trim` | `disable.ivcc_code15_ua`, EN low at code 15 | at most 100 µA | all |
+| `trim_settle` | `trim_settle.settle_ns` | at most 200 ns | tt |
+| `trim_glitch` | `trim_settle.glitch_db`, excursion beyond the levels before and after the change | at most 0.7 dB, one largest allowed step | tt |
+
+IM3 is held at the picked code, because output IM3 at equal output power worsens by twice the steered loss. ff_cold needs the most trim and ss_cold is the binding IM3 corner, so `trim_im3` runs there alone.
+
+The trim is not drawn yet, so the figures below are from the schematic (`signoff sim signoff/alotone.toml BENCH --corner CORNER --samples 0 --schematic -j 1` on commit 31b3833). The extracted core has not been run with the trim.
+
+| Figure (schematic) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| S21 at code 0 | 18.77 dB | 17.93 dB | 17.23 dB | 19.98 dB |
+| Range | 7.34 dB | 7.47 dB | 7.15 dB | 7.42 dB |
+| Steps over the codes the range needs | 0.341 to 0.495 dB | 0.345 to 0.500 dB | 0.332 to 0.500 dB | 0.346 to 0.494 dB |
+| Picked code, error from 16.6 dB | 6, −0.096 dB | 4, −0.135 dB | 2, −0.044 dB | 8, +0.164 dB |
+| S11 change over the codes | 0.120 dB | 0.503 dB | 0.387 dB | 0.078 dB |
+| Least K at code 0, code 15 | 19.4, 40.5 | 19.8, 42.4 | 22.4, 41.0 | 16.0, 34.5 |
+| IM3 at the picked code | | run stops (doc/notes/trim-im3-ss-cold.md) | | −43.33 dBc |
+| Supply current change, code 15 against 0 | 0.60 % | 0.69 % | 0.42 % | 0.89 % |
+| Largest TRIM pin current | 22.4 µA | 17.3 µA | 19.4 µA | 26.0 µA |
+| VCC current with EN low at code 15 | 29.8 µA | 23.5 µA | 26.0 µA | 34.5 µA |
+| Settling after a code change | 65.6 ns | | | |
+| Glitch (below, above the levels) | 2.27 dB, 0.59 dB | | | |
+
+S11 at ss_cold and the glitch miss their rows on the schematic, and both stand in `signoff/pending` with the IM3 run at ss_cold (doc/notes/trim-glitch.md).
+
 ## Model
 
 `model/alotone.sv` is a real-number complex-envelope model of the amplifier for the radio's top-level simulations, run in Icarus Verilog (model/README.md). The model bench of `signoff/alotone.toml` (`model/bench.tcl`) runs two-tone transistor runs at 1.8 and 2.2 GHz, the compress, disable and startup benches on the extracted core at each corner, fits the coefficients with `model/fit.tcl`, and then runs the model on the specification's two-tone drive at 2.0 GHz. Nothing is fitted at 2.0 GHz, so the row `model_oip3` compares a prediction of the model with a two-tone run of the transistors there. Two rows of the project hold the model's own gain and OIP3, so a slip in the circuit moves a figure of the model, and the planted fault `tests/cases/fault_bias_b_to_branch_a.patch` (bias B wired to branch A's base, in the cell and the layout script alike) is caught by the model's OIP3 row. `make model-sweeps` compares the model with transistor runs over drive and carrier (doc/model_sweeps.md), and `make model-coeffs` copies each corner's fitted coefficients from the last sign-off run into `model/coeffs/`.
