@@ -25,6 +25,14 @@ namespace eval bench {
         "* overdrive at +8 dBm available, then back to small signal" "quit"
     }
 
+    # The sparam deck's S21 over the band into a table, without its 4 GHz sweep
+    variable band_sweep {
+        "sp lin 3 1.99g 2.01g" "sp lin 21 1.8g 2.2g"
+        "let s21_db = db(s_2_1[1])" "set wr_singlescale wr_vecnames"
+        "let s11_db = db(s_1_1[1])" "wrdata s21.table s_2_1"
+        "echo \"s21_db = $&s21_db\"" "quit"
+    }
+
     # runs still going in ngspice_all, and how each ended
     variable running 0
     variable ended
@@ -210,21 +218,54 @@ proc bench::measure {script path} {
     return $figures
 }
 
+# Whether the core in a netlist has the trim inputs TRIM0 to TRIM3
+proc bench::trimmed {netlist} {
+    set text [regsub -all {\n\+} [read_file $netlist] " "]
+    if {![regexp -line -nocase {^\.subckt\s+alotone_core\s+(.*)$} $text -> ports]} {
+        error "$netlist does not define alotone_core"
+    }
+    set ports [string toupper [regexp -all -inline {\S+} $ports]]
+    set found [llength [lmap bit {0 1 2 3} {if {"TRIM$bit" ni $ports} continue; set bit}]]
+    if {$found != 0 && $found != 4} {
+        error "$netlist: alotone_core has $found of the ports TRIM0 to TRIM3"
+    }
+    return [expr {$found == 4}]
+}
+
 # Transistor runs at this corner, all at once
 proc bench::transistors {} {
+    variable root
     variable dir
+    variable netlist
     variable fit_carriers
     variable carrier
     variable sweep_only
+    variable band_sweep
     set runs [dict create]
     set decks [list [deck compress [file join $dir compress] $sweep_only]]
     dict set runs compress [file join $dir compress compress.table]
+    lappend decks [deck sparam [file join $dir sparam] $band_sweep]
+    dict set runs gain [file join $dir sparam s21.table]
     foreach fc [concat $fit_carriers [list $carrier]] {
         set ghz [format %.1f [expr {$fc / 1e9}]]
         set folder [file join $dir twotone_$ghz]
         lappend decks [deck twotone $folder [list ".param fc=2.0g" ".param fc=${ghz}g"]]
         dict set runs twotone_$ghz [file join $folder twotone.spectrum]
     }
+
+    # every trim code in one run, where the core has the trim
+    if {[trimmed $netlist]} {
+        if {![file exists [file join $root benches trim_codes.sp]]} {
+            error "alotone_core has the ports TRIM0 to TRIM3, but benches/trim_codes.sp is missing"
+        }
+        set deck [deck trim_codes [file join $dir trim_codes] {}]
+        lappend decks $deck
+        dict set runs trim [file rootname $deck].log
+    } else {
+        say "alotone_core has no ports TRIM0 to TRIM3, so no trim run"
+        dict set runs trim none
+    }
+
     lappend decks [deck disable [file join $dir disable] {}] [deck startup [file join $dir startup] {}]
     set logs [ngspice_all $decks]
     dict set runs ioff_ua [printed [lindex $logs end-1] ivcc_ua "disable run"]
@@ -244,7 +285,7 @@ proc bench::fit {runs} {
         -corner $::env(SIGNOFF_CORNER) \
         -f1 $f1 -twotone1 [dict get $runs twotone_[format %.1f [expr {$f1 / 1e9}]]] \
         -f2 $f2 -twotone2 [dict get $runs twotone_[format %.1f [expr {$f2 / 1e9}]]] \
-        -compress [dict get $runs compress] \
+        -gain [dict get $runs gain] -compress [dict get $runs compress] -trim [dict get $runs trim] \
         -ioff_ua [dict get $runs ioff_ua] -tstart_ns [dict get $runs tstart_ns] \
         -out $dir >& $log} message]
     if {$code} {
@@ -298,6 +339,7 @@ proc bench::model_twotone {binary guess {centre 200}} {
 }
 
 proc bench::main {} {
+    variable root
     variable dir
     variable header
     variable netlist
@@ -315,7 +357,17 @@ proc bench::main {} {
     set transistor [measure twotone.tcl [dict get $runs twotone_2.0]]
     set spec [spectrum::read [dict get $runs twotone_2.0]]
     set x1 [expr {[spectrum::amplitude $spec emf 199] / 2.0}]
-    set transistor_gain [spectrum::gain_db $spec 199]
+
+    # Take the transistors' small-signal gain at the carrier from the two-tone run, with the
+    # fitted cubic divided out, so that it is independent of the AC sweep that the model's
+    # gain comes from.
+    source [file join $root model fit.tcl]
+    set fitted [fit::read_coeffs $coeffs]
+    set c3 [fit::interpolate_c3 [dict get $fitted F1_HZ] \
+        [list [dict get $fitted C3_1_RE] [dict get $fitted C3_1_IM]] [dict get $fitted F2_HZ] \
+        [list [dict get $fitted C3_2_RE] [dict get $fitted C3_2_IM]] $carrier]
+    set g [fit::carrier_gain [fit::twotone [dict get $runs twotone_2.0] $carrier] $c3]
+    set transistor_gain [expr {20.0 * log10([fit::cabs $g])}]
 
     # model at the carrier
     set binary [compile $carrier $coeffs [file join $dir model]]
@@ -324,10 +376,12 @@ proc bench::main {} {
 
     # figures
     set error [expr {abs([dict get $model oip3_dbm] - [dict get $transistor oip3_dbm])}]
+    set gain_error [expr {abs($gain - $transistor_gain)}]
     puts [format "transistor_gain_db = %.4f" $transistor_gain]
     puts [format "transistor_im3_dbc = %.4f" [dict get $transistor im3_dbc]]
     puts [format "transistor_oip3_dbm = %.4f" [dict get $transistor oip3_dbm]]
     puts [format "gain_db = %.4f" $gain]
+    puts [format "gain_error_db = %.4f" $gain_error]
     puts [format "im3_dbc = %.4f" [dict get $model im3_dbc]]
     puts [format "oip3_dbm = %.4f" [dict get $model oip3_dbm]]
     puts [format "oip3_error_db = %.4f" $error]

@@ -5,11 +5,18 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] m
 
 namespace eval ::fit {
     variable parameters {
-        F1_HZ F2_HZ G1_RE G1_IM G2_RE G2_IM C3_1_RE C3_1_IM C3_2_RE C3_2_IM
-        A_KNEE_V A_SAT_V I0_A K2_A_PER_V2 IOFF_A TSTART_S
+        F1_HZ F2_HZ C3_1_RE C3_1_IM C3_2_RE C3_2_IM
+        A_KNEE_V A_SAT_V I0_A K2_A_PER_V2 IOFF_A TSTART_S G_TABLE TRIM_TABLE
     }
+
+    # parameters that hold a list of numbers, written as one string
+    variable tables {G_TABLE TRIM_TABLE}
     variable bin_hz 10e6
     variable compress_hz 2.0e9
+
+    # the band that the gain table must cover, and the trim codes
+    variable band {1.8e9 2.2e9}
+    variable codes 16
 }
 
 # Complex arithmetic on {re im} pairs
@@ -107,7 +114,7 @@ proc ::fit::twotone {path fc} {
     # solve each side
     lassign [SideC3 $x1 $x2 $p1 $lower] c3_lower im3_lower
     lassign [SideC3 $x2 $x1 $p2 $upper] c3_upper im3_upper
-    return [dict create fc $fc x1 $x1 x2 $x2 p1 $p1 p2 $p2 \
+    return [dict create fc $fc x1 $x1 x2 $x2 p1 $p1 p2 $p2 lower $lower upper $upper \
                 c3_lower $c3_lower im3_lower $im3_lower \
                 c3_upper $c3_upper im3_upper $im3_upper]
 }
@@ -119,6 +126,144 @@ proc ::fit::carrier_gain {tones c3} {
         set g2 [ToneGain $x2 $x1 $p2 $c3]
     }
     cscale [cadd $g1 $g2] 0.5
+}
+
+# Wrap an angle in degrees into (-180, 180]
+proc ::fit::wrap_deg {degrees} {
+    set wrapped [expr {fmod($degrees, 360.0)}]
+    if {$wrapped > 180.0} {
+        set wrapped [expr {$wrapped - 360.0}]
+    } elseif {$wrapped <= -180.0} {
+        set wrapped [expr {$wrapped + 360.0}]
+    }
+    return $wrapped
+}
+
+# Read the S21 table of an AC sweep, as wrdata writes the complex vector
+# s_2_1 with wr_singlescale and wr_vecnames. Returns a list of
+# {hz db deg} rows with the phase unwrapped along frequency.
+proc ::fit::gain_table {path} {
+    variable band
+    variable compress_hz
+    set where "S21 table $path"
+    if {![file exists $path]} {
+        error "$where: missing"
+    }
+    if {[catch {open $path r} fh]} {
+        error "$where: cannot open: $fh"
+    }
+    set lines [split [read $fh] \n]
+    close $fh
+
+    # header, then one row a frequency
+    set rows {}
+    set header ""
+    set lineno 0
+    foreach line $lines {
+        incr lineno
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {$header eq ""} {
+            set header $fields
+            if {$header ne {frequency s_2_1 s_2_1}} {
+                error "$where: line $lineno: header \"[join $fields]\" is not\
+                       \"frequency s_2_1 s_2_1\""
+            }
+            continue
+        }
+        if {[llength $fields] != 3} {
+            error "$where: line $lineno: garbled row, [llength $fields] fields where 3 were expected"
+        }
+        lassign [lmap field $fields {spectrum::Number $field "$where: line $lineno"}] hz re im
+        if {[llength $rows] > 0 && $hz <= [lindex $rows end 0]} {
+            error "$where: line $lineno: frequency [format %.6g $hz] Hz does not rise"
+        }
+        if {hypot($re, $im) == 0.0} {
+            error "$where: line $lineno: S21 is zero"
+        }
+        lappend rows [list $hz [expr {20.0 * log10(hypot($re, $im))}] [carg_deg [list $re $im]]]
+    }
+    if {$header eq ""} {
+        error "$where: empty"
+    }
+    if {[llength $rows] < 2} {
+        error "$where: [llength $rows] rows, at least 2 are needed"
+    }
+    lassign $band low high
+    if {[lindex $rows 0 0] > $low * (1 + 1e-9) || [lindex $rows end 0] < $high * (1 - 1e-9)} {
+        error [format "%s: covers %.4g to %.4g GHz, not the band %.4g to %.4g GHz" $where \
+            [expr {[lindex $rows 0 0] / 1e9}] [expr {[lindex $rows end 0] / 1e9}] \
+            [expr {$low / 1e9}] [expr {$high / 1e9}]]
+    }
+
+    # unwrap the phase, so that the model interpolates between neighbours
+    set previous [lindex $rows 0 2]
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        set phase [expr {$previous + [wrap_deg [expr {[lindex $rows $i 2] - $previous}]]}]
+        lset rows $i 2 $phase
+        set previous $phase
+    }
+    return $rows
+}
+
+# Gain at hz from a table of {hz db deg} rows, linear in dB and in phase
+# between neighbours, as the model interpolates. Returns {re im}.
+proc ::fit::gain_at {rows hz} {
+    if {$hz < [lindex $rows 0 0] || $hz > [lindex $rows end 0]} {
+        error [format "%.6g GHz is outside the gain table" [expr {$hz / 1e9}]]
+    }
+    for {set i 1} {$i < [llength $rows] - 1 && $hz > [lindex $rows $i 0]} {incr i} {}
+    lassign [lindex $rows [expr {$i - 1}]] f1 db1 deg1
+    lassign [lindex $rows $i] f2 db2 deg2
+    set t [expr {($hz - $f1) / ($f2 - $f1)}]
+    set magnitude [expr {pow(10.0, ($db1 + $t * ($db2 - $db1)) / 20.0)}]
+    set phase [expr {($deg1 + $t * [wrap_deg [expr {$deg2 - $deg1}]]) * acos(-1.0) / 180.0}]
+    list [expr {$magnitude * cos($phase)}] [expr {$magnitude * sin($phase)}]
+}
+
+# Read the gain factors of the trim codes from the log of the trim deck,
+# which prints s21_code<n>_db and s21_code<n>_deg once for every code.
+# Returns a list of {db deg} pairs, each code against code 0.
+proc ::fit::trim_table {path} {
+    variable codes
+    set where "trim log $path"
+    if {![file exists $path]} {
+        error "$where: missing"
+    }
+    if {[catch {open $path r} fh]} {
+        error "$where: cannot open: $fh"
+    }
+    set text [read $fh]
+    close $fh
+
+    # one figure of each name
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*(s21_code(\d+)_(db|deg))\s*=\s*(\S*)} $line -> name code unit value]} {
+            continue
+        }
+        if {$code >= $codes} {
+            error "$where: \"[string trim $line]\": there is no code $code"
+        }
+        if {[dict exists $figures $name]} {
+            error "$where: $name is printed twice"
+        }
+        dict set figures $name [spectrum::Number $value "$where: $name"]
+    }
+    set factors {}
+    for {set code 0} {$code < $codes} {incr code} {
+        foreach unit {db deg} {
+            if {![dict exists $figures s21_code${code}_$unit]} {
+                error "$where: s21_code${code}_$unit is missing"
+            }
+        }
+        lappend factors [list \
+            [expr {[dict get $figures s21_code${code}_db] - [dict get $figures s21_code0_db]}] \
+            [wrap_deg [expr {[dict get $figures s21_code${code}_deg] - [dict get $figures s21_code0_deg]}]]]
+    }
+    return $factors
 }
 
 # Output envelope of the model's compression for an undistorted amplitude a
@@ -297,12 +442,25 @@ proc ::fit::run {options} {
         lower %.2f dB, upper %.2f dB)" $side $sum_lower $sum_upper]
     set c3_1 [dict get [lindex $tones 0] c3_$side]
     set c3_2 [dict get [lindex $tones 1] c3_$side]
-    set g_1 [carrier_gain [lindex $tones 0] $c3_1]
-    set g_2 [carrier_gain [lindex $tones 1] $c3_2]
-    foreach f [list $f1 $f2] g [list $g_1 $g_2] c3 [list $c3_1 $c3_2] {
+
+    # gain from the AC sweep
+    set gains [gain_table [dict get $options gain]]
+    progress [format "S21 table: %d points from %.4g to %.4g GHz" [llength $gains] \
+        [expr {[lindex $gains 0 0] / 1e9}] [expr {[lindex $gains end 0] / 1e9}]]
+    foreach f [list $f1 $f2] c3 [list $c3_1 $c3_2] {
+        set g [gain_at $gains $f]
         progress [format "at %.4g GHz: G %.4f dB at %.2f deg, c3 %.4g 1/V^2 at %.2f deg" \
             [expr {$f / 1e9}] [expr {20.0 * log10([cabs $g])}] [carg_deg $g] \
             [cabs $c3] [carg_deg $c3]]
+    }
+
+    # trim factors
+    if {[dict get $options trim] eq "none"} {
+        progress "the core has no trim, so every code has the gain of code 0"
+        set factors [lrepeat 16 {0.0 0.0}]
+    } else {
+        set factors [trim_table [dict get $options trim]]
+        progress [format "trim: code 15 at %.3f dB and %.2f deg against code 0" {*}[lindex $factors end]]
     }
 
     # fit compression and current at 2.0 GHz
@@ -317,34 +475,48 @@ proc ::fit::run {options} {
 
     return [dict create \
         F1_HZ $f1 F2_HZ $f2 \
-        G1_RE [lindex $g_1 0] G1_IM [lindex $g_1 1] \
-        G2_RE [lindex $g_2 0] G2_IM [lindex $g_2 1] \
         C3_1_RE [lindex $c3_1 0] C3_1_IM [lindex $c3_1 1] \
         C3_2_RE [lindex $c3_2 0] C3_2_IM [lindex $c3_2 1] \
         A_KNEE_V [dict get $c knee] A_SAT_V [dict get $c sat] \
         I0_A [dict get $c i0] K2_A_PER_V2 [dict get $c k2] \
         IOFF_A [expr {[dict get $options ioff_ua] * 1e-6}] \
-        TSTART_S [expr {[dict get $options tstart_ns] * 1e-9}]]
+        TSTART_S [expr {[dict get $options tstart_ns] * 1e-9}] \
+        G_TABLE [concat {*}$gains] TRIM_TABLE [concat {*}$factors]]
+}
+
+# The macro ALOTONE_COEFFS of the given parameters, numbers two to a line
+# and each table on a line of its own
+proc ::fit::macro {coeffs names} {
+    variable tables
+    set numbers {}
+    set lines {}
+    foreach name $names {
+        if {![dict exists $coeffs $name]} {
+            error "coefficient $name is missing"
+        }
+        set value [dict get $coeffs $name]
+        if {$name in $tables} {
+            lappend lines ".$name\(\"[join [lmap number $value {format %.10g $number}]]\"\)"
+        } elseif {[string is integer -strict $value]} {
+            lappend numbers ".$name\($value\)"
+        } else {
+            lappend numbers ".$name\([format %.10g $value]\)"
+        }
+    }
+    set body {}
+    for {set i 0} {$i < [llength $numbers]} {incr i 2} {
+        lappend body [join [lrange $numbers $i [expr {$i + 1}]] {, }]
+    }
+    lappend body {*}$lines
+    return "`define ALOTONE_COEFFS \\\n    [join $body ", \\\n    "]\n"
 }
 
 # Write the coefficient file
 proc ::fit::write_coeffs {path corner source coeffs} {
     variable parameters
-    set items {}
-    foreach name $parameters {
-        if {![dict exists $coeffs $name]} {
-            error "coefficient $name is missing"
-        }
-        lappend items ".$name\([format %.10g [dict get $coeffs $name]]\)"
-    }
-    set lines {}
-    for {set i 0} {$i < [llength $items]} {incr i 2} {
-        lappend lines "    [join [lrange $items $i [expr {$i + 1}]] {, }]"
-    }
     set text "// Alotone model coefficients, corner $corner\n"
     append text "// Generated by model/fit.tcl from $source. Do not edit.\n"
-    append text "`define ALOTONE_COEFFS \\\n"
-    append text [join $lines ", \\\n"] \n
+    append text [macro $coeffs $parameters]
     if {[catch {open $path w} fh]} {
         error "cannot write $path: $fh"
     }
@@ -353,9 +525,15 @@ proc ::fit::write_coeffs {path corner source coeffs} {
     return $path
 }
 
-# Read a coefficient file back. Returns a dict NAME -> value.
-proc ::fit::read_coeffs {path} {
+# Read a coefficient file back. Returns a dict NAME -> value, a table as a
+# list of numbers. names are the parameters that the file must hold.
+proc ::fit::read_coeffs {path {names ""}} {
     variable parameters
+    variable tables
+    variable codes
+    if {$names eq ""} {
+        set names $parameters
+    }
     set where "coefficient file $path"
     if {![file exists $path]} {
         error "$where: missing"
@@ -391,22 +569,49 @@ proc ::fit::read_coeffs {path} {
         }
         foreach item [split $body ,] {
             set item [string trim $item]
-            if {![regexp {^\.([A-Za-z0-9_]+)\(\s*(\S+)\s*\)$} $item -> name value]} {
+            if {[regexp {^\.([A-Za-z0-9_]+)\(\s*"([^"]*)"\s*\)$} $item -> name value]} {
+                if {$name ni $tables} {
+                    error "$where: line $lineno: $name is not a table"
+                }
+                set value [lmap field [regexp -all -inline {\S+} $value] \
+                               {spectrum::Number $field "$where: line $lineno: $name"}]
+            } elseif {[regexp {^\.([A-Za-z0-9_]+)\(\s*(\S+)\s*\)$} $item -> name value]} {
+                if {$name in $tables} {
+                    error "$where: line $lineno: $name is a table, not a number"
+                }
+                set value [spectrum::Number $value "$where: line $lineno: $name"]
+            } else {
                 error "$where: line $lineno: garbled item \"$item\""
             }
-            if {$name ni $parameters} {
+            if {$name ni $names} {
                 error "$where: line $lineno: unknown parameter $name"
             }
             if {[dict exists $coeffs $name]} {
                 error "$where: line $lineno: $name given twice"
             }
-            dict set coeffs $name [spectrum::Number $value "$where: line $lineno: $name"]
+            dict set coeffs $name $value
         }
     }
-    foreach name $parameters {
+    foreach name $names {
         if {![dict exists $coeffs $name]} {
             error "$where: parameter $name is missing"
         }
+    }
+
+    # the tables' shapes
+    if {"G_TABLE" in $names} {
+        set table [dict get $coeffs G_TABLE]
+        if {[llength $table] < 6 || [llength $table] % 3 != 0} {
+            error "$where: G_TABLE holds [llength $table] numbers, not rows of frequency, dB and degrees"
+        }
+        for {set i 3} {$i < [llength $table]} {incr i 3} {
+            if {[lindex $table $i] <= [lindex $table [expr {$i - 3}]]} {
+                error "$where: the frequencies of G_TABLE do not rise"
+            }
+        }
+    }
+    if {"TRIM_TABLE" in $names && [llength [dict get $coeffs TRIM_TABLE]] != 2 * $codes} {
+        error "$where: TRIM_TABLE holds [llength [dict get $coeffs TRIM_TABLE]] numbers, not dB and degrees of $codes codes"
     }
     return $coeffs
 }
@@ -414,8 +619,9 @@ proc ::fit::read_coeffs {path} {
 # Parse the script's options. Returns a dict without the leading dashes.
 proc ::fit::parse_options {argv} {
     set usage "usage: tclsh model/fit.tcl -corner NAME -f1 HZ -twotone1 PATH\
-        -f2 HZ -twotone2 PATH -compress PATH -ioff_ua N -tstart_ns N -out DIR"
-    set names {corner f1 twotone1 f2 twotone2 compress ioff_ua tstart_ns out}
+        -f2 HZ -twotone2 PATH -gain PATH -compress PATH -trim PATH|none\
+        -ioff_ua N -tstart_ns N -out DIR"
+    set names {corner f1 twotone1 f2 twotone2 gain compress trim ioff_ua tstart_ns out}
     set options [dict create]
     for {set i 0} {$i < [llength $argv]} {incr i 2} {
         set option [lindex $argv $i]
@@ -452,7 +658,10 @@ proc ::fit::main {argv} {
     set options [parse_options $argv]
     set folders {}
     set here [file split [pwd]]
-    foreach name {twotone1 twotone2 compress} {
+    foreach name {twotone1 twotone2 gain compress trim} {
+        if {[dict get $options $name] eq "none"} {
+            continue
+        }
         set folder [file split [file dirname [file normalize [dict get $options $name]]]]
 
         # name folders below the working folder relative to it

@@ -12,10 +12,8 @@ endmodule
 module alotone_bench #(
     parameter real F1_HZ = 0.0 / 0.0,
     parameter real F2_HZ = 0.0 / 0.0,
-    parameter real G1_RE = 0.0 / 0.0,
-    parameter real G1_IM = 0.0 / 0.0,
-    parameter real G2_RE = 0.0 / 0.0,
-    parameter real G2_IM = 0.0 / 0.0,
+    parameter string G_TABLE = "",
+    parameter string TRIM_TABLE = "",
     parameter real C3_1_RE = 0.0 / 0.0,
     parameter real C3_1_IM = 0.0 / 0.0,
     parameter real C3_2_RE = 0.0 / 0.0,
@@ -30,23 +28,47 @@ module alotone_bench #(
 
     localparam real PI = 3.14159265358979323846;
     localparam real FMID_HZ = 0.5 * (F1_HZ + F2_HZ);
+    localparam real FQUARTER_HZ = F1_HZ + 0.375 * (F2_HZ - F1_HZ);
     localparam real TONE_A_V = 0.03;
     localparam real SPACING_HZ = 10.0e6;
     localparam int POINTS = 64;
 
     real x_re, x_im;
     logic en;
-    real y_re[3], y_im[3], icc_a[3];
-    real carrier_hz[3];
+    logic [3:0] trim;
+    real y_re[4], y_im[4], icc_a[4];
+    real carrier_hz[4];
     int checks = 0;
 
-    // place a model at each end and the middle of the band
+    // place a model at each end and the middle of the band, and one between table rows
     alotone #(`ALOTONE_COEFFS, .FC_HZ(F1_HZ)) u_low (
-        .x_re(x_re), .x_im(x_im), .en(en), .y_re(y_re[0]), .y_im(y_im[0]), .icc_a(icc_a[0]));
+        .x_re(x_re), .x_im(x_im), .en(en), .trim(trim), .y_re(y_re[0]), .y_im(y_im[0]), .icc_a(icc_a[0]));
     alotone #(`ALOTONE_COEFFS, .FC_HZ(FMID_HZ)) u_mid (
-        .x_re(x_re), .x_im(x_im), .en(en), .y_re(y_re[1]), .y_im(y_im[1]), .icc_a(icc_a[1]));
+        .x_re(x_re), .x_im(x_im), .en(en), .trim(trim), .y_re(y_re[1]), .y_im(y_im[1]), .icc_a(icc_a[1]));
     alotone #(`ALOTONE_COEFFS, .FC_HZ(F2_HZ)) u_high (
-        .x_re(x_re), .x_im(x_im), .en(en), .y_re(y_re[2]), .y_im(y_im[2]), .icc_a(icc_a[2]));
+        .x_re(x_re), .x_im(x_im), .en(en), .trim(trim), .y_re(y_re[2]), .y_im(y_im[2]), .icc_a(icc_a[2]));
+    alotone #(`ALOTONE_COEFFS, .FC_HZ(FQUARTER_HZ)) u_between (
+        .x_re(x_re), .x_im(x_im), .en(en), .trim(trim), .y_re(y_re[3]), .y_im(y_im[3]), .icc_a(icc_a[3]));
+
+    real parsed[$];
+
+    // read the numbers of a table, separated by spaces
+    task automatic split_table(input string text_in);
+        string text, word;
+        int start;
+        text = text_in;
+        start = 0;
+        parsed.delete();
+        for (int i = 0; i <= text.len(); i++) begin
+            if (i == text.len() || text[i] == " ") begin
+                if (i > start) begin
+                    word = text.substr(start, i - 1);
+                    parsed.push_back(word.atoreal());
+                end
+                start = i + 1;
+            end
+        end
+    endtask
 
     function automatic bit finite(input real v);
         return v == v && v - v == 0.0;
@@ -91,13 +113,20 @@ module alotone_bench #(
                    n, r_re, r_im, r_icc);
     endtask
 
-    // predict G at f, with the phase step taken as arg(G2 conj(G1))
+    real rows[$], trims[$];
+
+    // predict G at f from the neighbouring rows of the table, with the phase step taken by atan2
     task automatic expected_gain(input real f, output real mag_db, output real phase);
         real w, step;
-        w = (f - F1_HZ) / (F2_HZ - F1_HZ);
-        step = $atan2(G2_IM * G1_RE - G2_RE * G1_IM, G2_RE * G1_RE + G2_IM * G1_IM);
-        mag_db = (1.0 - w) * db($sqrt(G1_RE ** 2 + G1_IM ** 2)) + w * db($sqrt(G2_RE ** 2 + G2_IM ** 2));
-        phase = $atan2(G1_IM, G1_RE) + w * step;
+        int n;
+        n = 3;
+        while (n < rows.size() - 3 && f > rows[n])
+            n += 3;
+        w = (f - rows[n - 3]) / (rows[n] - rows[n - 3]);
+        step = $atan2($sin((rows[n + 2] - rows[n - 1]) * PI / 180.0),
+                      $cos((rows[n + 2] - rows[n - 1]) * PI / 180.0));
+        mag_db = (1.0 - w) * rows[n - 2] + w * rows[n + 1];
+        phase = rows[n - 1] * PI / 180.0 + w * step;
     endtask
 
     // predict c3 at f
@@ -123,11 +152,24 @@ module alotone_bench #(
     real u_re, u_im, b_re, b_im, drive, power, t, t_on;
     real sum_re[4], sum_im[4];
     int orders[4];
+    logic [3:0] unknown[3];
 
     initial begin
+        split_table(G_TABLE);
+        rows = parsed;
+        split_table(TRIM_TABLE);
+        trims = parsed;
+        unknown[0] = 4'b01x0;
+        unknown[1] = 4'bz000;
+        unknown[2] = 4'bxxxx;
+        if (rows.size() < 6 || rows.size() % 3 != 0 || trims.size() != 32)
+            $fatal(1, "alotone_tb: check tables failed: G_TABLE holds %0d and TRIM_TABLE %0d numbers",
+                   rows.size(), trims.size());
         carrier_hz[0] = F1_HZ;
         carrier_hz[1] = FMID_HZ;
         carrier_hz[2] = F2_HZ;
+        carrier_hz[3] = FQUARTER_HZ;
+        trim = 4'd0;
         orders[0] = -3;
         orders[1] = -1;
         orders[2] = 1;
@@ -181,7 +223,7 @@ module alotone_bench #(
         // check the small-signal gain across the band
         x_re = 1.0e-4;
         x_im = 0.6e-4;
-        for (int n = 0; n < 3; n++) begin
+        for (int n = 0; n < 4; n++) begin
             read(n, out_re, out_im, icc);
             expected_gain(carrier_hz[n], g_db, g_phase);
             check_near($sformatf("small-signal |G| at %.4g GHz", carrier_hz[n] * 1.0e-9),
@@ -189,6 +231,36 @@ module alotone_bench #(
             check_near($sformatf("small-signal arg G at %.4g GHz", carrier_hz[n] * 1.0e-9),
                        angle_diff_deg($atan2(out_im, out_re) - $atan2(x_im, x_re), g_phase), 0.0, 0.1, "deg");
         end
+
+        // check every trim code against its factor
+        expected_gain(FMID_HZ, g_db, g_phase);
+        for (int code = 0; code < 16; code++) begin
+            trim = code;
+            read(1, out_re, out_im, icc);
+            check_near($sformatf("|G| at trim code %0d", code),
+                       db($sqrt((out_re ** 2 + out_im ** 2) / (x_re ** 2 + x_im ** 2))),
+                       g_db + trims[2 * code], 0.001, "dB");
+            check_near($sformatf("arg G at trim code %0d", code),
+                       angle_diff_deg($atan2(out_im, out_re) - $atan2(x_im, x_re),
+                                      g_phase + trims[2 * code + 1] * PI / 180.0), 0.0, 0.01, "deg");
+        end
+
+        // drive an unknown trim
+        foreach (unknown[i]) begin
+            trim = unknown[i];
+            #1;
+            if (y_re[1] == y_re[1] || y_im[1] == y_im[1] || icc_a[1] == icc_a[1])
+                $fatal(1, "alotone_tb: check trim %b failed: y = %g%+gj, icc_a = %g are not NaN",
+                       trim, y_re[1], y_im[1], icc_a[1]);
+            pass($sformatf("trim %b: outputs NaN", trim));
+        end
+        en = 1'b0;
+        read(1, out_re, out_im, icc);
+        check_near("EN low with an unknown trim: y_re exactly 0", out_re, 0.0, 0.0, "V");
+        check_near("EN low with an unknown trim: icc_a exactly IOFF_A", icc, IOFF_A, 0.0, "A");
+        en = 1'b1;
+        trim = 4'd0;
+        #(10.0 * TSTART_S * 1.0e12);
 
         // check the supply current
         for (int m = 1; m <= 3; m++) begin
@@ -267,7 +339,7 @@ module alotone_bench #(
 
         // switch EN low again
         en = 1'b0;
-        for (int n = 0; n < 3; n++) begin
+        for (int n = 0; n < 4; n++) begin
             read(n, out_re, out_im, icc);
             if (out_re != 0.0 || out_im != 0.0 || icc != IOFF_A)
                 $fatal(1, "alotone_tb: check EN low failed: model %0d gives y = %g%+gj, icc_a = %g",

@@ -13,17 +13,18 @@ module twotone_tb;
 
     real x_re = 0.0, x_im = 0.0;
     logic en = 1'b0;
+    logic [3:0] trim = 4'd0;
     real y_re, y_im, icc_a;
 
     alotone #(`ALOTONE_COEFFS, .FC_HZ(FC_HZ)) u_pa (
-        .x_re(x_re), .x_im(x_im), .en(en), .y_re(y_re), .y_im(y_im), .icc_a(icc_a));
+        .x_re(x_re), .x_im(x_im), .en(en), .trim(trim), .y_re(y_re), .y_im(y_im), .icc_a(icc_a));
 
     function automatic bit finite(input real v);
         return v == v && v - v == 0.0;
     endfunction
 
     real ain, spacing, t, carrier, out, emf;
-    int tones, fd;
+    int tones, code, fd;
     string path;
 
     initial begin
@@ -36,13 +37,18 @@ module twotone_tb;
             spacing = 10.0e6;
         if (!finite(spacing) || spacing <= 0.0)
             $fatal(1, "twotone_tb: +spacing=%g is not a positive number of Hz", spacing);
+        if (!$value$plusargs("trim=%d", code))
+            code = 0;
+        if (code < 0 || code > 15)
+            $fatal(1, "twotone_tb: +trim=%0d is not a code from 0 to 15", code);
+        trim = code;
         if (!$value$plusargs("out=%s", path))
             $fatal(1, "twotone_tb: +out=PATH is missing");
         fd = $fopen(path, "w");
         if (fd == 0)
             $fatal(1, "twotone_tb: cannot write %s", path);
-        $display("twotone_tb: fc = %g Hz, %0d tone(s) of %g V, spacing %g Hz, into %s",
-                 FC_HZ, tones, ain, spacing, path);
+        $display("twotone_tb: fc = %g Hz, %0d tone(s) of %g V, spacing %g Hz, trim code %0d, into %s",
+                 FC_HZ, tones, ain, spacing, code, path);
 
         // assert EN and wait out the start-up
         en = 1'b1;
