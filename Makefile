@@ -5,7 +5,7 @@ CONFIG := signoff/alotone.toml
 CORE_CONFIG := signoff/alotone_core.toml
 BENCHES := function startup sparam stability compress twotone reference quiescent disable bias_z bias_loop vb_loop density model
 
-.PHONY: tt test check check-run table ground-sweep bias-ratio crossings layout layout-png model-test model-sweeps model-coeffs plots clean
+.PHONY: tt test check check-run table ground-sweep bias-ratio crossings layout layout-png model-test model-sweeps model-coeffs model-v2 plots clean
 
 # every bench at the typical corner
 tt:
@@ -62,6 +62,13 @@ model-sweeps:
 # coefficient files for the model's users, one a corner, from the last sign-off run
 model-coeffs:
 	tclsh scripts/model_coeffs.tcl build/signoff/alotone model/coeffs
+
+# second version of the model: two-tone drive sweep and fit at each corner, outside CI
+# MODEL_RUNS=build/signoff/alotone/spec/model takes the first version's fits from the last make check.
+MODEL_V2_CORNERS ?= tt ss_cold ss_hot ff_cold
+
+model-v2:
+	tclsh scripts/model_v2.tcl $(if $(MODEL_RUNS),-runs $(MODEL_RUNS)) $(MODEL_V2_CORNERS)
 
 # datasheet plots from the last sign-off run and the model sweeps
 PLOT_RUN ?= build/signoff/alotone

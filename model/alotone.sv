@@ -336,11 +336,13 @@ module alotone #(
         end
     end
 
-    // End the memory term when the input has held for STEP_S, so that a held input has no slope.
+    // End the memory term once the input has held for STEP_S, so that a held input has no slope.
+    // Whole steps are waited, because a remainder can round to a zero delay on the 1 fs grid.
     always begin
         @(input_changed);
-        while ($realtime < t_now + STEP_S * 1.0e12)
-            #(t_now + STEP_S * 1.0e12 - $realtime);
+        do
+            #(STEP_S * 1.0e12);
+        while ($realtime - t_now < STEP_S * 1.0e12);
         if (slope != 0.0) begin
             slope = 0.0;
             evaluate;

@@ -115,6 +115,17 @@ proc compare {corner first second spectra} {
     return $rows
 }
 
+# A path below the project's root, named from the root
+proc relative {path} {
+    global root
+    set parts [file split [file normalize $path]]
+    set base [file split $root]
+    if {[lrange $parts 0 [llength $base]-1] eq $base} {
+        return [file join {*}[lrange $parts [llength $base] end]]
+    }
+    return $path
+}
+
 proc commit {} {
     set commit [string trim [exec git rev-parse --short HEAD]]
     if {[string trim [exec git status --porcelain --untracked-files=no -- cells benches layout meas model signoff]] ne ""} {
@@ -142,7 +153,7 @@ proc main {argv} {
         # fit, with the run named in the file
         set folder [file join $out $corner]
         set run "`$command` on commit [commit]: transistor two-tones at 2.0 GHz at\
-            [join $levels {, }] dBm a tone out on the netlist of [file join $fit cells.spice],\
+            [join $levels {, }] dBm a tone out on the netlist of [relative [file join $fit cells.spice]],\
             and the first version's coefficients of that run"
         set target [file join $coefficients $corner.svh]
         set arguments [list -corner $corner -coeffs [file join $fit coeffs.svh] -run $run -out $target]
