@@ -16,8 +16,17 @@ set config signoff/alotone.toml
 set out build/model_sweep
 set record doc/model_sweeps.md
 
-# output levels per tone of the transistor runs at 2.0 GHz (dBm)
-set transistor_levels {-23 -13 -8 -3 1 4}
+# output levels per tone of the transistor runs at 2.0 GHz (dBm): those of
+# the second version's fit, and checks between them
+set fit_levels {-23 -13 -8 -3 1 4}
+set check_levels {-18 -10.5 -5.5 -1 2.5}
+set transistor_levels [lsort -real [concat $fit_levels $check_levels]]
+
+# second version's coefficients at tt
+set second_coeffs model/coeffs_v2/tt.svh
+
+# transistor runs at once, one ngspice thread each
+set batch 3
 
 # carriers of the model's frequency sweep (GHz)
 set carriers {1.80 1.85 1.90 1.95 2.00 2.05 2.10 2.15 2.20}
@@ -96,7 +105,7 @@ proc measured {path centre} {
 
 # Transistor two-tone runs at 2.0 GHz over output level
 proc transistor_drive {fit} {
-    global out transistor_levels
+    global out transistor_levels batch
     # ngspice loads the kit's compiled models from the run's own start-up file
     set init [file normalize [file join $fit .. .. .. spice]]
     if {![file exists [file join $init .spiceinit]]} {
@@ -122,7 +131,9 @@ proc transistor_drive {fit} {
             lappend spectra [file join $folder twotone.spectrum]
         }
     }
-    bench::ngspice_all $decks
+    for {set first 0} {$first < [llength $decks]} {incr first $batch} {
+        bench::ngspice_all [lrange $decks $first [expr {$first + $batch - 1}]]
+    }
     return [lmap spectrum $spectra {measured $spectrum 200}]
 }
 
@@ -135,6 +146,63 @@ proc model_drive {binary transistors} {
         lappend results [measured $spectrum 200]
     }
     return $results
+}
+
+# The second version at the transistors' input levels
+proc second_drive {transistors} {
+    global out second_coeffs
+    if {![file exists $second_coeffs]} {
+        error "$second_coeffs is missing: make model-v2 writes it"
+    }
+    set folder [file join $out model_v2_2.0]
+    file mkdir $folder
+    file copy -force $second_coeffs [file join $folder coeffs.svh]
+    set binary [bench::compile 2.0e9 [file join $folder coeffs.svh] $folder]
+    set results {}
+    set index 0
+    foreach run $transistors {
+        set spectrum [bench::model_run $binary 2 [dict get $run x_v] at_[incr index]]
+        lappend results [measured $spectrum 200]
+    }
+    return $results
+}
+
+# The contiguous levels around the specification's drive (index centre)
+# where every difference of a row is within limit, as the first and last
+# index, or an empty list
+proc window {rows centre limit} {
+    set inside [lmap row $rows {
+        expr {[tcl::mathfunc::max {*}[lmap value $row {expr {abs($value)}}]] <= $limit}
+    }]
+    if {![lindex $inside $centre]} {
+        return {}
+    }
+    set first $centre
+    while {$first > 0 && [lindex $inside [expr {$first - 1}]]} {
+        incr first -1
+    }
+    set last $centre
+    while {$last < [llength $rows] - 1 && [lindex $inside [expr {$last + 1}]]} {
+        incr last
+    }
+    return [list $first $last]
+}
+
+# A sentence on the window of one version
+proc window_text {name transistors rows centre} {
+    set span [window $rows $centre 1.0]
+    set levels [lmap run $transistors {format %.1f [dict get $run pout_tone_dbm]}]
+    if {$span eq ""} {
+        return "The $name's IM3 is more than 1 dB from the transistors' on one side already at the specification's drive."
+    }
+    lassign $span first last
+    set text "The $name's IM3 stays within 1 dB of the transistors' on both sides from\
+        [lindex $levels $first] to [lindex $levels $last] dBm per output tone"
+    if {$first == 0 && $last == [llength $rows] - 1} {
+        return "$text, the whole sweep."
+    }
+    set outside [concat [lrange $levels 0 [expr {$first - 1}]] [lrange $levels [expr {$last + 1}] end]]
+    return "$text. It is more than 1 dB apart on at least one side at [join $outside {, }] dBm."
 }
 
 # The model over input level, 20 dB below the specification's drive to the 1 dB point
@@ -213,11 +281,14 @@ proc main {argv} {
     set transistors [transistor_drive $fit]
     set binary [bench::compile 2.0e9 $coeffs [file join $out model_2.0]]
     set models [model_drive $binary $transistors]
-    set spec_pin [dict get [lindex $transistors 3] pin_dbm]
+    set centre [lsearch -exact -real $::transistor_levels -3]
+    set spec_pin [dict get [lindex $transistors $centre] pin_dbm]
+    say "second version over drive"
+    set seconds [second_drive $transistors]
     say "model over input level"
     set sweep [model_sweep $binary [expr {$spec_pin - 20}] $ip1db]
     say "model over carrier"
-    set model_f [model_carriers $coeffs [dict get [lindex $transistors 3] x_v]]
+    set model_f [model_carriers $coeffs [dict get [lindex $transistors $centre] x_v]]
     set transistor_f [transistor_carriers $fit]
 
     # data for the datasheet's plots
@@ -229,6 +300,12 @@ proc main {argv} {
     }
     write_data $out/drive_compare.dat "pin_dbm pout_transistor_dbm im3_transistor_dbc oip3_transistor_dbm\
         pout_model_dbm im3_model_dbc oip3_model_dbm" $rows
+    write_data $out/drive_compare_v2.dat "pin_dbm pout_transistor_dbm lower_transistor_dbc upper_transistor_dbc\
+        lower_v2_dbc upper_v2_dbc lower_v1_dbc upper_v1_dbc" \
+        [lmap run $transistors second $seconds model $models {list [dict get $run pin_dbm] \
+            [dict get $run pout_tone_dbm] [dict get $run im3_lower_dbc] [dict get $run im3_upper_dbc] \
+            [dict get $second im3_lower_dbc] [dict get $second im3_upper_dbc] \
+            [dict get $model im3_lower_dbc] [dict get $model im3_upper_dbc]}]
     write_data $out/drive_model.dat "pin_dbm pout_dbm im3_dbc oip3_dbm" \
         [lmap run $sweep {list [dict get $run pin_dbm] [dict get $run pout_tone_dbm] \
             [dict get $run im3_dbc] [dict get $run oip3_dbm]}]
@@ -275,6 +352,39 @@ proc main {argv} {
     append text "\n## OIP3 against drive at 2.0 GHz\n\n"
     append text "The model is run at the input level of each transistor run, so both columns see the same drive.\
         Levels are per tone.\n\n$compare"
+
+    # second version, each side
+    set channel [open $::second_coeffs r]
+    gets $channel
+    set provenance [string trim [regsub {^//\s*} [gets $channel] ""]]
+    close $channel
+    append text "\n\n## Second version: IM3 of each side against drive at 2.0 GHz\n\n"
+    append text "The second version's coefficients are those of $::second_coeffs. Its first lines read:\
+        \"$provenance\" The second version is run at the input level of each transistor run above.\
+        Levels marked fit are the levels of its fit, and the others are checks between them that the fit\
+        did not see. Each product is in dBc against the output tone on its own side, and the differences\
+        are model minus transistors.\n\n"
+    append text "| Output, transistors (dBm) | Level | Lower, transistors (dBc) | Lower, second (dB) | Lower, first (dB)\
+        | Upper, transistors (dBc) | Upper, second (dB) | Upper, first (dB) |\n|---|---|---|---|---|---|---|---|\n"
+    set second_rows {}
+    set first_rows {}
+    foreach run $transistors second $seconds model $models level $::transistor_levels {
+        set kind [expr {$level in $::fit_levels ? "fit" : "check"}]
+        set lower2 [expr {[dict get $second im3_lower_dbc] - [dict get $run im3_lower_dbc]}]
+        set upper2 [expr {[dict get $second im3_upper_dbc] - [dict get $run im3_upper_dbc]}]
+        set lower1 [expr {[dict get $model im3_lower_dbc] - [dict get $run im3_lower_dbc]}]
+        set upper1 [expr {[dict get $model im3_upper_dbc] - [dict get $run im3_upper_dbc]}]
+        lappend second_rows [list $lower2 $upper2]
+        lappend first_rows [list $lower1 $upper1]
+        append text [format "| %.2f | %s | %.2f | %+.2f | %+.2f | %.2f | %+.2f | %+.2f |\n" \
+            [dict get $run pout_tone_dbm] $kind [dict get $run im3_lower_dbc] $lower2 $lower1 \
+            [dict get $run im3_upper_dbc] $upper2 $upper1]
+    }
+    set second_window [window_text "second version" $transistors $second_rows $centre]
+    set first_window [window_text "first version" $transistors $first_rows $centre]
+    append text "\n$second_window $first_window\
+        These windows hold at the levels of the table, which is all that the sweep shows.\n"
+
     append text "\n\n## The model over drive at 2.0 GHz\n\n"
     append text "From 20 dB below the specification's drive to the transistors' input 1 dB point\
         ([format %.2f $ip1db] dBm, one tone).\n\n"
@@ -305,7 +415,8 @@ proc main {argv} {
 
     # the datasheet's part
     set block "From $record, on commit $commit. The model was fitted at tt on $netlist.\
-        Levels are per tone at 2.0 GHz.\n\n$compare\n"
+        Levels are per tone at 2.0 GHz.\n\n$compare\n\nFor the second version, from the same\
+        record: $second_window $first_window\n"
     set sheet doc/datasheet.md
     replace_marked $sheet model [string trimright $block \n]
     say "written the model part of $sheet"

@@ -111,7 +111,9 @@ The crossings of process, supply and temperature outside the configured corners 
 
 ## Model
 
-`model/alotone.sv` is a real-number complex-envelope model of the amplifier for the radio's top-level simulations, run in Icarus Verilog (model/README.md). The model bench of `signoff/alotone.toml` (`model/bench.tcl`) runs two-tone transistor runs at 1.8 and 2.2 GHz, the compress, disable and startup benches on the extracted core at each corner, fits the coefficients with `model/fit.tcl`, and then runs the model on the specification's two-tone drive at 2.0 GHz. Nothing is fitted at 2.0 GHz, so the row `model_oip3` compares a prediction of the model with a two-tone run of the transistors there. Two rows of the project hold the model's own gain and OIP3, so a slip in the circuit moves a figure of the model, and the planted fault `tests/cases/fault_bias_b_to_branch_a.patch` (bias B wired to branch A's base, in the cell and the layout script alike) is caught by the model's OIP3 row. `make model-sweeps` compares the model with transistor runs over drive and carrier (doc/model_sweeps.md), and `make model-coeffs` copies each corner's fitted coefficients from the last sign-off run into `model/coeffs/`.
+`model/alotone.sv` is a real-number complex-envelope model of the amplifier for the radio's top-level simulations, run in Icarus Verilog (model/README.md). The model bench of `signoff/alotone.toml` (`model/bench.tcl`) runs two-tone transistor runs at 1.8 and 2.2 GHz, an AC sweep of S21 from 1.8 to 2.2 GHz, the compress, disable and startup benches (and the trim deck, once the core has the trim) on the extracted core at each corner, fits the coefficients with `model/fit.tcl`, and then runs the model on the specification's two-tone drive at 2.0 GHz. The model's gain is the table of the AC sweep, and the row `model_gain_error` holds it within 0.1 dB of the transistors' small-signal gain from the two-tone run at 2.0 GHz. The model's input `trim` takes the gain trim's code, with a gain factor a code fitted from the trim deck. Nothing is fitted at 2.0 GHz, so the row `model_oip3` compares a prediction of the model with a two-tone run of the transistors there. Two rows of the project hold the model's own gain and OIP3, so a slip in the circuit moves a figure of the model, and the planted fault `tests/cases/fault_bias_b_to_branch_a.patch` (bias B wired to branch A's base, in the cell and the layout script alike) is caught by the model's OIP3 row. `make model-sweeps` compares the model with transistor runs over drive and carrier (doc/model_sweeps.md), and `make model-coeffs` copies each corner's fitted coefficients from the last sign-off run into `model/coeffs/`.
+
+The model's second version (VERSION 2 in its coefficient file) replaces the cubic with a ninth-order polynomial in |x|² and a first-order envelope memory term, so that it follows the transistors' IM3 on each side over drive. `make model-v2` fits it outside CI from two-tone runs at six levels at each corner and writes `model/coeffs_v2/CORNER.svh`, and doc/model_sweeps.md gives the window of drive over which it stays within 1 dB of the transistors.
 
 ## Use
 
@@ -128,8 +130,9 @@ You need the `signoff` command (the project's sign-off tool), ngspice 45 with th
 | `make crossings` | Writes doc/crossings.md. It is not part of CI. |
 | `make layout-png` | Redraws doc/layout.png. |
 | `make model-test` | Runs the envelope model's testbench in Icarus Verilog (model/README.md). `make check` runs it too. |
-| `make model-sweeps` | Fits the model at tt through `signoff sim`, runs transistor two-tones at 2.0 GHz over drive and the model over drive and carrier, and writes doc/model_sweeps.md and the plot data in build/model_sweep. |
+| `make model-sweeps` | Fits the model at tt through `signoff sim`, runs transistor two-tones at 2.0 GHz over drive and both versions of the model over drive (the second from `model/coeffs_v2/tt.svh`) and the first over carrier, and writes doc/model_sweeps.md and the plot data in build/model_sweep. |
 | `make model-coeffs` | Copies the coefficient file of every corner from the last `signoff run` into `model/coeffs/CORNER.svh`. |
+| `make model-v2` | Runs the model bench and a two-tone drive sweep at 2.0 GHz at every corner (`MODEL_V2_CORNERS`), fits the model's second version and writes `model/coeffs_v2/CORNER.svh`. It is not part of CI. |
 | `make plots` | Draws the datasheet's plots into doc/plots/ from the sign-off run in build/signoff/alotone and the model sweeps of scripts/model_sweeps.tcl in build/model_sweep (`PLOT_RUN` and `PLOT_SWEEP` name other folders). |
 
 ## Files
@@ -141,7 +144,7 @@ You need the `signoff` command (the project's sign-off tool), ngspice 45 with th
 | `layout/` | The Magic script of the core, the helper npn cells from the kit's KLayout PCell, and the EXTBlock step. |
 | `meas/` | Tcl scripts that turn the spectra and sweep tables written by the benches into figures (see `meas/README.md`). |
 | `scripts/` | The results table, the sweeps, the crossings, the layout picture and the datasheet's plots. |
-| `model/` | The real-number envelope model of the amplifier for system simulation, its testbenches, the fit, the model bench, and in `model/coeffs/` the fitted coefficients of each corner (see `model/README.md`). |
+| `model/` | The real-number envelope model of the amplifier for system simulation, its testbenches, both fits, the model bench, and in `model/coeffs/` and `model/coeffs_v2/` the fitted coefficients of each corner for each version (see `model/README.md`). |
 | `tests/` | tcltest cases for the measurement scripts, the plot readers and the model, and in `tests/cases/` the planted faults and the model's test coefficients. |
 | `signoff/` | Both sign-off configurations, the locked limits of the specification and of the core, and the pending list. |
 | `doc/` | The datasheet (`doc/datasheet.md`, with its plots in `doc/plots/`), the derivation of the branch split, the layout guide, the design review table, the sweeps, the crossings and notes on design failures. |

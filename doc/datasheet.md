@@ -231,15 +231,15 @@ The extraction carries capacitance only. The metal in the low-ohm emitter and co
 
 ## Model
 
-`model/alotone.sv` is a real-number SystemVerilog model of the amplifier for the top-level simulation of your radio. It works on the complex envelope at one carrier and gives the small-signal gain S21 with its phase, third-order intermodulation with its phase (so also AM/PM), soft compression towards saturation, the supply current as it rises with drive, the off state and the start-up after EN rises. It runs in Icarus Verilog (`iverilog -g2012`).
+`model/alotone.sv` is a real-number SystemVerilog model of the amplifier for the top-level simulation of your radio. It works on the complex envelope at one carrier and gives the small-signal gain S21 with its phase and the gain trim, third-order intermodulation with its phase (so also AM/PM), soft compression towards saturation, the supply current as it rises with drive, the off state and the start-up after EN rises. It runs in Icarus Verilog (`iverilog -g2012`).
 
-The coefficients of each corner are in `model/coeffs/CORNER.svh` (tt, ss_cold, ss_hot and ff_cold), copied from the sign-off run that the results table names. The model bench fitted them to runs of the extracted core at that corner: two-tone runs at 1.8 and 2.2 GHz for the gain and the cubic, the compress run at 2.0 GHz for the compression and the supply current, and the disable and startup runs for the off current and the start-up time. To fit them again, `signoff sim signoff/alotone.toml model --corner CORNER --samples 0 --out DIR` writes `DIR/spec/model/CORNER/coeffs.svh`. Each file is an include file that defines the macro `ALOTONE_COEFFS`. You include it, pass the macro and your carrier to the model, and connect the envelope signals:
+The coefficients of each corner are in `model/coeffs/CORNER.svh` (tt, ss_cold, ss_hot and ff_cold), copied from the sign-off run that the results table names. The model bench fits them to runs of the extracted core at that corner: an AC sweep from 1.8 to 2.2 GHz for the gain, two-tone runs at 1.8 and 2.2 GHz for the cubic, the trim deck for the gain factor of each trim code, the compress run at 2.0 GHz for the compression and the supply current, and the disable and startup runs for the off current and the start-up time. To fit them again, `signoff sim signoff/alotone.toml model --corner CORNER --samples 0 --out DIR` writes `DIR/spec/model/CORNER/coeffs.svh`. Each file is an include file that defines the macro `ALOTONE_COEFFS`. You include it, pass the macro and your carrier to the model, and connect the envelope signals:
 
 ```systemverilog
 `include "coeffs.svh"
 
 alotone #(`ALOTONE_COEFFS, .FC_HZ(2.0e9)) u_driver (
-    .x_re(drv_in_re), .x_im(drv_in_im), .en(drv_en),
+    .x_re(drv_in_re), .x_im(drv_in_im), .en(drv_en), .trim(drv_trim),
     .y_re(drv_out_re), .y_im(drv_out_im), .icc_a(drv_icc));
 ```
 
@@ -249,11 +249,13 @@ and compile with the folder of `coeffs.svh` on the include path:
 
 To use a corner's file from `model/coeffs/`, copy it to `coeffs.svh` in your include folder, or include it by its own name.
 
-Drive x with the envelope of the wave incident at RFIN in volts peak, which is half the EMF of a 50 Ω source, so the available input power is |x|²/(2·50 Ω). The output y is the envelope of the voltage across the 50 Ω load, so y/x is S21 in small signal, and `icc_a` is the current into VCC in amperes. An unknown EN drives all outputs to NaN, and the model stops at time zero on a carrier outside the fit or on bad coefficients. model/README.md gives the equations and every parameter.
+Drive x with the envelope of the wave incident at RFIN in volts peak, which is half the EMF of a 50 Ω source, so the available input power is |x|²/(2·50 Ω). The output y is the envelope of the voltage across the 50 Ω load, so y/x is S21 in small signal, and `icc_a` is the current into VCC in amperes. Connect `trim` to the code that you apply to TRIM3 to TRIM0. An unknown EN, or an unknown trim bit while EN is high, drives all outputs to NaN, and the model stops at time zero on a carrier outside the fit or on bad coefficients. model/README.md gives the equations and every parameter.
 
-The model is valid for one carrier between 1.8 and 2.2 GHz. It is memoryless and has no gain slope within the envelope's bandwidth, so both tones and both IM3 products see the gain at the carrier and the two products are equal. The single cubic is that of the worse IM3 product of the transistors, so the model never reports the better side. It does not model harmonics, noise, the input match, or drift with bias and temperature, and its coefficients hold only for the corner they were fitted at. Its gain is interpolated in dB between 1.8 and 2.2 GHz, where the amplifier's gain is lower than at 2.0 GHz, so the model's gain at 2.0 GHz reads about 0.5 dB under that of the transistors (rows `model_gain` and `s21` in the table above).
+The model is valid for one carrier between 1.8 and 2.2 GHz. It is memoryless and has no gain slope within the envelope's bandwidth, so both tones and both IM3 products see the gain at the carrier and the two products are equal. The single cubic is that of the worse IM3 product of the transistors, so the model never reports the better side. It does not model harmonics, noise, the input match, or drift with bias and temperature, and its coefficients hold only for the corner they were fitted at. Its gain is the table of the AC sweep, interpolated between points 20 MHz apart, and the row `model_gain_error` holds it within 0.1 dB of the transistors' at 2.0 GHz (0.017 dB at tt in `signoff sim signoff/alotone.toml model --corner tt` on commit 80ce2d9). Up to that commit the gain was interpolated between 1.8 and 2.2 GHz alone and read 0.47 dB low at 2.0 GHz (doc/notes/model-gain-interpolation.md).
 
-The row `model_oip3` holds the model's OIP3 at 2.0 GHz within 1.5 dB of a two-tone run of the transistors at the specification's drive, at tt. Nothing is fitted at 2.0 GHz, so this is a prediction. In the run that the results table names it was 0.32 dB at tt, and the model bench printed 0.43, 0.75 and 0.70 dB at ss_cold, ss_hot and ff_cold, which no row judges.
+The model's second version (`model/coeffs_v2/CORNER.svh`, fitted by `make model-v2` outside CI) follows the transistors' IM3 on each side, lower and upper, over drive, with a ninth-order polynomial in |x|² and a first-order envelope memory term fitted to two-tone runs at six levels. It is the same module with the parameter VERSION set to 2 by its coefficient file, and you use it in the same way. doc/model_sweeps.md and the table below give the drive window over which it stays within 1 dB of the transistors.
+
+The row `model_oip3` holds the model's OIP3 at 2.0 GHz within 1.5 dB of a two-tone run of the transistors at the specification's drive, at tt. Nothing is fitted at 2.0 GHz, so this is a prediction. In the run that the results table names it was 0.32 dB at tt, and the model bench printed 0.43, 0.75 and 0.70 dB at ss_cold, ss_hot and ff_cold, which no row judges. With the gain from the AC sweep it read 0.74 dB at tt on commit 80ce2d9 (doc/notes/model-gain-interpolation.md).
 
 Over drive and carrier the model was compared with further transistor runs by `make model-sweeps` (table below). From the specification's drive of −3 dBm per output tone up to +4 dBm per tone, the model's OIP3 stays within 1.5 dB of the transistors'. Below −3 dBm per tone it reads high, by 3.0 dB at −8 dBm and by 4.5 dB at −23 dBm, because the transistors' IM3 rises by only about 32 dB over those 20 dB where the model's cubic rises by 40 dB (doc/notes/model-low-drive.md). There the transistors' IM3 is −60 dBc or lower, so use the model for drive at or above −3 dBm per tone, and do not take its IM3 at low drive as a bound. From 1.8 to 2.2 GHz the model's OIP3 at −3 dBm per tone is within 0.32 dB of the transistors' at 1.8, 2.0 and 2.2 GHz (doc/model_sweeps.md). The plots of IM3 against output power and of gain and OIP3 against carrier in Results show the same runs.
 
