@@ -452,3 +452,28 @@ foreach amplitude {0.0026 0.0083 0.0148 0.0263 0.0418 0.0597} {
     file delete $samples
     incr index
 }
+
+# ---- a trim deck of the same output format --------------------------------
+# A series resistor of R(n) = 100/(1 - n/28) - 100 ohm between the ports, with
+# 0.5 pF across port 2, stands for the 16 codes in one ngspice run.
+proc trim_resistance {code} {
+    expr {100.0 / (1.0 - $code / 28.0) - 100.0 + 1e-3}
+}
+set lines {
+    "Trim codes of a resistive attenuator"
+    ".param rs=1e-3"
+    "vp1 p1 0 dc 0 ac 1 portnum 1 z0 50"
+    "rser p1 p2 {rs}"
+    "c2 p2 0 0.5p"
+    "vp2 p2 0 dc 0 ac 0 portnum 2 z0 50"
+    ".control"
+    "set num_threads=1"
+}
+for {set code 0} {$code < 16} {incr code} {
+    lappend lines "alterparam rs = [format %.9g [trim_resistance $code]]" "reset" "op" \
+        "sp lin 3 1.99g 2.01g" "let tr_db = db(s_2_1\[1\])" "let tr_deg = 180/pi*cph(s_2_1\[1\])" \
+        "let tr_s11 = db(s_1_1\[1\])" "echo \"s21_code${code}_db = \$&tr_db\"" \
+        "echo \"s21_code${code}_deg = \$&tr_deg\"" "echo \"s11_code${code}_db = \$&tr_s11\""
+}
+lappend lines ".endc" ".end"
+write_lines $dir/trim_codes.cir $lines
