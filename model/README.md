@@ -118,7 +118,7 @@ The second version takes the slope of |x|² between input changes, so drive its 
 | start-up | icc_a within 1 % of final at TSTART_S and not at TSTART_S/2, \|y\| at TSTART_S 0.99 of settled |
 | unknown EN | NaN outputs |
 
-Any NaN or infinite value read from the model fails the testbench. `tests/model.test` runs it on the model and on a copy with the planted fault `tests/cases/model_sign_bug.patch` (c3 conjugated), which must fail, and checks that the model refuses bad coefficients at time zero.
+Any NaN or infinite value read from the model fails the testbench. `tests/model.test` runs it on the model and on a copy with the planted fault `tests/cases/model_sign_bug.patch` (c3 conjugated), which must fail, and checks that the model refuses bad coefficients at time zero. `tests/fit_v2.test` runs the second version in Icarus on coefficients fitted to a synthetic drive sweep and compares both IM3 products at six levels with the fit's prediction (0.05 dB).
 
 `tb/twotone_tb.sv` drives the model as the transistor two-tone bench drives the amplifier and writes samples that the project's measurement scripts read. It includes `coeffs.svh` from the include path, and you set the carrier with `-P twotone_tb.FC_HZ=...`.
 
