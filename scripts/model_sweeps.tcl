@@ -18,8 +18,8 @@ set record doc/model_sweeps.md
 
 # output levels per tone of the transistor runs at 2.0 GHz (dBm): those of
 # the second version's fit, and checks between them
-set fit_levels {-23 -13 -8 -3 1 4}
-set check_levels {-18 -10.5 -5.5 -1 2.5}
+set fit_levels {-23 -13 -3 -1 2.5 4}
+set check_levels {-18 -10.5 -8 -5.5 1}
 set transistor_levels [lsort -real [concat $fit_levels $check_levels]]
 
 # second version's coefficients at tt
@@ -358,6 +358,10 @@ proc main {argv} {
     gets $channel
     set provenance [string trim [regsub {^//\s*} [gets $channel] ""]]
     close $channel
+    if {![regexp {two-tones at 2.0 GHz at (.*?) dBm a tone out} $provenance -> named]
+            || [lsort -real [split [string map {" " ""} $named] ,]] ne [lsort -real $::fit_levels]} {
+        error "$::second_coeffs was not fitted at the levels $::fit_levels dBm"
+    }
     append text "\n\n## Second version: IM3 of each side against drive at 2.0 GHz\n\n"
     append text "The second version's coefficients are those of $::second_coeffs. Its first lines read:\
         \"$provenance\" The second version is run at the input level of each transistor run above.\

@@ -16,7 +16,7 @@ set out build/model_v2
 set coefficients model/coeffs_v2
 
 # output levels per tone of the fit's two-tone runs at 2.0 GHz (dBm)
-set levels {-23 -13 -8 -3 1 4}
+set levels {-23 -13 -3 -1 2.5 4}
 
 # two-tone runs at once, one ngspice thread each
 set batch 3

@@ -260,16 +260,23 @@ The row `model_oip3` holds the model's OIP3 at 2.0 GHz within 1.5 dB of a two-to
 Over drive and carrier the model was compared with further transistor runs by `make model-sweeps` (table below). From the specification's drive of −3 dBm per output tone up to +4 dBm per tone, the model's OIP3 stays within 1.5 dB of the transistors'. Below −3 dBm per tone it reads high, by 3.0 dB at −8 dBm and by 4.5 dB at −23 dBm, because the transistors' IM3 rises by only about 32 dB over those 20 dB where the model's cubic rises by 40 dB (doc/notes/model-low-drive.md). There the transistors' IM3 is −60 dBc or lower, so use the model for drive at or above −3 dBm per tone, and do not take its IM3 at low drive as a bound. From 1.8 to 2.2 GHz the model's OIP3 at −3 dBm per tone is within 0.32 dB of the transistors' at 1.8, 2.0 and 2.2 GHz (doc/model_sweeps.md). The plots of IM3 against output power and of gain and OIP3 against carrier in Results show the same runs.
 
 <!-- model begin -->
-From doc/model_sweeps.md, on commit ac36def. The model was fitted at tt on alotone_core extracted from build/layout/alotone_core.gds (the netlist of build/signoff/alotone/spec/model/tt). Levels are per tone at 2.0 GHz.
+From doc/model_sweeps.md, on commit bc9df95. The model was fitted at tt on alotone_core extracted from build/layout/alotone_core.gds (the netlist of build/runs/new_tt/spec/model/tt). Levels are per tone at 2.0 GHz.
 
 | Input (dBm) | Output, transistors (dBm) | IM3, transistors (dBc) | OIP3, transistors (dBm) | IM3, model (dBc) | OIP3, model (dBm) | Model - transistors (dB) |
 |---|---|---|---|---|---|---|
-| -41.58 | -23.01 | -87.24 | 20.63 | -97.16 | 25.16 | +4.53 |
-| -31.59 | -13.01 | -68.57 | 21.29 | -77.18 | 25.16 | +3.87 |
-| -26.60 | -8.01 | -60.30 | 22.16 | -67.21 | 25.17 | +3.01 |
-| -21.62 | -3.01 | -55.72 | 24.87 | -57.26 | 25.18 | +0.31 |
-| -17.59 | 1.00 | -52.08 | 27.06 | -50.03 | 25.61 | -1.45 |
-| -14.49 | 4.01 | -42.54 | 25.28 | -40.93 | 24.08 | -1.19 |
+| -41.58 | -23.01 | -87.24 | 20.63 | -97.16 | 25.58 | +4.96 |
+| -36.58 | -18.01 | -77.70 | 20.86 | -87.16 | 25.59 | +4.73 |
+| -31.59 | -13.01 | -68.57 | 21.29 | -77.18 | 25.59 | +4.30 |
+| -29.10 | -10.51 | -64.19 | 21.60 | -72.19 | 25.59 | +3.99 |
+| -26.60 | -8.01 | -60.30 | 22.16 | -67.21 | 25.59 | +3.44 |
+| -24.12 | -5.51 | -57.26 | 23.14 | -62.24 | 25.60 | +2.46 |
+| -21.62 | -3.01 | -55.72 | 24.87 | -57.26 | 25.61 | +0.74 |
+| -19.62 | -1.01 | -55.40 | 26.71 | -53.43 | 25.71 | -1.00 |
+| -17.59 | 1.00 | -52.08 | 27.06 | -50.13 | 26.08 | -0.98 |
+| -16.05 | 2.50 | -46.97 | 25.98 | -45.68 | 25.36 | -0.62 |
+| -14.49 | 4.01 | -42.54 | 25.28 | -39.43 | 23.72 | -1.56 |
 
-The model's OIP3 is within 1.5 dB of the transistors' at the input levels -21.6, -17.6, -14.5 dBm per tone. It is more than 1.5 dB apart at -41.6, -31.6, -26.6 dBm per tone.
+The model's OIP3 is within 1.5 dB of the transistors' at the input levels -21.6, -19.6, -17.6, -16.1 dBm per tone. It is more than 1.5 dB apart at -41.6, -36.6, -31.6, -29.1, -26.6, -24.1, -14.5 dBm per tone.
+
+For the second version, from the same record: The second version's IM3 stays within 1 dB of the transistors' on both sides from -23.0 to -3.0 dBm per output tone. It is more than 1 dB apart on at least one side at -1.0, 1.0, 2.5, 4.0 dBm. The first version's IM3 is more than 1 dB from the transistors' on one side already at the specification's drive.
 <!-- model end -->

@@ -222,7 +222,7 @@ The fit stops with a message when:
 
 ## Second version
 
-The second version's coefficients are fitted outside CI by `make model-v2`, which runs `scripts/model_v2.tcl` at tt, ss_cold, ss_hot and ff_cold (set `MODEL_V2_CORNERS` for fewer). At each corner it runs the model bench through `signoff sim` (or, with `MODEL_RUNS=build/signoff/alotone/spec/model`, takes its run from the last `make check`), then runs the transistor two-tone deck at 2.0 GHz on the same netlist at −23, −13, −8, +1 and +4 dBm a tone out, three ngspice runs at a time with one thread each. The model bench's own two-tone stands for −3 dBm. `model/fit_v2.tcl` fits the six levels and writes `model/coeffs_v2/CORNER.svh`, whose second line names the command, the commit and the netlist of the run. The script then runs both versions at the input of every level and writes `build/model_v2/CORNER/compare.dat` (IM3 of each side for the transistors and both versions). One corner costs about 6 CPU-minutes of two-tones on top of the model bench.
+The second version's coefficients are fitted outside CI by `make model-v2`, which runs `scripts/model_v2.tcl` at tt, ss_cold, ss_hot and ff_cold (set `MODEL_V2_CORNERS` for fewer). At each corner it runs the model bench through `signoff sim` (or, with `MODEL_RUNS=build/signoff/alotone/spec/model`, takes its run from the last `make check`), then runs the transistor two-tone deck at 2.0 GHz on the same netlist at −23, −13, −1, +2.5 and +4 dBm a tone out, three ngspice runs at a time with one thread each. The model bench's own two-tone stands for −3 dBm. `model/fit_v2.tcl` fits the six levels and writes `model/coeffs_v2/CORNER.svh`, whose second line names the command, the commit and the netlist of the run. The script then runs both versions at the input of every level and writes `build/model_v2/CORNER/compare.dat` (IM3 of each side for the transistors and both versions). One corner costs about 6 CPU-minutes of two-tones on top of the model bench.
 
 ```
 tclsh model/fit_v2.tcl -corner tt -coeffs coeffs.svh -twotone level_-23.spectrum ... \
