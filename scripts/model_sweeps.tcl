@@ -188,21 +188,40 @@ proc window {rows centre limit} {
     return [list $first $last]
 }
 
-# A sentence on the window of one version
+# Sentences on the window of one version: both sides, each side, and the
+# levels where a side is more than 1 dB off
 proc window_text {name transistors rows centre} {
-    set span [window $rows $centre 1.0]
     set levels [lmap run $transistors {format %.1f [dict get $run pout_tone_dbm]}]
-    if {$span eq ""} {
-        return "The $name's IM3 is more than 1 dB from the transistors' on one side already at the specification's drive."
+    set last_index [expr {[llength $rows] - 1}]
+    set spans {}
+    foreach columns {{0 1} 0 1} {
+        set span [window [lmap row $rows {lmap column $columns {lindex $row $column}}] $centre 1.0]
+        if {$span eq ""} {
+            lappend spans "at no level around the specification's drive"
+        } elseif {$span eq [list 0 $last_index]} {
+            lappend spans "over the whole sweep ([lindex $levels 0] to [lindex $levels end] dBm)"
+        } else {
+            lappend spans "from [lindex $levels [lindex $span 0]] to [lindex $levels [lindex $span 1]] dBm"
+        }
     }
-    lassign $span first last
-    set text "The $name's IM3 stays within 1 dB of the transistors' on both sides from\
-        [lindex $levels $first] to [lindex $levels $last] dBm per output tone"
-    if {$first == 0 && $last == [llength $rows] - 1} {
-        return "$text, the whole sweep."
+    set text "Over output power per tone, the $name's IM3 is within 1 dB of the transistors' on both\
+        sides [lindex $spans 0], on the lower side [lindex $spans 1] and on the upper side [lindex $spans 2]."
+    set misses {}
+    foreach row $rows level $levels {
+        set sides {}
+        foreach side {lower upper} value $row {
+            if {abs($value) > 1.0} {
+                lappend sides [format "%s %+.2f dB" $side $value]
+            }
+        }
+        if {[llength $sides] > 0} {
+            lappend misses "$level dBm ([join $sides {, }])"
+        }
     }
-    set outside [concat [lrange $levels 0 [expr {$first - 1}]] [lrange $levels [expr {$last + 1}] end]]
-    return "$text. It is more than 1 dB apart on at least one side at [join $outside {, }] dBm."
+    if {[llength $misses] > 0} {
+        append text " It is more than 1 dB off at [join $misses {; }]."
+    }
+    return $text
 }
 
 # The model over input level, 20 dB below the specification's drive to the 1 dB point
