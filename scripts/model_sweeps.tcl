@@ -204,8 +204,13 @@ proc window_text {name transistors rows centre} {
             lappend spans "from [lindex $levels [lindex $span 0]] to [lindex $levels [lindex $span 1]] dBm"
         }
     }
-    set text "Over output power per tone, the $name's IM3 is within 1 dB of the transistors' on both\
-        sides [lindex $spans 0], on the lower side [lindex $spans 1] and on the upper side [lindex $spans 2]."
+    if {[lsort -unique $spans] eq [list [lindex $spans 0]]} {
+        set text "Over output power per tone, the $name's IM3 is within 1 dB of the transistors'\
+            on both sides [lindex $spans 0]."
+    } else {
+        set text "Over output power per tone, the $name's IM3 is within 1 dB of the transistors' on both\
+            sides [lindex $spans 0], on the lower side [lindex $spans 1] and on the upper side [lindex $spans 2]."
+    }
     set misses {}
     foreach row $rows level $levels {
         set sides {}

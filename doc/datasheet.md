@@ -257,10 +257,12 @@ The model's second version (`model/coeffs_v2/CORNER.svh`, fitted by `make model-
 
 The row `model_oip3` holds the model's OIP3 at 2.0 GHz within 1.5 dB of a two-tone run of the transistors at the specification's drive, at tt. Nothing is fitted at 2.0 GHz, so this is a prediction. In the run that the results table names it was 0.32 dB at tt, and the model bench printed 0.43, 0.75 and 0.70 dB at ss_cold, ss_hot and ff_cold, which no row judges. With the gain from the AC sweep it read 0.74 dB at tt on commit 80ce2d9 (doc/notes/model-gain-interpolation.md).
 
-Over drive and carrier the model was compared with further transistor runs by `make model-sweeps` (table below). From the specification's drive of −3 dBm per output tone up to +4 dBm per tone, the model's OIP3 stays within 1.5 dB of the transistors'. Below −3 dBm per tone it reads high, by 3.0 dB at −8 dBm and by 4.5 dB at −23 dBm, because the transistors' IM3 rises by only about 32 dB over those 20 dB where the model's cubic rises by 40 dB (doc/notes/model-low-drive.md). There the transistors' IM3 is −60 dBc or lower, so use the model for drive at or above −3 dBm per tone, and do not take its IM3 at low drive as a bound. From 1.8 to 2.2 GHz the model's OIP3 at −3 dBm per tone is within 0.32 dB of the transistors' at 1.8, 2.0 and 2.2 GHz (doc/model_sweeps.md). The plots of IM3 against output power and of gain and OIP3 against carrier in Results show the same runs.
+Over drive and carrier the model was compared with further transistor runs by `make model-sweeps` at tt (doc/model_sweeps.md, table below). With the gain from the AC sweep, the first version's OIP3 stays within 1.5 dB of the transistors' from −3 to +2.5 dBm per output tone and is 1.56 dB low at +4 dBm. Below −3 dBm per tone it reads high, by 2.5 dB at −5.5 dBm, 3.4 dB at −8 dBm and 5.0 dB at −23 dBm, because the transistors' IM3 rises by only about 32 dB over those 20 dB where the model's cubic rises by 40 dB (doc/notes/model-low-drive.md). The first version gives both products one value, so on the better side it is further off still. Use it for drive at or above −3 dBm per tone, and do not take its IM3 at low drive as a bound. The second version stays within 1 dB of the transistors on both sides at all eleven levels from −23 to +4 dBm per output tone at tt, five of them levels that its fit did not see. From 1.8 to 2.2 GHz the first version's OIP3 at −3 dBm per tone is within 0.74 dB of the transistors' at 1.8, 2.0 and 2.2 GHz. The plots of IM3 against output power and of gain and OIP3 against carrier in Results show the same runs.
+
+At the other corners the second version was fitted by `make model-v2` on commit c2848c6 (the commands are in the second line of each coefficient file), and checked against its own six levels only. There it is within 1 dB of the transistors on both sides at every level at ss_hot, and at all but these: at ss_cold 1.10 dB low on the lower side at −23 dBm and 1.13 dB high on the upper side at +3.9 dBm, at ff_cold 1.13 and 1.15 dB low at −23 dBm and 1.45 dB high on the upper side at −3 dBm.
 
 <!-- model begin -->
-From doc/model_sweeps.md, on commit bc9df95. The model was fitted at tt on alotone_core extracted from build/layout/alotone_core.gds (the netlist of build/runs/new_tt/spec/model/tt). Levels are per tone at 2.0 GHz.
+From doc/model_sweeps.md, on commit d5fb87d. The model was fitted at tt on alotone_core extracted from build/layout/alotone_core.gds (the netlist of build/runs/new_tt/spec/model/tt). Levels are per tone at 2.0 GHz.
 
 | Input (dBm) | Output, transistors (dBm) | IM3, transistors (dBc) | OIP3, transistors (dBm) | IM3, model (dBc) | OIP3, model (dBm) | Model - transistors (dB) |
 |---|---|---|---|---|---|---|
@@ -278,5 +280,5 @@ From doc/model_sweeps.md, on commit bc9df95. The model was fitted at tt on aloto
 
 The model's OIP3 is within 1.5 dB of the transistors' at the input levels -21.6, -19.6, -17.6, -16.1 dBm per tone. It is more than 1.5 dB apart at -41.6, -36.6, -31.6, -29.1, -26.6, -24.1, -14.5 dBm per tone.
 
-For the second version, from the same record: The second version's IM3 stays within 1 dB of the transistors' on both sides from -23.0 to -3.0 dBm per output tone. It is more than 1 dB apart on at least one side at -1.0, 1.0, 2.5, 4.0 dBm. The first version's IM3 is more than 1 dB from the transistors' on one side already at the specification's drive.
+For the second version, from the same record: Over output power per tone, the second version's IM3 is within 1 dB of the transistors' on both sides over the whole sweep (-23.0 to 4.0 dBm), on the lower side over the whole sweep (-23.0 to 4.0 dBm) and on the upper side over the whole sweep (-23.0 to 4.0 dBm). Over output power per tone, the first version's IM3 is within 1 dB of the transistors' on both sides at no level around the specification's drive, on the lower side at no level around the specification's drive and on the upper side at no level around the specification's drive. It is more than 1 dB off at -23.0 dBm (lower -9.92 dB, upper -8.10 dB); -18.0 dBm (lower -9.47 dB, upper -7.41 dB); -13.0 dBm (lower -8.61 dB, upper -6.36 dB); -10.5 dBm (lower -8.00 dB, upper -5.56 dB); -8.0 dBm (lower -6.91 dB, upper -4.08 dB); -5.5 dBm (lower -4.98 dB, upper -1.20 dB); -3.0 dBm (lower -1.54 dB, upper +5.42 dB); -1.0 dBm (lower +1.97 dB, upper +12.58 dB); 1.0 dBm (lower +1.95 dB, upper +2.71 dB); 2.5 dBm (lower +2.04 dB, upper +1.29 dB); 4.0 dBm (lower +3.75 dB, upper +3.11 dB).
 <!-- model end -->
