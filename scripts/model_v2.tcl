@@ -126,9 +126,12 @@ proc relative {path} {
     return $path
 }
 
+# The commit, and whether the files that a run depends on differ from it.
+# The coefficient files that this script writes are left out.
 proc commit {} {
     set commit [string trim [exec git rev-parse --short HEAD]]
-    if {[string trim [exec git status --porcelain --untracked-files=no -- cells benches layout meas model signoff]] ne ""} {
+    if {[string trim [exec git status --porcelain --untracked-files=no -- cells benches layout meas model signoff \
+            :!model/coeffs_v2]] ne ""} {
         append commit " with uncommitted changes"
     }
     return $commit

@@ -262,7 +262,7 @@ Over drive and carrier the model was compared with further transistor runs by `m
 At the other corners the second version was fitted by `make model-v2` on commit c2848c6 (the commands are in the second line of each coefficient file), and checked against its own six levels only. There it is within 1 dB of the transistors on both sides at every level at ss_hot, and at all but these: at ss_cold 1.10 dB low on the lower side at −23 dBm and 1.13 dB high on the upper side at +3.9 dBm, at ff_cold 1.13 and 1.15 dB low at −23 dBm and 1.45 dB high on the upper side at −3 dBm.
 
 <!-- model begin -->
-From doc/model_sweeps.md, on commit d5fb87d. The model was fitted at tt on alotone_core extracted from build/layout/alotone_core.gds (the netlist of build/runs/new_tt/spec/model/tt). Levels are per tone at 2.0 GHz.
+From doc/model_sweeps.md, on commit 443d33c. The model was fitted at tt on alotone_core extracted from build/layout/alotone_core.gds (the netlist of build/runs/new_tt/spec/model/tt). Levels are per tone at 2.0 GHz.
 
 | Input (dBm) | Output, transistors (dBm) | IM3, transistors (dBc) | OIP3, transistors (dBm) | IM3, model (dBc) | OIP3, model (dBm) | Model - transistors (dB) |
 |---|---|---|---|---|---|---|
@@ -280,5 +280,5 @@ From doc/model_sweeps.md, on commit d5fb87d. The model was fitted at tt on aloto
 
 The model's OIP3 is within 1.5 dB of the transistors' at the input levels -21.6, -19.6, -17.6, -16.1 dBm per tone. It is more than 1.5 dB apart at -41.6, -36.6, -31.6, -29.1, -26.6, -24.1, -14.5 dBm per tone.
 
-For the second version, from the same record: Over output power per tone, the second version's IM3 is within 1 dB of the transistors' on both sides over the whole sweep (-23.0 to 4.0 dBm), on the lower side over the whole sweep (-23.0 to 4.0 dBm) and on the upper side over the whole sweep (-23.0 to 4.0 dBm). Over output power per tone, the first version's IM3 is within 1 dB of the transistors' on both sides at no level around the specification's drive, on the lower side at no level around the specification's drive and on the upper side at no level around the specification's drive. It is more than 1 dB off at -23.0 dBm (lower -9.92 dB, upper -8.10 dB); -18.0 dBm (lower -9.47 dB, upper -7.41 dB); -13.0 dBm (lower -8.61 dB, upper -6.36 dB); -10.5 dBm (lower -8.00 dB, upper -5.56 dB); -8.0 dBm (lower -6.91 dB, upper -4.08 dB); -5.5 dBm (lower -4.98 dB, upper -1.20 dB); -3.0 dBm (lower -1.54 dB, upper +5.42 dB); -1.0 dBm (lower +1.97 dB, upper +12.58 dB); 1.0 dBm (lower +1.95 dB, upper +2.71 dB); 2.5 dBm (lower +2.04 dB, upper +1.29 dB); 4.0 dBm (lower +3.75 dB, upper +3.11 dB).
+For the second version, from the same record: Over output power per tone, the second version's IM3 is within 1 dB of the transistors' on both sides over the whole sweep (-23.0 to 4.0 dBm). Over output power per tone, the first version's IM3 is within 1 dB of the transistors' on both sides at no level around the specification's drive. It is more than 1 dB off at -23.0 dBm (lower -9.92 dB, upper -8.10 dB); -18.0 dBm (lower -9.47 dB, upper -7.41 dB); -13.0 dBm (lower -8.61 dB, upper -6.36 dB); -10.5 dBm (lower -8.00 dB, upper -5.56 dB); -8.0 dBm (lower -6.91 dB, upper -4.08 dB); -5.5 dBm (lower -4.98 dB, upper -1.20 dB); -3.0 dBm (lower -1.54 dB, upper +5.42 dB); -1.0 dBm (lower +1.97 dB, upper +12.58 dB); 1.0 dBm (lower +1.95 dB, upper +2.71 dB); 2.5 dBm (lower +2.04 dB, upper +1.29 dB); 4.0 dBm (lower +3.75 dB, upper +3.11 dB).
 <!-- model end -->
