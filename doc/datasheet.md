@@ -259,7 +259,7 @@ The row `model_oip3` holds the model's OIP3 at 2.0 GHz within 1.5 dB of a two-to
 
 Over drive and carrier the model was compared with further transistor runs by `make model-sweeps` at tt (doc/model_sweeps.md, table below). With the gain from the AC sweep, the first version's OIP3 stays within 1.5 dB of the transistors' from −3 to +2.5 dBm per output tone and is 1.56 dB low at +4 dBm. Below −3 dBm per tone it reads high, by 2.5 dB at −5.5 dBm, 3.4 dB at −8 dBm and 5.0 dB at −23 dBm, because the transistors' IM3 rises by only about 32 dB over those 20 dB where the model's cubic rises by 40 dB (doc/notes/model-low-drive.md). The first version gives both products one value, so on the better side it is further off still. Use it for drive at or above −3 dBm per tone, and do not take its IM3 at low drive as a bound. The second version stays within 1 dB of the transistors on both sides at all eleven levels from −23 to +4 dBm per output tone at tt, five of them levels that its fit did not see. From 1.8 to 2.2 GHz the first version's OIP3 at −3 dBm per tone is within 0.74 dB of the transistors' at 1.8, 2.0 and 2.2 GHz. The plots of IM3 against output power and of gain and OIP3 against carrier in Results show the same runs.
 
-At the other corners the second version was fitted by `make model-v2` on commit c2848c6 (the commands are in the second line of each coefficient file), and checked against its own six levels only. There it is within 1 dB of the transistors on both sides at every level at ss_hot, and at all but these: at ss_cold 1.10 dB low on the lower side at −23 dBm and 1.13 dB high on the upper side at +3.9 dBm, at ff_cold 1.13 and 1.15 dB low at −23 dBm and 1.45 dB high on the upper side at −3 dBm.
+At the other corners the second version was fitted by `make model-v2` on commit 134e957 (the commands are in the second line of each coefficient file), and checked against its own six levels only. There it is within 1 dB of the transistors on both sides at every level at ss_hot, and at all but these: at ss_cold 1.10 dB low on the lower side at −23 dBm and 1.13 dB high on the upper side at +3.9 dBm, at ff_cold 1.13 and 1.15 dB low at −23 dBm and 1.45 dB high on the upper side at −3 dBm.
 
 <!-- model begin -->
 From doc/model_sweeps.md, on commit 443d33c. The model was fitted at tt on alotone_core extracted from build/layout/alotone_core.gds (the netlist of build/runs/new_tt/spec/model/tt). Levels are per tone at 2.0 GHz.

@@ -237,5 +237,16 @@ tclsh model/fit_v2.tcl -corner tt -coeffs coeffs.svh -twotone level_-23.spectrum
 | `-run` | Text naming the run, written into the file |
 | `-out` | Path of the coefficient file |
 
+The coefficient files in `model/coeffs_v2/` were fitted on the repaired core (its cells and layout unchanged since commit 81363c9), tt on commit c2848c6 from the model bench run `signoff sim signoff/alotone.toml model --corner tt --samples 0 -j 1 --out build/runs/new_tt` and the other corners on commit 134e957 from model bench runs of `make model-v2`. At the six levels of each fit, the largest distance of the second version's IM3 from the transistors' was:
+
+| Corner | Lower product (dB) | Upper product (dB) | Levels more than 1 dB off |
+|---|---|---|---|
+| tt | 0.84 | 0.63 | none |
+| ss_cold | 1.10 | 1.13 | −23 dBm (lower), +3.9 dBm (upper) |
+| ss_hot | 0.75 | 0.65 | none |
+| ff_cold | 1.13 | 1.45 | −23 dBm (both), −3 dBm (upper) |
+
+At tt five more levels between those of the fit are checked by `make model-sweeps` (doc/model_sweeps.md). The other corners have no such checks.
+
 The output at the tones and the products of a level is linear in the unknowns G, G·P3 to G·P9 and G·MEM, so the fit is a linear least-squares problem. For every level, the envelope of the measured input tones is sampled 64 times over one period of the offset, and the bins ∓1 and ∓3 of x, x q^k (q = |x|²/X_MAX_V², k = 1 to 4) and x ds/dt form the columns. Each of the four equations of a level (both tones and both products) is divided by the magnitude of its measured value, so the fit minimises relative errors, which are close to errors in dB. X_MAX_V is the largest envelope of the sweep, |x1| + |x2| at its top level. The fit's own G is used only to scale the coefficients, because the model takes its gain from G_TABLE. The progress output gives each level's IM3 on both sides, measured and fitted. The fit stops with a message on a missing or garbled spectrum, fewer than 4 or more than 6 levels, a spectrum at another carrier, a product that is exactly zero, or a singular fit.
 
