@@ -234,15 +234,15 @@ The extraction carries capacitance only. The metal in the low-ohm emitter and co
 
 ## Model
 
-`model/alotone.sv` is a real-number SystemVerilog model of the amplifier for the top-level simulation of your radio. It works on the complex envelope at one carrier and gives the small-signal gain S21 with its phase, third-order intermodulation with its phase (so also AM/PM), soft compression towards saturation, the supply current as it rises with drive, the off state and the start-up after EN rises. It runs in Icarus Verilog (`iverilog -g2012`).
+`model/alotone.sv` is a real-number SystemVerilog model of the amplifier for the top-level simulation of your radio. It works on the complex envelope at one carrier and gives the small-signal gain S21 with its phase and the gain trim, third-order intermodulation with its phase (so also AM/PM), soft compression towards saturation, the supply current as it rises with drive, the off state and the start-up after EN rises. It runs in Icarus Verilog (`iverilog -g2012`).
 
-The coefficients of each corner are in `model/coeffs/CORNER.svh` (tt, ss_cold, ss_hot and ff_cold), copied from the sign-off run that the results table names. The model bench fitted them to runs of the extracted core at that corner: two-tone runs at 1.8 and 2.2 GHz for the gain and the cubic, the compress run at 2.0 GHz for the compression and the supply current, and the disable and startup runs for the off current and the start-up time. To fit them again, `signoff sim signoff/alotone.toml model --corner CORNER --samples 0 --out DIR` writes `DIR/spec/model/CORNER/coeffs.svh`. Each file is an include file that defines the macro `ALOTONE_COEFFS`. You include it, pass the macro and your carrier to the model, and connect the envelope signals:
+The coefficients of each corner are in `model/coeffs/CORNER.svh` (tt, ss_cold, ss_hot and ff_cold), copied from the sign-off run that the results table names. The model bench fits them to runs of the extracted core at that corner: an AC sweep from 1.8 to 2.2 GHz for the gain, two-tone runs at 1.8 and 2.2 GHz for the cubic, the trim deck for the gain factor of each trim code, the compress run at 2.0 GHz for the compression and the supply current, and the disable and startup runs for the off current and the start-up time. To fit them again, `signoff sim signoff/alotone.toml model --corner CORNER --samples 0 --out DIR` writes `DIR/spec/model/CORNER/coeffs.svh`. Each file is an include file that defines the macro `ALOTONE_COEFFS`. You include it, pass the macro and your carrier to the model, and connect the envelope signals:
 
 ```systemverilog
 `include "coeffs.svh"
 
 alotone #(`ALOTONE_COEFFS, .FC_HZ(2.0e9)) u_driver (
-    .x_re(drv_in_re), .x_im(drv_in_im), .en(drv_en),
+    .x_re(drv_in_re), .x_im(drv_in_im), .en(drv_en), .trim(drv_trim),
     .y_re(drv_out_re), .y_im(drv_out_im), .icc_a(drv_icc));
 ```
 
@@ -252,25 +252,36 @@ and compile with the folder of `coeffs.svh` on the include path:
 
 To use a corner's file from `model/coeffs/`, copy it to `coeffs.svh` in your include folder, or include it by its own name.
 
-Drive x with the envelope of the wave incident at RFIN in volts peak, which is half the EMF of a 50 Ω source, so the available input power is |x|²/(2·50 Ω). The output y is the envelope of the voltage across the 50 Ω load, so y/x is S21 in small signal, and `icc_a` is the current into VCC in amperes. An unknown EN drives all outputs to NaN, and the model stops at time zero on a carrier outside the fit or on bad coefficients. model/README.md gives the equations and every parameter.
+Drive x with the envelope of the wave incident at RFIN in volts peak, which is half the EMF of a 50 Ω source, so the available input power is |x|²/(2·50 Ω). The output y is the envelope of the voltage across the 50 Ω load, so y/x is S21 in small signal, and `icc_a` is the current into VCC in amperes. Connect `trim` to the code that you apply to TRIM3 to TRIM0. An unknown EN, or an unknown trim bit while EN is high, drives all outputs to NaN, and the model stops at time zero on a carrier outside the fit or on bad coefficients. model/README.md gives the equations and every parameter.
 
-The model is valid for one carrier between 1.8 and 2.2 GHz. It is memoryless and has no gain slope within the envelope's bandwidth, so both tones and both IM3 products see the gain at the carrier and the two products are equal. The single cubic is that of the worse IM3 product of the transistors, so the model never reports the better side. It does not model harmonics, noise, the input match, or drift with bias and temperature, and its coefficients hold only for the corner they were fitted at. Its gain is interpolated in dB between 1.8 and 2.2 GHz, where the amplifier's gain is lower than at 2.0 GHz, so the model's gain at 2.0 GHz reads about 0.5 dB under that of the transistors (rows `model_gain` and `s21` in the table above).
+The model is valid for one carrier between 1.8 and 2.2 GHz. It is memoryless and has no gain slope within the envelope's bandwidth, so both tones and both IM3 products see the gain at the carrier and the two products are equal. The single cubic is that of the worse IM3 product of the transistors, so the model never reports the better side. It does not model harmonics, noise, the input match, or drift with bias and temperature, and its coefficients hold only for the corner they were fitted at. Its gain is the table of the AC sweep, interpolated between points 20 MHz apart, and the row `model_gain_error` holds it within 0.1 dB of the transistors' at 2.0 GHz (0.017 dB at tt in `signoff sim signoff/alotone.toml model --corner tt` on commit 80ce2d9). Up to that commit the gain was interpolated between 1.8 and 2.2 GHz alone and read 0.47 dB low at 2.0 GHz (doc/notes/model-gain-interpolation.md).
 
-The row `model_oip3` holds the model's OIP3 at 2.0 GHz within 1.5 dB of a two-tone run of the transistors at the specification's drive, at tt. Nothing is fitted at 2.0 GHz, so this is a prediction. In the run that the results table names it was 0.32 dB at tt, and the model bench printed 0.43, 0.75 and 0.70 dB at ss_cold, ss_hot and ff_cold, which no row judges.
+The model's second version (`model/coeffs_v2/CORNER.svh`, fitted by `make model-v2` outside CI) follows the transistors' IM3 on each side, lower and upper, over drive, with a ninth-order polynomial in |x|² and a first-order envelope memory term fitted to two-tone runs at six levels. It is the same module with the parameter VERSION set to 2 by its coefficient file, and you use it in the same way. doc/model_sweeps.md and the table below give the drive window over which it stays within 1 dB of the transistors.
 
-Over drive and carrier the model was compared with further transistor runs by `make model-sweeps` (table below). From the specification's drive of −3 dBm per output tone up to +4 dBm per tone, the model's OIP3 stays within 1.5 dB of the transistors'. Below −3 dBm per tone it reads high, by 3.0 dB at −8 dBm and by 4.5 dB at −23 dBm, because the transistors' IM3 rises by only about 32 dB over those 20 dB where the model's cubic rises by 40 dB (doc/notes/model-low-drive.md). There the transistors' IM3 is −60 dBc or lower, so use the model for drive at or above −3 dBm per tone, and do not take its IM3 at low drive as a bound. From 1.8 to 2.2 GHz the model's OIP3 at −3 dBm per tone is within 0.32 dB of the transistors' at 1.8, 2.0 and 2.2 GHz (doc/model_sweeps.md). The plots of IM3 against output power and of gain and OIP3 against carrier in Results show the same runs.
+The row `model_oip3` holds the model's OIP3 at 2.0 GHz within 1.5 dB of a two-tone run of the transistors at the specification's drive, at tt. Nothing is fitted at 2.0 GHz, so this is a prediction. In the run that the results table names it was 0.32 dB at tt, and the model bench printed 0.43, 0.75 and 0.70 dB at ss_cold, ss_hot and ff_cold, which no row judges. With the gain from the AC sweep it read 0.74 dB at tt on commit 80ce2d9 (doc/notes/model-gain-interpolation.md).
+
+Over drive and carrier the model was compared with further transistor runs by `make model-sweeps` at tt (doc/model_sweeps.md, table below). With the gain from the AC sweep, the first version's OIP3 stays within 1.5 dB of the transistors' from −3 to +2.5 dBm per output tone and is 1.56 dB low at +4 dBm. Below −3 dBm per tone it reads high, by 2.5 dB at −5.5 dBm, 3.4 dB at −8 dBm and 5.0 dB at −23 dBm, because the transistors' IM3 rises by only about 32 dB over those 20 dB where the model's cubic rises by 40 dB (doc/notes/model-low-drive.md). The first version gives both products one value, so on the better side it is further off still. Use it for drive at or above −3 dBm per tone, and do not take its IM3 at low drive as a bound. The second version stays within 1 dB of the transistors on both sides at all eleven levels from −23 to +4 dBm per output tone at tt, five of them levels that its fit did not see. From 1.8 to 2.2 GHz the first version's OIP3 at −3 dBm per tone is within 0.74 dB of the transistors' at 1.8, 2.0 and 2.2 GHz. The plots of IM3 against output power and of gain and OIP3 against carrier in Results show the same runs.
+
+At the other corners the second version was fitted by `make model-v2` on commit 134e957 (the commands are in the second line of each coefficient file), and checked against its own six levels only. There it is within 1 dB of the transistors on both sides at every level at ss_hot, and at all but these: at ss_cold 1.10 dB low on the lower side at −23 dBm and 1.13 dB high on the upper side at +3.9 dBm, at ff_cold 1.13 and 1.15 dB low at −23 dBm and 1.45 dB high on the upper side at −3 dBm.
 
 <!-- model begin -->
-From doc/model_sweeps.md, on commit ac36def. The model was fitted at tt on alotone_core extracted from build/layout/alotone_core.gds (the netlist of build/signoff/alotone/spec/model/tt). Levels are per tone at 2.0 GHz.
+From doc/model_sweeps.md, on commit 443d33c. The model was fitted at tt on alotone_core extracted from build/layout/alotone_core.gds (the netlist of build/runs/new_tt/spec/model/tt). Levels are per tone at 2.0 GHz.
 
 | Input (dBm) | Output, transistors (dBm) | IM3, transistors (dBc) | OIP3, transistors (dBm) | IM3, model (dBc) | OIP3, model (dBm) | Model - transistors (dB) |
 |---|---|---|---|---|---|---|
-| -41.58 | -23.01 | -87.24 | 20.63 | -97.16 | 25.16 | +4.53 |
-| -31.59 | -13.01 | -68.57 | 21.29 | -77.18 | 25.16 | +3.87 |
-| -26.60 | -8.01 | -60.30 | 22.16 | -67.21 | 25.17 | +3.01 |
-| -21.62 | -3.01 | -55.72 | 24.87 | -57.26 | 25.18 | +0.31 |
-| -17.59 | 1.00 | -52.08 | 27.06 | -50.03 | 25.61 | -1.45 |
-| -14.49 | 4.01 | -42.54 | 25.28 | -40.93 | 24.08 | -1.19 |
+| -41.58 | -23.01 | -87.24 | 20.63 | -97.16 | 25.58 | +4.96 |
+| -36.58 | -18.01 | -77.70 | 20.86 | -87.16 | 25.59 | +4.73 |
+| -31.59 | -13.01 | -68.57 | 21.29 | -77.18 | 25.59 | +4.30 |
+| -29.10 | -10.51 | -64.19 | 21.60 | -72.19 | 25.59 | +3.99 |
+| -26.60 | -8.01 | -60.30 | 22.16 | -67.21 | 25.59 | +3.44 |
+| -24.12 | -5.51 | -57.26 | 23.14 | -62.24 | 25.60 | +2.46 |
+| -21.62 | -3.01 | -55.72 | 24.87 | -57.26 | 25.61 | +0.74 |
+| -19.62 | -1.01 | -55.40 | 26.71 | -53.43 | 25.71 | -1.00 |
+| -17.59 | 1.00 | -52.08 | 27.06 | -50.13 | 26.08 | -0.98 |
+| -16.05 | 2.50 | -46.97 | 25.98 | -45.68 | 25.36 | -0.62 |
+| -14.49 | 4.01 | -42.54 | 25.28 | -39.43 | 23.72 | -1.56 |
 
-The model's OIP3 is within 1.5 dB of the transistors' at the input levels -21.6, -17.6, -14.5 dBm per tone. It is more than 1.5 dB apart at -41.6, -31.6, -26.6 dBm per tone.
+The model's OIP3 is within 1.5 dB of the transistors' at the input levels -21.6, -19.6, -17.6, -16.1 dBm per tone. It is more than 1.5 dB apart at -41.6, -36.6, -31.6, -29.1, -26.6, -24.1, -14.5 dBm per tone.
+
+For the second version, from the same record: Over output power per tone, the second version's IM3 is within 1 dB of the transistors' on both sides over the whole sweep (-23.0 to 4.0 dBm). Over output power per tone, the first version's IM3 is within 1 dB of the transistors' on both sides at no level around the specification's drive. It is more than 1 dB off at -23.0 dBm (lower -9.92 dB, upper -8.10 dB); -18.0 dBm (lower -9.47 dB, upper -7.41 dB); -13.0 dBm (lower -8.61 dB, upper -6.36 dB); -10.5 dBm (lower -8.00 dB, upper -5.56 dB); -8.0 dBm (lower -6.91 dB, upper -4.08 dB); -5.5 dBm (lower -4.98 dB, upper -1.20 dB); -3.0 dBm (lower -1.54 dB, upper +5.42 dB); -1.0 dBm (lower +1.97 dB, upper +12.58 dB); 1.0 dBm (lower +1.95 dB, upper +2.71 dB); 2.5 dBm (lower +2.04 dB, upper +1.29 dB); 4.0 dBm (lower +3.75 dB, upper +3.11 dB).
 <!-- model end -->
