@@ -1,11 +1,11 @@
 * Gain trim base drivers
 
 * Shunt regulator for one trim base net
-* The net is compared with REF, which is VB itself while CTRL is low and a
-* tap about 0.2 V below VB while CTRL is high. The shunt device, the feed resistor
+* The net is compared with REF, which is VB itself while the switch is off and a
+* tap about 0.2 V below VB while it is on. The shunt device, the feed resistor
 * from VCC and the decoupling scale with the group and are placed in
 * trim_bias.
-.subckt trim_driver NET DRIVE CTRL VB SHUNT VCC FOOT VSS
+.subckt trim_driver NET DRIVE SW VB SHUNT VCC FOOT VSS
 
 * error amplifier
 xqa VCC NET TAIL VSS npn13G2 Nx=1
@@ -23,20 +23,24 @@ xrr1 VB REF VSS rppd w=0.5u l=25u
 xrr2 REF LOW VSS rppd w=0.5u l=126u
 xqsw LOW SW FOOT VSS npn13G2 Nx=1
 
-* switch base delay
-* The switch base charges through the resistor to Vbe before the tap drops,
-* and leaves Vbe within a few nanoseconds when CTRL falls, so a net turns
-* on well before its partner turns off.
-xrsw CTRL SW VSS rppd w=0.5u l=116u
-xcsw SW VSS cap_cmim w=25u l=25u
-
 .ends trim_driver
 
 * One trim bit: the COL-side net VBM and the VCC-side net VBD
 .subckt trim_bit VBM VBD DRM DRD TRIM VB SHUNT VCC FOOT VSS
 
-xdm VBM DRM TRIM VB SHUNT VCC FOOT VSS trim_driver
-xdd VBD DRD TRIMB VB SHUNT VCC FOOT VSS trim_driver
+xdm VBM DRM SWM VB SHUNT VCC FOOT VSS trim_driver
+xdd VBD DRD SWD VB SHUNT VCC FOOT VSS trim_driver
+
+* switch base delays
+* A switch base charges through its resistor to Vbe before its tap drops, and
+* leaves Vbe within a few nanoseconds when its control falls, so a net turns on
+* before its partner turns off. The VCC-side switch is fed through the
+* inverter's 50 k pull-up as well, so its own resistor is 10 k rather than
+* 60 k, which keeps the overlap of the two sides short.
+xrswm TRIM SWM VSS rppd w=0.5u l=116u
+xcswm SWM VSS cap_cmim w=25u l=25u
+xrswd TRIMB SWD VSS rppd w=0.5u l=19.3u
+xcswd SWD VSS cap_cmim w=25u l=25u
 
 * inverter
 xqinv TRIMB TRIMI FOOT VSS npn13G2 Nx=1

@@ -166,6 +166,8 @@ proc cap {w x y {top ""} {bottom ""} {a -4} {b 4}} {
     }
 }
 
+source layout/trim_bias.tcl
+
 # floorplan coordinates
 set cellA npn13G2
 set rowtop 30.0
@@ -507,23 +509,78 @@ stack 5 7 [expr {$gpx2 - 4.5}] [expr {$ycb0 - 10}] [expr {$gpx2 - 0.5}] [expr {$
 rect m7 [expr {$gpx2 - 4.5}] [expr {$ya1 - 14.0}] [expr {$gpx2 - 0.5}] [expr {$ycb0 - 6}]
 
 # draw the cascode row
+# Fixed units sit on VB and the COL-side trim units on VBM1 to VBM8, each group
+# spread symmetrically about the row's centre. Every base drops on Metal1 to its
+# own Metal2 track below the row.
+set colnets {VB VBM8 VBM2 VB VBM8 VB VBM4 VB VBM8 VB VBM4 VBM8 VB VBM1
+             VB VB VBM8 VBM4 VB VBM8 VB VBM4 VB VBM8 VB VBM2 VBM8 VB}
+set track(VB) [expr {$yc - 3.0}]
+set track(VBM1) [expr {$yc - 4.0}]
+set track(VBM2) [expr {$yc - 5.0}]
+set track(VBM4) [expr {$yc - 6.0}]
+set track(VBM8) [expr {$yc - 7.0}]
 for {set k 0} {$k < $cascode_units} {incr k} {
     set x [expr {$xc0 + $k * $pitchC}]
+    set net [lindex $colnets $k]
     place npn13G2 $x $yc
     rect m1 [expr {$x - 0.925}] [expr {$yc + 1.0}] [expr {$x + 0.925}] [expr {$yc + 4.5}]
-    rect m1 [expr {$x - 0.35}] [expr {$yc - 4.4}] [expr {$x + 0.35}] [expr {$yc - 1.0}]
+    rect m1 [expr {$x - 0.35}] [expr {$track($net) - 0.3}] [expr {$x + 0.35}] [expr {$yc - 1.0}]
+    stack 1 2 [expr {$x - 0.3}] [expr {$track($net) - 0.24}] [expr {$x + 0.3}] [expr {$track($net) + 0.24}]
     rect via2 [expr {$x - 0.7}] [expr {$yc - 0.6}] [expr {$x + 0.7}] [expr {$yc + 0.6}]
+    lappend unitx($net) $x
 }
 
 # join the emitters and the lanes on Metal3 to Metal5
 stack 3 5 [expr {$xc0 - 1.5}] [expr {$yc - 1.25}] [expr {$xcl + 1.5}] [expr {$yc + 1.25}]
 
 # carry the collectors up to the TopMetal2 COL bus
-stack 1 7 [expr {$xc0 - 2.0}] [expr {$yc + 4.4}] [expr {$xcl + 2.0}] [expr {$yc + 8.4}]
+# Each unit has its own stack below TopMetal1, so that the VCC-side units' emitters
+# can rise to the emitter bus through the gaps.
+for {set k 0} {$k < $cascode_units} {incr k} {
+    set x [expr {$xc0 + $k * $pitchC}]
+    stack 1 7 [expr {$x - 2.0}] [expr {$yc + 4.4}] [expr {$x + 2.0}] [expr {$yc + 8.4}]
+}
+rect m6 [expr {$xc0 - 2.45}] [expr {$yc + 3.95}] [expr {$xcl + 2.45}] [expr {$yc + 8.85}]
+rect m7 [expr {$xc0 - 2.06}] [expr {$yc + 4.34}] [expr {$xcl + 2.06}] [expr {$yc + 8.46}]
 
-# join the cascode bases on a doubled bus
-rect m1 [expr {$xvb - 2.0}] [expr {$yc - 6.4}] [expr {$xcl + 3.0}] [expr {$yc - 4.3}]
-stack 1 2 [expr {$xvb - 1.9}] [expr {$yc - 6.3}] [expr {$xcl + 2.9}] [expr {$yc - 4.5}]
+# draw the VCC-side trim units above the COL bus, one over each chosen gap
+# Each unit's emitter drops straight onto a Metal3 to Metal5 riser from the
+# emitter bus, and its collector joins a Metal1 to TopMetal2 VCC bus.
+set yd [expr {$yc + 17.5}]
+set gapnets {1 VBD8 2 VBD2 4 VBD8 6 VBD4 8 VBD8 10 VBD4 11 VBD8 13 VBD1
+             15 VBD8 16 VBD4 18 VBD8 20 VBD4 22 VBD8 24 VBD2 25 VBD8}
+set track(VBD1) [expr {$yd - 3.0}]
+set track(VBD2) [expr {$yd - 4.0}]
+set track(VBD4) [expr {$yd - 5.0}]
+set track(VBD8) [expr {$yd - 6.0}]
+set xd0 {}
+foreach {gap net} $gapnets {
+    set x [expr {$xc0 + ($gap + 0.5) * $pitchC}]
+    if {$xd0 eq ""} {set xd0 $x}
+    set xd1 $x
+    place npn13G2 $x $yd
+    rect m1 [expr {$x - 0.925}] [expr {$yd + 1.0}] [expr {$x + 0.925}] [expr {$yd + 4.5}]
+    rect m1 [expr {$x - 0.35}] [expr {$track($net) - 0.3}] [expr {$x + 0.35}] [expr {$yd - 1.0}]
+    stack 1 2 [expr {$x - 0.3}] [expr {$track($net) - 0.24}] [expr {$x + 0.3}] [expr {$track($net) + 0.24}]
+    stack 2 5 [expr {$x - 0.7}] [expr {$yd - 0.6}] [expr {$x + 0.7}] [expr {$yd + 0.6}]
+    stack 3 5 [expr {$x - 0.7}] [expr {$yc + 1.0}] [expr {$x + 0.7}] [expr {$yd}]
+    lappend unitx($net) $x
+}
+stack 1 7 [expr {$xd0 - 2.0}] [expr {$yd + 4.4}] [expr {$xd1 + 2.0}] [expr {$yd + 8.4}]
+
+# run each trim base track to its own riser beyond the row's right end
+# The risers climb on Metal3 to the drivers above the decoupling.
+set risers {}
+set xr [expr {$xcl + 3.4}]
+foreach net {VBM8 VBM4 VBM2 VBM1 VBD8 VBD4 VBD2 VBD1} {
+    set xlo [expr {[tcl::mathfunc::min {*}$unitx($net)] - 0.36}]
+    rect m2 $xlo [expr {$track($net) - 0.3}] [expr {$xr + 0.4}] [expr {$track($net) + 0.3}]
+    stack 2 3 [expr {$xr - 0.3}] [expr {$track($net) - 0.24}] [expr {$xr + 0.3}] [expr {$track($net) + 0.24}]
+    lappend risers $net $xr $track($net)
+    set xr [expr {$xr + 1.1}]
+}
+rect m2 [expr {$xvb - 1.6}] [expr {$track(VB) - 0.3}] [expr {[tcl::mathfunc::max {*}$unitx(VB)] + 0.36}] [expr {$track(VB) + 0.3}]
+rect m2 [expr {$xvb - 1.6}] [expr {$yc - 3.7}] [expr {$xvb + 1.6}] [expr {$track(VB)}]
 
 # ring the cascode with ptap and tie the shared bar to the ground point
 ptap [expr {$xvb - 5.0}] [expr {$yc - 8.6}] [expr {$xbend + 4.0}] [expr {$yc - 7.8}]
@@ -531,6 +588,11 @@ ptap [expr {$xvb - 5.0}] [expr {$yc + 9.2}] [expr {$xcl + 4.8}] [expr {$yc + 10.
 ptap [expr {$xvb - 5.0}] [expr {$yc - 8.6}] [expr {$xvb - 4.2}] [expr {$yc + 10.0}]
 ptap [expr {$xcl + 4.0}] [expr {$yc - 8.6}] [expr {$xcl + 4.8}] [expr {$yc + 10.0}]
 stack 1 7 [expr {$gpx2 - 4.5}] [expr {$yc - 8.6}] [expr {$gpx2 - 0.5}] [expr {$yc - 5.6}]
+
+# ring the VCC-side row with ptap on the cascode's top bar
+ptap [expr {$xd0 - 5.0}] [expr {$yd + 9.2}] [expr {$xd1 + 5.0}] [expr {$yd + 10.0}]
+ptap [expr {$xd0 - 5.0}] [expr {$yc + 9.2}] [expr {$xd0 - 4.2}] [expr {$yd + 10.0}]
+ptap [expr {$xd1 + 4.2}] [expr {$yc + 9.2}] [expr {$xd1 + 5.0}] [expr {$yd + 10.0}]
 
 # take the cascode base down to the regulator and up to the decoupling
 rect m1 [expr {$xvb - 2.0}] [expr {$yc - 6.4}] [expr {$xvb + 2.0}] [expr {$yc - 3.5}]
@@ -546,17 +608,20 @@ foreach {net x y width} $pins {
 }
 rect m5 [tcl::mathfunc::min {*}$vbx] [expr {$yq + 1.8}] [tcl::mathfunc::max {*}$vbx] [expr {$rowtop + 1.3}]
 rect m5 [expr {$xvb - 1.0}] [expr {$rowtop - 5.7}] [expr {$xvb + 2.0}] [expr {$yc - 3.7}]
-set ycd0 [expr {$yc + 12.6 + 15.6}]
+
+# place the VB decoupling above the VCC-side row
+set ycd0 [expr {$yc + 46.5}]
 set xcd0 [expr {$gpx2 - 23.6}]
-rect m6 [expr {$xvb - 2.0}] [expr {$yc - 5.7}] [expr {$xvb + 2.0}] $ycd0
+set xcdl [expr {$xcd0 - 33 * 4}]
+rect m6 [expr {$xvb - 2.0}] [expr {$yc - 5.7}] [expr {$xvb + 2.0}] [expr {$ycd0 + 33}]
 foreach dy {0 33} {
-    for {set k 0} {$k < 7} {incr k} {
+    for {set k 1} {$k <= 4} {incr k} {
         place [set ::rescells(cap/30)] [expr {$xcd0 - 33 * $k}] [expr {$ycd0 + $dy}]
     }
-    rect m6 [expr {$xcd0 - 198}] [expr {$ycd0 + $dy - 3}] $xcd0 [expr {$ycd0 + $dy + 3}]
-    rect m5 [expr {$xcd0 - 198}] [expr {$ycd0 + $dy - 3}] [expr {$gpx2 - 1.0}] [expr {$ycd0 + $dy + 3}]
+    rect m6 [expr {$xvb - 2.0}] [expr {$ycd0 + $dy - 3}] [expr {$xcd0 - 33}] [expr {$ycd0 + $dy + 3}]
+    rect m5 [expr {$xcdl - 3}] [expr {$ycd0 + $dy - 3}] [expr {$gpx2 - 1.0}] [expr {$ycd0 + $dy + 3}]
 }
-for {set k 0} {$k < 7} {incr k} {
+for {set k 1} {$k <= 4} {incr k} {
     set x [expr {$xcd0 - 33 * $k}]
     rect m6 [expr {$x - 3}] $ycd0 [expr {$x + 3}] [expr {$ycd0 + 33}]
     rect m5 [expr {$x - 3}] $ycd0 [expr {$x + 3}] [expr {$ycd0 + 33}]
@@ -631,6 +696,64 @@ foreach net [concat $nets $local] {
     rect m4 [expr {$lo($net) - 0.25}] [expr {$trunk($net) - $hw}] \
         [expr {$hi($net) + 0.25}] [expr {$trunk($net) + $hw}]
 }
+
+# carry FOOT and VCC up the core's left edge to the trim drivers
+# The drivers' feeds and foot currents take these paths rather than the
+# channel trunks, which are sized for the bias cells.
+set yfoot [expr {$yq + 2.5}]
+stack 2 5 [expr {[lindex $footx 0] - 1.1}] [expr {$yfoot - 0.9}] [expr {[lindex $footx 0] + 1.1}] [expr {$yfoot + 0.9}]
+rect m5 -12.0 [expr {$yfoot - 0.9}] [expr {[lindex $footx 0] + 1.1}] [expr {$yfoot + 0.9}]
+set vcctrunk $trunk(VCC)
+rect m4 -8.0 [expr {$vcctrunk - 1.0}] 0.0 [expr {$vcctrunk + 1.0}]
+stack 4 7 -7.5 [expr {$vcctrunk - 0.9}] -2.5 [expr {$vcctrunk + 0.9}]
+rect m7 -8.0 $vcctrunk -2.0 [expr {$yd + 8.4}]
+rect m7 -8.0 [expr {$yd + 4.4}] [expr {$xd0 - 2.0}] [expr {$yd + 8.4}]
+
+# draw the trim drivers above the decoupling
+set ytrim 268.0
+set trimpins [trim_block 60.0 $ytrim]
+
+# join each driver net to its path from below on a Metal4 jog
+# Base nets arrive on their Metal3 risers, VB on its TopMetal1 riser and FOOT
+# on its Metal5 riser. Each jog has its own row under the drivers.
+proc trimpin {net} {
+    if {![dict exists $::trimpins $net]} {
+        error "trim_block returned no pin for $net"
+    }
+    return [dict get $::trimpins $net]
+}
+proc jog {net xfrom from yj} {
+    lassign [trimpin $net] xp width layer
+    set hw [expr {max(0.5, 0.5 * $width)}]
+    rect m5 [expr {$xp - 0.5 * $width}] [expr {$yj - 0.35}] [expr {$xp + 0.5 * $width}] $::ytrim
+    stack 4 5 [expr {$xp - $hw + 0.06}] [expr {$yj - 0.25}] [expr {$xp + $hw - 0.06}] [expr {$yj + 0.25}]
+    rect m4 [expr {min($xfrom, $xp) - 0.3}] [expr {$yj - 0.25}] [expr {max($xfrom, $xp) + 0.3}] [expr {$yj + 0.25}]
+    if {$from < 4} {
+        stack $from 4 [expr {$xfrom - 0.3}] [expr {$yj - 0.25}] [expr {$xfrom + 0.3}] [expr {$yj + 0.25}]
+    } else {
+        stack 4 $from [expr {$xfrom - 0.3}] [expr {$yj - 0.25}] [expr {$xfrom + 0.3}] [expr {$yj + 0.25}]
+    }
+}
+set yj 254.5
+foreach {net xr ytrack} $risers {
+    rect m3 [expr {$xr - 0.3}] $ytrack [expr {$xr + 0.3}] $yj
+    jog $net $xr 3 $yj
+    set yj [expr {$yj + 0.9}]
+}
+rect m6 [expr {$xvb - 2.0}] [expr {$ycd0 + 33}] [expr {$xvb + 2.0}] [expr {$yj + 1.2}]
+jog VB $xvb 6 $yj
+set yj [expr {$yj + 0.9}]
+rect m5 -12.0 $yfoot -10.0 [expr {$yj + 0.3}]
+jog FOOT -11.0 5 $yj
+
+# feed the drivers' VCC on TopMetal2 and join VSS to the ground spine
+lassign [trimpin VCC] xp width layer
+set yv 258.5
+rect m7 -8.0 [expr {$yd + 8.4}] -2.0 [expr {$yv + 2.5}]
+rect m7 -8.0 $yv [expr {$xp + 0.5 * $width}] [expr {$yv + 2.5}]
+rect m5 [expr {$xp - 0.5 * $width}] $yv [expr {$xp + 0.5 * $width}] $ytrim
+stack 5 7 [expr {$xp - 0.5 * $width + 0.06}] [expr {$yv + 0.5}] [expr {$xp + 0.5 * $width - 0.06}] [expr {$yv + 2.0}]
+rect m7 [expr {$gpx2 - 4.5}] [expr {$ycb0 - 6}] [expr {$gpx2 - 0.5}] [expr {$ytrim + 1.0}]
 
 # label the ports
 proc pinlabel {name layer x1 y1 x2 y2} {
