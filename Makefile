@@ -70,7 +70,7 @@ PLOT_SWEEP ?= build/model_sweep
 plots:
 	tclsh scripts/plots.tcl $(PLOT_RUN) $(PLOT_SWEEP)
 
-# drawn core: helper npn cells, Magic script, EXTBlock
+# drawn core: helper npn cells, Magic scripts, EXTBlock
 LAYOUT_DIR := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -81,7 +81,7 @@ $(LAYOUT_DIR)/npn_helpers.gds: layout/npn_helpers.py
 	$(PYTHON_EXE) layout/npn_helpers.py $@
 
 # A script that stops on an error writes no GDS, so the old one is removed first.
-$(LAYOUT_DIR)/alotone_core.gds: layout/alotone_core.tcl layout/extblock.py $(LAYOUT_DIR)/npn_helpers.gds
+$(LAYOUT_DIR)/alotone_core.gds: layout/alotone_core.tcl layout/trim_bias.tcl layout/extblock.py $(LAYOUT_DIR)/npn_helpers.gds
 	rm -f $@
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/alotone_core.tcl \
 	  </dev/null >$(LAYOUT_DIR)/magic.log 2>&1

@@ -12,11 +12,11 @@ import sg13g2_pycell_lib  # noqa: F401,E402  registers SG13_dev
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/npn_helpers.gds"
 
-# build the Nx = 4 and Nx = 3 variants one at a time
+# build the Nx = 4, 3, 2 and 8 variants one at a time
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 top = layout.create_cell("npn_helpers")
-for nx in (4, 3):
+for nx in (4, 3, 2, 8):
     variant = layout.create_cell("npn13G2", "SG13_dev", {"Nx": str(nx)})
     static = layout.create_cell(f"npn13G2_nx{nx}")
     static.copy_tree(variant)
