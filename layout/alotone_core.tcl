@@ -235,14 +235,14 @@ rect m7 [expr {$xfoot - 4.0}] 5.0 [expr {$xfoot + 4.0}] [expr {$ya0 - 6.0}]
 # Each head is carried off the cell on its full Metal2 width, because the feed
 # carries the whole regulator current.
 set xfeed [expr {[lindex $shuntx end] + 6.5}]
-set yfeed 26.2
-place [rescell rppd 3 2.35] $xfeed $yfeed
-lappend guards $xfeed [expr {$yfeed - 2.345}]
-rect m2 [expr {$xfeed - 1.43}] [expr {$yfeed + 1.23}] [expr {$xfeed + 1.43}] [expr {$yfeed + 4.3}]
-stack 2 3 [expr {$xfeed - 1.2}] [expr {$yfeed + 2.75}] [expr {$xfeed + 1.2}] [expr {$yfeed + 4.25}]
-pin VCC $xfeed [expr {$yfeed + 3.5}] 2.0
-rect m2 [expr {$xfeed - 1.43}] [expr {$yfeed - 4.3}] [expr {$xfeed + 1.43}] [expr {$yfeed - 1.23}]
-stack 2 5 [expr {$xfeed - 1.2}] [expr {$yfeed - 4.25}] [expr {$xfeed + 1.2}] [expr {$yfeed - 2.75}]
+set yfeed 24.725
+place [rescell rppd 3 5.3] $xfeed $yfeed
+lappend guards $xfeed [expr {$yfeed - 3.82}]
+rect m2 [expr {$xfeed - 1.43}] [expr {$yfeed + 2.705}] [expr {$xfeed + 1.43}] [expr {$yfeed + 5.775}]
+stack 2 3 [expr {$xfeed - 1.2}] [expr {$yfeed + 4.225}] [expr {$xfeed + 1.2}] [expr {$yfeed + 5.725}]
+pin VCC $xfeed [expr {$yfeed + 4.975}] 2.0
+rect m2 [expr {$xfeed - 1.43}] [expr {$yfeed - 5.775}] [expr {$xfeed + 1.43}] [expr {$yfeed - 2.705}]
+stack 2 5 [expr {$xfeed - 1.2}] [expr {$yfeed - 4.2}] [expr {$xfeed + 1.2}] [expr {$yfeed - 2.76}]
 
 # place the Miller capacitor on the VB bus
 set xmiller [expr {$xfeed + 2.24 + 0.8 + 8.1}]
@@ -705,13 +705,14 @@ stack 2 5 [expr {[lindex $footx 0] - 1.1}] [expr {$yfoot - 0.9}] [expr {[lindex 
 rect m5 -12.0 [expr {$yfoot - 0.9}] [expr {[lindex $footx 0] + 1.1}] [expr {$yfoot + 0.9}]
 set vcctrunk $trunk(VCC)
 rect m4 -8.0 [expr {$vcctrunk - 1.0}] 0.0 [expr {$vcctrunk + 1.0}]
-stack 4 7 -7.5 [expr {$vcctrunk - 0.9}] -2.5 [expr {$vcctrunk + 0.9}]
+rect m4 -8.0 [expr {$vcctrunk - 2.0}] -2.0 [expr {$vcctrunk + 2.0}]
+stack 4 7 -7.5 [expr {$vcctrunk - 1.9}] -2.5 [expr {$vcctrunk + 1.9}]
 rect m7 -8.0 $vcctrunk -2.0 [expr {$yd + 8.4}]
 rect m7 -8.0 [expr {$yd + 4.4}] [expr {$xd0 - 2.0}] [expr {$yd + 8.4}]
 
 # draw the trim drivers above the decoupling
 set ytrim 268.0
-set trimpins [trim_block 60.0 $ytrim]
+set trimpins [trim_block 60.0 $ytrim {COL 116 VCC 19.3}]
 
 # join each driver net to its path from below on a Metal4 jog
 # Base nets arrive on their Metal3 risers, VB on its TopMetal1 riser and FOOT
@@ -734,25 +735,27 @@ proc jog {net xfrom from yj} {
         stack 4 $from [expr {$xfrom - 0.3}] [expr {$yj - 0.25}] [expr {$xfrom + 0.3}] [expr {$yj + 0.25}]
     }
 }
+# VB takes the lowest row, so that its TopMetal1 riser ends below the VCC feed.
 set yj 254.5
+rect m6 [expr {$xvb - 2.0}] [expr {$ycd0 + 33}] [expr {$xvb + 2.0}] [expr {$yj + 1.2}]
+jog VB $xvb 4 $yj
+stack 4 6 [expr {$xvb - 1.5}] [expr {$yj - 0.6}] [expr {$xvb + 1.5}] [expr {$yj + 0.6}]
+set yj [expr {$yj + 1.6}]
 foreach {net xr ytrack} $risers {
     rect m3 [expr {$xr - 0.3}] $ytrack [expr {$xr + 0.3}] $yj
     jog $net $xr 3 $yj
     set yj [expr {$yj + 0.9}]
 }
-rect m6 [expr {$xvb - 2.0}] [expr {$ycd0 + 33}] [expr {$xvb + 2.0}] [expr {$yj + 1.2}]
-jog VB $xvb 6 $yj
-set yj [expr {$yj + 0.9}]
 rect m5 -12.0 $yfoot -10.0 [expr {$yj + 0.3}]
 jog FOOT -11.0 5 $yj
 
 # feed the drivers' VCC on TopMetal2 and join VSS to the ground spine
 lassign [trimpin VCC] xp width layer
-set yv 258.5
-rect m7 -8.0 [expr {$yd + 8.4}] -2.0 [expr {$yv + 2.5}]
-rect m7 -8.0 $yv [expr {$xp + 0.5 * $width}] [expr {$yv + 2.5}]
+set yv 258.0
+rect m7 -8.0 [expr {$yd + 8.4}] -2.0 [expr {$yv + 4.0}]
+rect m7 -8.0 $yv [expr {$xp + 0.5 * $width}] [expr {$yv + 4.0}]
 rect m5 [expr {$xp - 0.5 * $width}] $yv [expr {$xp + 0.5 * $width}] $ytrim
-stack 5 7 [expr {$xp - 0.5 * $width + 0.06}] [expr {$yv + 0.5}] [expr {$xp + 0.5 * $width - 0.06}] [expr {$yv + 2.0}]
+stack 5 7 [expr {$xp - 0.5 * $width + 0.06}] [expr {$yv + 0.3}] [expr {$xp + 0.5 * $width - 0.06}] [expr {$yv + 3.7}]
 rect m7 [expr {$gpx2 - 4.5}] [expr {$ycb0 - 6}] [expr {$gpx2 - 0.5}] [expr {$ytrim + 1.0}]
 
 # label the ports
