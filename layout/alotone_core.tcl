@@ -166,6 +166,104 @@ proc cap {w x y {top ""} {bottom ""} {a -4} {b 4}} {
     }
 }
 
+# Route pins on Metal3 to Metal4 trunks stacked upwards from base, band by
+# band. A net in shared may take a track of 0.5 um nets whose spans lie 5 um
+# from its own. A net in risers runs its trunk left to its Metal5 riser, a net
+# in left to that x. Returns the trunk of every net and the channel's top.
+proc channel {pins bands shared base widths risers left} {
+    foreach {net x y w} $pins {
+        if {![info exists lo($net)] || $x < $lo($net)} {set lo($net) $x}
+        if {![info exists hi($net)] || $x > $hi($net)} {set hi($net) $x}
+    }
+    dict for {net riser} $risers {
+        if {[info exists lo($net)]} {
+            set lo($net) [expr {min($lo($net), [lindex $riser 0] - 0.5 * [lindex $riser 1] + 0.25)}]
+        }
+    }
+    dict for {net x} $left {
+        set lo($net) [expr {$x + 0.25}]
+    }
+
+    # give every net a track, band by band from the bottom
+    set trunks {}
+    set ytrack $base
+    set wlast -1
+    foreach band $bands {
+        set tracks {}
+        foreach net $band {
+            if {![info exists lo($net)]} {
+                continue
+            }
+            set w [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.5}]
+            set width($net) $w
+            if {$net in $shared} {
+                set found -1
+                for {set i 0} {$i < [llength $tracks]} {incr i} {
+                    set free 1
+                    foreach other [lindex $tracks $i 1] {
+                        if {$width($other) != 0.5 || ($lo($net) - 5.0 < $hi($other) && $lo($other) < $hi($net) + 5.0)} {
+                            set free 0
+                        }
+                    }
+                    if {$free} {
+                        set found $i
+                        break
+                    }
+                }
+                if {$found >= 0} {
+                    lset tracks $found 1 [concat [lindex $tracks $found 1] $net]
+                    dict set trunks $net [lindex $tracks $found 0]
+                    continue
+                }
+            }
+            if {$wlast < 0} {
+                set ytrack [expr {$ytrack + 0.5 * $w}]
+            } else {
+                set ytrack [expr {$ytrack + 0.5 * $wlast + 0.9 + 0.5 * $w}]
+            }
+            set wlast $w
+            lappend tracks [list $ytrack [list $net]]
+            dict set trunks $net $ytrack
+        }
+    }
+
+    # check that no drop crosses another net's drop or pad
+    set drops {}
+    foreach {net x y w} $pins {
+        if {![dict exists $trunks $net]} {
+            error "channel: no track for $net"
+        }
+        set ty [dict get $trunks $net]
+        set hx [expr {max(0.41, 0.5 * $w + 0.06)}]
+        lappend drops [list $net [expr {$x - $hx}] [expr {min($y, $ty) - 0.41}] \
+            [expr {$x + $hx}] [expr {max($y, $ty) + 0.41}]]
+    }
+    set count [llength $drops]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $drops $i] na ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $drops $j] nb bx1 by1 bx2 by2
+            if {$na ne $nb && $ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
+                error "channel: drops of $na and $nb cross near x [format %.2f $ax1]"
+            }
+        }
+    }
+
+    # drop every pin to its trunk and draw the trunks
+    foreach {net x y w} $pins {
+        set ty [dict get $trunks $net]
+        set hx [expr {max(0.35, 0.5 * $w)}]
+        set hy [expr {max(0.35, 0.5 * $width($net) - 0.06)}]
+        rect m3 [expr {$x - 0.5 * $w}] [expr {min($y, $ty)}] [expr {$x + 0.5 * $w}] [expr {max($y, $ty)}]
+        stack 3 4 [expr {$x - $hx}] [expr {$ty - $hy}] [expr {$x + $hx}] [expr {$ty + $hy}]
+    }
+    dict for {net ty} $trunks {
+        set hw [expr {0.5 * $width($net)}]
+        rect m4 [expr {$lo($net) - 0.25}] [expr {$ty - $hw}] [expr {$hi($net) + 0.25}] [expr {$ty + $hw}]
+    }
+    return [list $trunks [expr {$ytrack + 0.5 * max($wlast, 0)}]]
+}
+
 # floorplan coordinates
 set cellA npn13G2
 set rowtop 30.0
@@ -575,61 +673,22 @@ foreach net {VCC VSS} {
     set trunkwidth($net) 2.0
 }
 
-# find the span of every trunk
-foreach net {EN IREFA IREFB VCC TRAP} {
-    set lo($net) 0.0
-}
-foreach {net x y w} $pins {
-    if {![info exists trunkwidth($net)]} {
-        continue
-    }
-    if {![info exists lo($net)] || $x < $lo($net)} {set lo($net) $x}
-    if {![info exists hi($net)] || $x > $hi($net)} {set hi($net) $x}
-}
-
-# give each net a track, and the regulator's local nets a free stretch of one
-set tracks {}
-set ytrack $chan
-set wlast 0.0
-foreach net $nets {
-    if {[llength $tracks] > 0} {
-        set ytrack [expr {$ytrack + 0.5 * $wlast + 0.9 + 0.5 * $trunkwidth($net)}]
-    }
-    set trunk($net) $ytrack
-    set wlast $trunkwidth($net)
-    lappend tracks [list $net]
-}
-foreach net $local {
-    for {set i 0} {$i < [llength $tracks]} {incr i} {
-        set free 1
-        foreach other [lindex $tracks $i] {
-            if {$trunkwidth($other) != 0.5 || $lo($net) - 5.0 < $hi($other) && $lo($other) < $hi($net) + 5.0} {
-                set free 0
-            }
-        }
-        if {$free} {
-            break
-        }
-    }
-    set trunk($net) $trunk([lindex $tracks $i 0])
-    lset tracks $i [concat [lindex $tracks $i] $net]
-}
-
 # drop every pin to its trunk
+# The ports' trunks run on to the left edge.
+set routed {}
 foreach {net x y w} $pins {
-    if {![info exists trunk($net)]} {
-        continue
+    if {[info exists trunkwidth($net)]} {
+        lappend routed $net $x $y $w
     }
-    set ty $trunk($net)
-    set hx [expr {max(0.35, 0.5 * $w)}]
-    set hy [expr {max(0.35, 0.5 * $trunkwidth($net) - 0.06)}]
-    rect m3 [expr {$x - 0.5 * $w}] [expr {min($y, $ty)}] [expr {$x + 0.5 * $w}] [expr {max($y, $ty)}]
-    stack 3 4 [expr {$x - $hx}] [expr {$ty - $hy}] [expr {$x + $hx}] [expr {$ty + $hy}]
 }
+set left {}
+foreach net {EN IREFA IREFB VCC TRAP} {
+    dict set left $net -0.25
+}
+lassign [channel $routed [list [concat $nets $local]] $local [expr {$chan - 0.25}] \
+    {VCC 2.0 VSS 2.0} {} $left] trunks
 foreach net [concat $nets $local] {
-    set hw [expr {0.5 * $trunkwidth($net)}]
-    rect m4 [expr {$lo($net) - 0.25}] [expr {$trunk($net) - $hw}] \
-        [expr {$hi($net) + 0.25}] [expr {$trunk($net) + $hw}]
+    set trunk($net) [dict get $trunks $net]
 }
 
 # label the ports

@@ -115,109 +115,6 @@ proc trim_ring {x1 ybot x2 ytop guards} {
     }
 }
 
-# Route pins on Metal3 to Metal4 trunks stacked upwards from base, band by
-# band. Nets in shared may share a track when their spans lie 5 um apart.
-# A net in risers runs its trunk left to its Metal5 riser, a net in left to
-# that x. Returns the trunk of every net and the channel's top.
-proc trim_channel {pins bands shared base widths risers left} {
-    foreach {net x y w} $pins {
-        if {![info exists lo($net)] || $x < $lo($net)} {set lo($net) $x}
-        if {![info exists hi($net)] || $x > $hi($net)} {set hi($net) $x}
-    }
-    dict for {net riser} $risers {
-        if {[info exists lo($net)]} {
-            set lo($net) [expr {min($lo($net), [lindex $riser 0] - 0.5 * [lindex $riser 1] + 0.25)}]
-        }
-    }
-    dict for {net x} $left {
-        set lo($net) [expr {$x + 0.25}]
-    }
-
-    # give every net a track, band by band from the bottom
-    set trunks {}
-    set ytrack $base
-    set wlast -1
-    foreach band $bands {
-        set tracks {}
-        foreach net $band {
-            if {![info exists lo($net)]} {
-                continue
-            }
-            set w [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.5}]
-            if {$net in $shared} {
-                set found -1
-                for {set i 0} {$i < [llength $tracks]} {incr i} {
-                    set free 1
-                    foreach other [lindex $tracks $i 1] {
-                        if {$other ni $shared || ($lo($net) - 5.0 < $hi($other) && $lo($other) < $hi($net) + 5.0)} {
-                            set free 0
-                        }
-                    }
-                    if {$free} {
-                        set found $i
-                        break
-                    }
-                }
-                if {$found >= 0} {
-                    lset tracks $found 1 [concat [lindex $tracks $found 1] $net]
-                    dict set trunks $net [lindex $tracks $found 0]
-                    continue
-                }
-            }
-            if {$wlast < 0} {
-                set ytrack [expr {$ytrack + 0.5 * $w}]
-            } else {
-                set ytrack [expr {$ytrack + 0.5 * $wlast + 0.9 + 0.5 * $w}]
-            }
-            set wlast $w
-            lappend tracks [list $ytrack [list $net]]
-            dict set trunks $net $ytrack
-            set width($net) $w
-        }
-    }
-    foreach net [dict keys $trunks] {
-        if {![info exists width($net)]} {
-            set width($net) 0.5
-        }
-    }
-
-    # check that no drop crosses another net's drop or pad
-    set drops {}
-    foreach {net x y w} $pins {
-        if {![dict exists $trunks $net]} {
-            error "trim channel: no track for $net"
-        }
-        set ty [dict get $trunks $net]
-        set hx [expr {max(0.41, 0.5 * $w + 0.06)}]
-        lappend drops [list $net [expr {$x - $hx}] [expr {min($y, $ty) - 0.41}] \
-            [expr {$x + $hx}] [expr {max($y, $ty) + 0.41}]]
-    }
-    set count [llength $drops]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $drops $i] na ax1 ay1 ax2 ay2
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $drops $j] nb bx1 by1 bx2 by2
-            if {$na ne $nb && $ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
-                error "trim channel: drops of $na and $nb cross near x [format %.2f $ax1]"
-            }
-        }
-    }
-
-    # drop every pin to its trunk and draw the trunks
-    foreach {net x y w} $pins {
-        set ty [dict get $trunks $net]
-        set hx [expr {max(0.35, 0.5 * $w)}]
-        set hy [expr {max(0.35, 0.5 * $width($net) - 0.06)}]
-        rect m3 [expr {$x - 0.5 * $w}] [expr {min($y, $ty)}] [expr {$x + 0.5 * $w}] [expr {max($y, $ty)}]
-        stack 3 4 [expr {$x - $hx}] [expr {$ty - $hy}] [expr {$x + $hx}] [expr {$ty + $hy}]
-    }
-    dict for {net ty} $trunks {
-        set hw [expr {0.5 * $width($net)}]
-        rect m4 [expr {$lo($net) - 0.25}] [expr {$ty - $hw}] [expr {$hi($net) + 0.25}] [expr {$ty + $hw}]
-    }
-    return [list $trunks [expr {$ytrack + 0.5 * max($wlast, 0)}]]
-}
-
 # Draw the three device rows. Row 1 holds bit 3 and the shunt return, rows 2
 # and 3 hold bits 1 and 2 in step, with bit 0's COL-side driver in row 2 and
 # its VCC-side driver in row 3. Every slot starts at the same x in rows 2 and
@@ -411,9 +308,9 @@ proc trim_block {x0 y0 {rsw {COL 116 VCC 116}}} {
     trim_dry {
         set rows [trim_rows $xrow $ytop1 $ytop2 $ytop3 $rsw]
         set ringpins [trim_ringpins $xdev $ytop1 $ytop3]
-        set heightA [expr {[lindex [trim_channel [concat $cappins [dict get $rows pins1] [lrange $ringpins 0 3]] \
+        set heightA [expr {[lindex [channel [concat $cappins [dict get $rows pins1] [lrange $ringpins 0 3]] \
             $bandsA $shared $baseA $widths $risers $leftA] 1] - $baseA}]
-        set heightB [expr {[lindex [trim_channel [concat [dict get $rows pins2] [dict get $rows pins3] [lrange $ringpins 4 7]] \
+        set heightB [expr {[lindex [channel [concat [dict get $rows pins2] [dict get $rows pins3] [lrange $ringpins 4 7]] \
             $bandsB $shared $baseB $widths $risers $leftB] 1] - $baseB}]
     }
     set ytop1 [expr {$baseA + $heightA + 1.0 + 31.4}]
@@ -434,9 +331,9 @@ proc trim_block {x0 y0 {rsw {COL 116 VCC 116}}} {
     foreach {net x y w} $ringpins {
         stack 1 3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
     }
-    lassign [trim_channel [concat $cappins [dict get $rows pins1] [lrange $ringpins 0 3]] \
+    lassign [channel [concat $cappins [dict get $rows pins1] [lrange $ringpins 0 3]] \
         $bandsA $shared $baseA $widths $risers $leftA] trunksA
-    lassign [trim_channel [concat [dict get $rows pins2] [dict get $rows pins3] [lrange $ringpins 4 7]] \
+    lassign [channel [concat [dict get $rows pins2] [dict get $rows pins3] [lrange $ringpins 4 7]] \
         $bandsB $shared $baseB $widths $risers $leftB] trunksB
 
     # run every riser from the bottom edge to its highest trunk

@@ -1,6 +1,6 @@
 # Trim block layout
 
-The base drivers of `cells/trim_bias.sp` are drawn by `layout/trim_bias.tcl` as one block, 530.8 µm wide and 225.8 µm high (119,855 µm²). The core script sources the file after its drawing helpers and calls `trim_block X0 Y0`, which draws the block with its lower-left corner at (X0, Y0) and returns the nets that leave at the bottom edge. In the core the block is meant to sit at about X0 = 60 µm and Y0 = 268 µm, above everything that the core draws now.
+The base drivers of `cells/trim_bias.sp` are drawn by `layout/trim_bias.tcl` as one block, 530.8 µm wide and 221.6 µm high (117,625 µm²). The core script sources the file after its drawing helpers and calls `trim_block X0 Y0`, which draws the block with its lower-left corner at (X0, Y0) and returns the nets that leave at the bottom edge. In the core the block is meant to sit at about X0 = 60 µm and Y0 = 268 µm, above everything that the core draws now.
 
 ## Floorplan
 
@@ -10,19 +10,19 @@ The block is built from the bottom up. Heights are offsets from Y0 and widths of
 |---|---|---|
 | VSS strip | 0 to 6 | TopMetal2, x 0 to 438.8 |
 | Decoupling | 6.9 to 54.5 | the 30 plates of 22 × 22 µm in two rows on a pitch of 24.4 µm, x 49.6 to 438.8 |
-| Channel A | 59.0 to 86.8 | Metal4 trunks of the plates and of row 1 |
-| Row 1 | 87.8 to 121.8 | xrsh, bit 3 (inverter, VBM8 driver with its feed and Nx = 8 shunt, VBD8 driver likewise) |
-| Row 2 | 121.0 to 155.0 | bit 1, then bit 0's inverter and its VBM1 driver |
-| Channel B | 156.0 to 190.8 | Metal4 trunks of rows 2 and 3 |
-| Row 3 | 191.8 to 225.8 | bit 2, then bit 0's VBD1 driver |
+| Channel A | 59.0 to 85.4 | Metal4 trunks of the plates and of row 1 |
+| Row 1 | 86.4 to 120.4 | xrsh, bit 3 (inverter, VBM8 driver with its feed and Nx = 8 shunt, VBD8 driver likewise) |
+| Row 2 | 119.6 to 153.6 | bit 1, then bit 0's inverter and its VBM1 driver |
+| Channel B | 154.6 to 186.6 | Metal4 trunks of rows 2 and 3 |
+| Row 3 | 187.6 to 221.6 | bit 2, then bit 0's VBD1 driver |
 
 A corridor at the left (x 0 to 48.6) holds one vertical Metal5 riser for each net that crosses from one channel to the other or leaves at the bottom edge. Every trunk of such a net runs left to its riser and joins it through Via4. The TRIM trunks run on to the left edge.
 
 Each driver is drawn in the order rsw, csw, qsw, rr2, rr1, qb, qa, rt, rl and cm, followed by its feed resistor and its shunt device. Every long rppd is drawn with `resrow` as equal straight segments of at most 26.2 µm in series, and the 25 µm switch capacitor sets the row height. Rows 1 and 3 drop their pins downwards to the channel below them and row 2 drops its pins upwards, as the core's device row does. The plates of each group are joined on TopMetal1 and brought up to one Metal3 pin above the plates. Their bottom plates are joined on Metal5 and stacked onto the VSS strip.
 
-Rows 2 and 3 share channel B, so a drop from below and a drop from above can meet at the same x. To avoid that, both rows are drawn in step: each slot (inverter, driver, feed and shunt) starts at the same x in both rows, and a feed or shunt slot is as wide as the larger group's. A pin of VB, VCC, FOOT, SHUNT, VSS or TRIMB0, whose tracks lie in the middle of the channel, therefore faces a pin of the same net or nothing in the other row. The nets of row 2 alone take the tracks below that band and those of row 3 alone the tracks above it. Channel A is banded the same way, with the plates' nets of groups 1 to 4 at the bottom. Before anything is drawn, `trim_channel` checks every pair of drops and pads and stops the script if two nets would touch.
+Rows 2 and 3 share channel B, so a drop from below and a drop from above can meet at the same x. To avoid that, both rows are drawn in step: each slot (inverter, driver, feed and shunt) starts at the same x in both rows, and a feed or shunt slot is as wide as the larger group's. A pin of VB, VCC, FOOT, SHUNT, VSS or TRIMB0, whose tracks lie in the middle of the channel, therefore faces a pin of the same net or nothing in the other row. The nets of row 2 alone take the tracks below that band and those of row 3 alone the tracks above it. Channel A is banded the same way, with the plates' nets of groups 1 to 4 at the bottom. The channels are routed by `channel`, the router that `layout/alotone_core.tcl` defines among its helpers and uses for its own device row. It takes the channel's nets in bands, lets a net of the shared list take a free stretch of a 0.5 µm track in its band, runs trunks left to a riser or to the block's edge, and checks every pair of drops and pads before it draws, stopping the script if two nets would touch. The core's channel is one band, and its GDS from `make layout` is identical to the one its inline router drew before (KLayout's LayoutDiff and a flat XOR of every layer found no difference).
 
-The switch base resistor is a parameter. `trim_block X0 Y0 {COL 116 VCC 80}` draws the VCC-side drivers with an 80 µm rsw, and the rsw of every driver then takes the width of the longer one, so rows 2 and 3 stay in step. That variant was drawn without an error from the crossing check, and it was not run through DRC.
+The switch base resistor is a parameter. `trim_block X0 Y0 {COL 116 VCC 80}` draws the VCC-side drivers with an 80 µm rsw, and the rsw of every driver then takes the width of the longer one, so rows 2 and 3 stay in step. That variant has the same size and passed DRC, and LVS against the present schematic reported only the four VCC-side xrsw at L = 80 µm against 116 µm.
 
 Every device row is ringed with ptap (rows 1 and 2 share one ring with a middle bar). Every resistor's guard ring is tied to its row's bottom bar on Metal1, and each ring has a VSS pin that drops to its channel's VSS trunk.
 
@@ -51,9 +51,9 @@ TRIM0 to TRIM3 are labelled with `label NAME c m4` on the left end (x 0 to 1 µm
 
 | Net | y offset of the trunk (µm) |
 |---|---|
-| TRIM0 | 160.45 |
-| TRIM1 | 161.85 |
-| TRIM2 | 184.95 |
+| TRIM0 | 159.05 |
+| TRIM1 | 160.45 |
+| TRIM2 | 182.15 |
 | TRIM3 | 80.95 |
 
 The block calls no `port makeall`. The core's own call makes the TRIM labels ports.
@@ -75,7 +75,7 @@ signoff run /tmp/tb/trim_block.toml --only drc,lvs
 | DRC (kit KLayout deck) | 0 errors |
 | LVS (Magic and netgen, against `trim_bias`) | match |
 
-The script takes about 1 s in Magic, DRC 13 s and LVS 6 s. The block has not yet been drawn inside the core, so the core's own sign-off has not been run with it.
+The script takes about 1 s in Magic, DRC 10 s and LVS 6 s. The block has not yet been drawn inside the core, so the core's own sign-off has not been run with it.
 
 ## Failures met
 
