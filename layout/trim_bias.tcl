@@ -213,7 +213,8 @@ proc trim_ringpins {xdev ytop1 ytop3} {
 # Returns every net that leaves at the bottom edge as net -> {x width layer},
 # x being the centre of its stub (for VSS the centre of its TopMetal2 strip,
 # whose length is given as width). rsw gives the switch base resistor's
-# length of the COL-side and of the VCC-side drivers.
+# length of the COL-side and of the VCC-side drivers. The block's corners are
+# left in trim_extent as x1 y1 x2 y2.
 proc trim_block {x0 y0 {rsw {COL 116 VCC 116}}} {
     set savedpins $::pins
     set savedguards [expr {[info exists ::guards] ? $::guards : {}}]
