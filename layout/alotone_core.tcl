@@ -166,6 +166,104 @@ proc cap {w x y {top ""} {bottom ""} {a -4} {b 4}} {
     }
 }
 
+# Route pins on Metal3 to Metal4 trunks stacked upwards from base, band by
+# band. A net in shared may take a track of 0.5 um nets whose spans lie 5 um
+# from its own. A net in risers runs its trunk left to its Metal5 riser, a net
+# in left to that x. Returns the trunk of every net and the channel's top.
+proc channel {pins bands shared base widths risers left} {
+    foreach {net x y w} $pins {
+        if {![info exists lo($net)] || $x < $lo($net)} {set lo($net) $x}
+        if {![info exists hi($net)] || $x > $hi($net)} {set hi($net) $x}
+    }
+    dict for {net riser} $risers {
+        if {[info exists lo($net)]} {
+            set lo($net) [expr {min($lo($net), [lindex $riser 0] - 0.5 * [lindex $riser 1] + 0.25)}]
+        }
+    }
+    dict for {net x} $left {
+        set lo($net) [expr {$x + 0.25}]
+    }
+
+    # give every net a track, band by band from the bottom
+    set trunks {}
+    set ytrack $base
+    set wlast -1
+    foreach band $bands {
+        set tracks {}
+        foreach net $band {
+            if {![info exists lo($net)]} {
+                continue
+            }
+            set w [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.5}]
+            set width($net) $w
+            if {$net in $shared} {
+                set found -1
+                for {set i 0} {$i < [llength $tracks]} {incr i} {
+                    set free 1
+                    foreach other [lindex $tracks $i 1] {
+                        if {$width($other) != 0.5 || ($lo($net) - 5.0 < $hi($other) && $lo($other) < $hi($net) + 5.0)} {
+                            set free 0
+                        }
+                    }
+                    if {$free} {
+                        set found $i
+                        break
+                    }
+                }
+                if {$found >= 0} {
+                    lset tracks $found 1 [concat [lindex $tracks $found 1] $net]
+                    dict set trunks $net [lindex $tracks $found 0]
+                    continue
+                }
+            }
+            if {$wlast < 0} {
+                set ytrack [expr {$ytrack + 0.5 * $w}]
+            } else {
+                set ytrack [expr {$ytrack + 0.5 * $wlast + 0.9 + 0.5 * $w}]
+            }
+            set wlast $w
+            lappend tracks [list $ytrack [list $net]]
+            dict set trunks $net $ytrack
+        }
+    }
+
+    # check that no drop crosses another net's drop or pad
+    set drops {}
+    foreach {net x y w} $pins {
+        if {![dict exists $trunks $net]} {
+            error "channel: no track for $net"
+        }
+        set ty [dict get $trunks $net]
+        set hx [expr {max(0.41, 0.5 * $w + 0.06)}]
+        lappend drops [list $net [expr {$x - $hx}] [expr {min($y, $ty) - 0.41}] \
+            [expr {$x + $hx}] [expr {max($y, $ty) + 0.41}]]
+    }
+    set count [llength $drops]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $drops $i] na ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $drops $j] nb bx1 by1 bx2 by2
+            if {$na ne $nb && $ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
+                error "channel: drops of $na and $nb cross near x [format %.2f $ax1]"
+            }
+        }
+    }
+
+    # drop every pin to its trunk and draw the trunks
+    foreach {net x y w} $pins {
+        set ty [dict get $trunks $net]
+        set hx [expr {max(0.35, 0.5 * $w)}]
+        set hy [expr {max(0.35, 0.5 * $width($net) - 0.06)}]
+        rect m3 [expr {$x - 0.5 * $w}] [expr {min($y, $ty)}] [expr {$x + 0.5 * $w}] [expr {max($y, $ty)}]
+        stack 3 4 [expr {$x - $hx}] [expr {$ty - $hy}] [expr {$x + $hx}] [expr {$ty + $hy}]
+    }
+    dict for {net ty} $trunks {
+        set hw [expr {0.5 * $width($net)}]
+        rect m4 [expr {$lo($net) - 0.25}] [expr {$ty - $hw}] [expr {$hi($net) + 0.25}] [expr {$ty + $hw}]
+    }
+    return [list $trunks [expr {$ytrack + 0.5 * max($wlast, 0)}]]
+}
+
 source layout/trim_bias.tcl
 
 # floorplan coordinates
@@ -235,14 +333,14 @@ rect m7 [expr {$xfoot - 4.0}] 5.0 [expr {$xfoot + 4.0}] [expr {$ya0 - 6.0}]
 # Each head is carried off the cell on its full Metal2 width, because the feed
 # carries the whole regulator current.
 set xfeed [expr {[lindex $shuntx end] + 6.5}]
-set yfeed 26.2
-place [rescell rppd 3 2.35] $xfeed $yfeed
-lappend guards $xfeed [expr {$yfeed - 2.345}]
-rect m2 [expr {$xfeed - 1.43}] [expr {$yfeed + 1.23}] [expr {$xfeed + 1.43}] [expr {$yfeed + 4.3}]
-stack 2 3 [expr {$xfeed - 1.2}] [expr {$yfeed + 2.75}] [expr {$xfeed + 1.2}] [expr {$yfeed + 4.25}]
-pin VCC $xfeed [expr {$yfeed + 3.5}] 2.0
-rect m2 [expr {$xfeed - 1.43}] [expr {$yfeed - 4.3}] [expr {$xfeed + 1.43}] [expr {$yfeed - 1.23}]
-stack 2 5 [expr {$xfeed - 1.2}] [expr {$yfeed - 4.25}] [expr {$xfeed + 1.2}] [expr {$yfeed - 2.75}]
+set yfeed 24.725
+place [rescell rppd 3 5.3] $xfeed $yfeed
+lappend guards $xfeed [expr {$yfeed - 3.82}]
+rect m2 [expr {$xfeed - 1.43}] [expr {$yfeed + 2.705}] [expr {$xfeed + 1.43}] [expr {$yfeed + 5.775}]
+stack 2 3 [expr {$xfeed - 1.2}] [expr {$yfeed + 4.225}] [expr {$xfeed + 1.2}] [expr {$yfeed + 5.725}]
+pin VCC $xfeed [expr {$yfeed + 4.975}] 2.0
+rect m2 [expr {$xfeed - 1.43}] [expr {$yfeed - 5.775}] [expr {$xfeed + 1.43}] [expr {$yfeed - 2.705}]
+stack 2 5 [expr {$xfeed - 1.2}] [expr {$yfeed - 4.2}] [expr {$xfeed + 1.2}] [expr {$yfeed - 2.76}]
 
 # place the Miller capacitor on the VB bus
 set xmiller [expr {$xfeed + 2.24 + 0.8 + 8.1}]
@@ -640,61 +738,22 @@ foreach net {VCC VSS} {
     set trunkwidth($net) 2.0
 }
 
-# find the span of every trunk
-foreach net {EN IREFA IREFB VCC TRAP} {
-    set lo($net) 0.0
-}
-foreach {net x y w} $pins {
-    if {![info exists trunkwidth($net)]} {
-        continue
-    }
-    if {![info exists lo($net)] || $x < $lo($net)} {set lo($net) $x}
-    if {![info exists hi($net)] || $x > $hi($net)} {set hi($net) $x}
-}
-
-# give each net a track, and the regulator's local nets a free stretch of one
-set tracks {}
-set ytrack $chan
-set wlast 0.0
-foreach net $nets {
-    if {[llength $tracks] > 0} {
-        set ytrack [expr {$ytrack + 0.5 * $wlast + 0.9 + 0.5 * $trunkwidth($net)}]
-    }
-    set trunk($net) $ytrack
-    set wlast $trunkwidth($net)
-    lappend tracks [list $net]
-}
-foreach net $local {
-    for {set i 0} {$i < [llength $tracks]} {incr i} {
-        set free 1
-        foreach other [lindex $tracks $i] {
-            if {$trunkwidth($other) != 0.5 || $lo($net) - 5.0 < $hi($other) && $lo($other) < $hi($net) + 5.0} {
-                set free 0
-            }
-        }
-        if {$free} {
-            break
-        }
-    }
-    set trunk($net) $trunk([lindex $tracks $i 0])
-    lset tracks $i [concat [lindex $tracks $i] $net]
-}
-
 # drop every pin to its trunk
+# The ports' trunks run on to the left edge.
+set routed {}
 foreach {net x y w} $pins {
-    if {![info exists trunk($net)]} {
-        continue
+    if {[info exists trunkwidth($net)]} {
+        lappend routed $net $x $y $w
     }
-    set ty $trunk($net)
-    set hx [expr {max(0.35, 0.5 * $w)}]
-    set hy [expr {max(0.35, 0.5 * $trunkwidth($net) - 0.06)}]
-    rect m3 [expr {$x - 0.5 * $w}] [expr {min($y, $ty)}] [expr {$x + 0.5 * $w}] [expr {max($y, $ty)}]
-    stack 3 4 [expr {$x - $hx}] [expr {$ty - $hy}] [expr {$x + $hx}] [expr {$ty + $hy}]
 }
+set left {}
+foreach net {EN IREFA IREFB VCC TRAP} {
+    dict set left $net -0.25
+}
+lassign [channel $routed [list [concat $nets $local]] $local [expr {$chan - 0.25}] \
+    {VCC 2.0 VSS 2.0} {} $left] trunks
 foreach net [concat $nets $local] {
-    set hw [expr {0.5 * $trunkwidth($net)}]
-    rect m4 [expr {$lo($net) - 0.25}] [expr {$trunk($net) - $hw}] \
-        [expr {$hi($net) + 0.25}] [expr {$trunk($net) + $hw}]
+    set trunk($net) [dict get $trunks $net]
 }
 
 # carry FOOT and VCC up the core's left edge to the trim drivers
@@ -705,13 +764,14 @@ stack 2 5 [expr {[lindex $footx 0] - 1.1}] [expr {$yfoot - 0.9}] [expr {[lindex 
 rect m5 -12.0 [expr {$yfoot - 0.9}] [expr {[lindex $footx 0] + 1.1}] [expr {$yfoot + 0.9}]
 set vcctrunk $trunk(VCC)
 rect m4 -8.0 [expr {$vcctrunk - 1.0}] 0.0 [expr {$vcctrunk + 1.0}]
-stack 4 7 -7.5 [expr {$vcctrunk - 0.9}] -2.5 [expr {$vcctrunk + 0.9}]
+rect m4 -8.0 [expr {$vcctrunk - 2.0}] -2.0 [expr {$vcctrunk + 2.0}]
+stack 4 7 -7.5 [expr {$vcctrunk - 1.9}] -2.5 [expr {$vcctrunk + 1.9}]
 rect m7 -8.0 $vcctrunk -2.0 [expr {$yd + 8.4}]
 rect m7 -8.0 [expr {$yd + 4.4}] [expr {$xd0 - 2.0}] [expr {$yd + 8.4}]
 
 # draw the trim drivers above the decoupling
 set ytrim 268.0
-set trimpins [trim_block 60.0 $ytrim]
+set trimpins [trim_block 60.0 $ytrim {COL 116 VCC 19.3}]
 
 # join each driver net to its path from below on a Metal4 jog
 # Base nets arrive on their Metal3 risers, VB on its TopMetal1 riser and FOOT
@@ -734,25 +794,27 @@ proc jog {net xfrom from yj} {
         stack 4 $from [expr {$xfrom - 0.3}] [expr {$yj - 0.25}] [expr {$xfrom + 0.3}] [expr {$yj + 0.25}]
     }
 }
+# VB takes the lowest row, so that its TopMetal1 riser ends below the VCC feed.
 set yj 254.5
+rect m6 [expr {$xvb - 2.0}] [expr {$ycd0 + 33}] [expr {$xvb + 2.0}] [expr {$yj + 1.2}]
+jog VB $xvb 4 $yj
+stack 4 6 [expr {$xvb - 1.5}] [expr {$yj - 0.6}] [expr {$xvb + 1.5}] [expr {$yj + 0.6}]
+set yj [expr {$yj + 1.6}]
 foreach {net xr ytrack} $risers {
     rect m3 [expr {$xr - 0.3}] $ytrack [expr {$xr + 0.3}] $yj
     jog $net $xr 3 $yj
     set yj [expr {$yj + 0.9}]
 }
-rect m6 [expr {$xvb - 2.0}] [expr {$ycd0 + 33}] [expr {$xvb + 2.0}] [expr {$yj + 1.2}]
-jog VB $xvb 6 $yj
-set yj [expr {$yj + 0.9}]
 rect m5 -12.0 $yfoot -10.0 [expr {$yj + 0.3}]
 jog FOOT -11.0 5 $yj
 
 # feed the drivers' VCC on TopMetal2 and join VSS to the ground spine
 lassign [trimpin VCC] xp width layer
-set yv 258.5
-rect m7 -8.0 [expr {$yd + 8.4}] -2.0 [expr {$yv + 2.5}]
-rect m7 -8.0 $yv [expr {$xp + 0.5 * $width}] [expr {$yv + 2.5}]
+set yv 258.0
+rect m7 -8.0 [expr {$yd + 8.4}] -2.0 [expr {$yv + 4.0}]
+rect m7 -8.0 $yv [expr {$xp + 0.5 * $width}] [expr {$yv + 4.0}]
 rect m5 [expr {$xp - 0.5 * $width}] $yv [expr {$xp + 0.5 * $width}] $ytrim
-stack 5 7 [expr {$xp - 0.5 * $width + 0.06}] [expr {$yv + 0.5}] [expr {$xp + 0.5 * $width - 0.06}] [expr {$yv + 2.0}]
+stack 5 7 [expr {$xp - 0.5 * $width + 0.06}] [expr {$yv + 0.3}] [expr {$xp + 0.5 * $width - 0.06}] [expr {$yv + 3.7}]
 rect m7 [expr {$gpx2 - 4.5}] [expr {$ycb0 - 6}] [expr {$gpx2 - 0.5}] [expr {$ytrim + 1.0}]
 
 # label the ports
