@@ -14,18 +14,14 @@ vp2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
 * operating point guess
 * On the extracted core at ss_cold the operating point fails after gmin and
-* source stepping unless VB starts near its setpoint (0.834 VCC). On the
-* schematic at ss_cold code 8 fails the same way unless every trim base net
-* starts at its level, VB when on and 0.87 VB when off.
+* source stepping unless VB starts near its setpoint (0.834 VCC).
 .nodeset v(xcore.vb)={0.834*vdd}
-.param bit0={floor(code)-2*floor(code/2)}
-.param bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)}
-.param bit3={floor(code/8)-2*floor(code/16)}
-.nodeset v(xcore.vbm1)={0.834*vdd*(1-0.13*bit0)} v(xcore.vbd1)={0.834*vdd*(0.87+0.13*bit0)}
-.nodeset v(xcore.vbm2)={0.834*vdd*(1-0.13*bit1)} v(xcore.vbd2)={0.834*vdd*(0.87+0.13*bit1)}
-.nodeset v(xcore.vbm4)={0.834*vdd*(1-0.13*bit2)} v(xcore.vbd4)={0.834*vdd*(0.87+0.13*bit2)}
-.nodeset v(xcore.vbm8)={0.834*vdd*(1-0.13*bit3)} v(xcore.vbd8)={0.834*vdd*(0.87+0.13*bit3)}
+
+* solver
+* With KLU the operating points of codes 0, 2, 4, 6 and 8 at tt failed on the
+* schematic after gmin and source stepping. The sparse solver finds every
+* code at every corner with the same S21, and this deck holds no transient.
+.options sparse
 
 .control
 set num_threads=1

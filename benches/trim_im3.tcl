@@ -17,18 +17,10 @@ proc trim::twotone_deck {code folder} {
     if {[llength $nodes] != 12 || [lrange $nodes 8 11] ne {0 0 0 0}} {
         error "benches/twotone.sp: \"$old\" does not tie TRIM0 to TRIM3 low"
     }
-    set new [list \
+    set new [join [list \
         ".include [file join $::root benches trim_pins.sp]" \
         "xtrim TRIM0 TRIM1 TRIM2 TRIM3 0 trim_pins code=$code" \
-        [join [concat [lindex $old 0] [lrange $nodes 0 7] {TRIM0 TRIM1 TRIM2 TRIM3 alotone_core}]]]
-
-    # base nets start at their levels, as in benches/trim_codes.sp
-    foreach bit {0 1 2 3} units {1 2 4 8} {
-        set high [expr {($code >> $bit) & 1}]
-        lappend new [format ".nodeset v(xcore.vbm%d)={0.834*vdd*%s} v(xcore.vbd%d)={0.834*vdd*%s}" \
-            $units [expr {$high ? 0.87 : 1}] $units [expr {$high ? 1 : 0.87}]]
-    }
-    set new [join $new \n]
+        [join [concat [lindex $old 0] [lrange $nodes 0 7] {TRIM0 TRIM1 TRIM2 TRIM3 alotone_core}]]] \n]
     return [bench::deck twotone $folder [list $old $new]]
 }
 

@@ -12,8 +12,8 @@ At ss_cold the trim search picks code 4 on the schematic (16.47 dB against the 1
 | 4 | stops at 11 ns |
 | 5 | −44.44 dBc (first trim cells, before the Miller capacitors) |
 
-At tt code 4 runs (−53.73 dBc), so the failure belongs to the corner and the code together. The trim base nets start at their levels, so the nodesets of doc/notes/trim-operating-point.md do not cure it.
+At tt code 4 runs (−53.73 dBc), so the failure belongs to the corner and the code together. Starting the trim base nets at their levels did not cure it.
 
 ## Status
 
-Open. The drivers share the foot switch with the VB regulator, and the cause has not been found. The row `trim_im3` stands in signoff/pending until the run completes on the extracted core.
+After the VCC-side switches were fed through 10 kΩ instead of 60 kΩ, the same run at code 4 completed with −45.52 dBc at ss_cold, and no nodeset was needed. The cause of the earlier stop was not found, so the run must be watched on the extracted core.
