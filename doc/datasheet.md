@@ -87,6 +87,17 @@ Rstab sets IN near 100 Ω for stability, Lsh absorbs the trap's reactance at 2 G
 
 If your inductors have a different Q, you must simulate again. The trap's Q sets the trap impedance row directly, and lowering it from 24 to 12 at 4 GHz also moved S11 at ff_cold from −9.86 to −10.21 dB (doc/notes/input-match-s11.md).
 
+## Gain trim
+
+The gain trim holds each part at one gain across process, supply and temperature. Beside the 13 fixed cascode units sit 15 unit pairs in groups of 1, 2, 4 and 8, one group for each of TRIM0 to TRIM3. Each pair has one unit with its collector on COL and one with its collector on VCC, and both emitters on the cascode's emitter node. A low TRIM bit turns its group's COL-side units on, and a high bit turns the VCC-side units on instead. Code n therefore sends n of the 28 conducting units' signal current into VCC, and the gain falls by about 20·log10(1 − n/28). The input stage, its cancellation and the input match do not see the code, and every code draws the same supply current, because 28 units always conduct.
+
+Each of the 16 base nets is held by a shunt regulator of its own in `cells/trim_bias.sp`, which compares the net with VB (on) or with a tap about 0.2 V below VB (off). The TRIM pin switches that tap through a delayed npn13G2 switch, so that the unit turning on moves before its partner turns off. A change of code therefore makes before it breaks. While both units of a switching pair conduct, the gain dips below both of its levels for a few tens of nanoseconds, most for the carry from 7 to 8.
+
+<!-- trim begin -->
+<!-- trim end -->
+
+To choose a code in your radio, measure the gain at code 0 in production or at power-up with a loop-back path, and apply the code whose gain is closest to your target. The steps are 0.3 to 0.7 dB over the first ten codes, so the nearest code lies within about 0.35 dB of any target inside the range. A target of 16.6 dB is reached at every corner (the search above). Above code 10 the steps grow, and the output IM3 at equal output power rises by about twice the steered loss, because the input must rise to make up for it. Set the code while the amplifier is on, or before EN rises, and leave it static. The settling figure of the results table applies to a change of code in operation.
+
 ## Results
 
 The table below holds every row of the sign-off with its limit (the specification's, section Requirements and check, or the project's own), the figure at tt, the worst corner with its figure, and whether the figure comes from the model, the schematic or the extracted layout, all from the run that it names.
