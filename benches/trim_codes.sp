@@ -2,11 +2,12 @@ Alotone gain trim at every code
 .include ../cells/alotone_core.sp
 .include ../cells/alotone_networks.sp
 .include harness.sp
-.include trim_pins.sp
 
-.param code=0
 xsup VCC IREFA IREFB EN 0 supplies ramp=0
-xtrim TRIM0 TRIM1 TRIM2 TRIM3 0 trim_pins code={code}
+vtrim0 TRIM0 0 dc 0
+vtrim1 TRIM1 0 dc 0
+vtrim2 TRIM2 0 dc 0
+vtrim3 TRIM3 0 dc 0
 xcore IN COL TRAP VCC 0 IREFA IREFB EN TRIM0 TRIM1 TRIM2 TRIM3 alotone_core
 xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 vp1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
@@ -16,12 +17,6 @@ vp2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 * On the extracted core at ss_cold the operating point fails after gmin and
 * source stepping unless VB starts near its setpoint (0.834 VCC).
 .nodeset v(xcore.vb)={0.834*vdd}
-
-* solver
-* With KLU the operating points of codes 0, 2, 4, 6 and 8 at tt failed on the
-* schematic after gmin and source stepping. The sparse solver finds every
-* code at every corner with the same S21, and this deck holds no transient.
-.options sparse
 
 .control
 set num_threads=1
@@ -35,10 +30,24 @@ let s11_db_all = vector(16)
 let k_min_all = vector(2)
 let delta_max_all = vector(2)
 
+* supply level for the TRIM pins
+* The codes are stepped with alter rather than alterparam, so that each
+* operating point starts from the last one instead of from a fresh parse.
+op
+let level = v(xsup.vsrc)
+set level = "$&level"
+destroy all
+
 * gain, phase and match at 2.0 GHz, every code
 foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $step
-  reset
+  let bit0 = ($step - 2*floor($step/2))*$level
+  let bit1 = (floor($step/2) - 2*floor($step/4))*$level
+  let bit2 = (floor($step/4) - 2*floor($step/8))*$level
+  let bit3 = floor($step/8)*$level
+  alter vtrim0 dc = $&bit0
+  alter vtrim1 dc = $&bit1
+  alter vtrim2 dc = $&bit2
+  alter vtrim3 dc = $&bit3
   sp lin 3 1.99g 2.01g
   let s21_db = db(s_2_1[1])
   let s21_deg = 180/pi*ph(s_2_1[1])
@@ -55,8 +64,11 @@ end
 
 * Rollett factor and determinant from 0.1 to 10 GHz, lowest and highest code
 foreach step 0 15
-  alterparam code = $step
-  reset
+  let bit = $step/15*$level
+  alter vtrim0 dc = $&bit
+  alter vtrim1 dc = $&bit
+  alter vtrim2 dc = $&bit
+  alter vtrim3 dc = $&bit
   sp dec 100 0.1g 10g
   let delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)
   let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + delta^2)/(2*mag(s_1_2*s_2_1))

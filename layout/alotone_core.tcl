@@ -677,7 +677,7 @@ foreach net {VBM8 VBM4 VBM2 VBM1 VBD8 VBD4 VBD2 VBD1} {
     lappend risers $net $xr $track($net)
     set xr [expr {$xr + 1.1}]
 }
-rect m2 [expr {$xvb - 1.6}] [expr {$track(VB) - 0.3}] [expr {[tcl::mathfunc::max {*}$unitx(VB)] + 0.36}] [expr {$track(VB) + 0.3}]
+rect m2 [expr {$xvb - 1.6}] [expr {$track(VB) - 0.3}] [expr {[tcl::mathfunc::max {*}$unitx(VB)] + 0.36}] [expr {$track(VB) + 1.1}]
 rect m2 [expr {$xvb - 1.6}] [expr {$yc - 3.7}] [expr {$xvb + 1.6}] [expr {$track(VB)}]
 
 # ring the cascode with ptap and tie the shared bar to the ground point
@@ -805,8 +805,13 @@ foreach {net xr ytrack} $risers {
     jog $net $xr 3 $yj
     set yj [expr {$yj + 0.9}]
 }
-rect m5 -12.0 $yfoot -10.0 [expr {$yj + 0.3}]
+# The FOOT jog is 2 um wide, because the drivers' whole foot current crosses it.
+set yj [expr {$yj + 1.2}]
+rect m5 -12.0 $yfoot -10.0 [expr {$yj + 1.0}]
 jog FOOT -11.0 5 $yj
+rect m4 -12.0 [expr {$yj - 1.0}] [expr {[lindex [trimpin FOOT] 0] + 1.0}] [expr {$yj + 1.0}]
+stack 4 5 -11.94 [expr {$yj - 0.94}] -10.06 [expr {$yj + 0.94}]
+stack 4 5 [expr {[lindex [trimpin FOOT] 0] - 0.94}] [expr {$yj - 0.94}] [expr {[lindex [trimpin FOOT] 0] + 0.94}] [expr {$yj + 0.94}]
 
 # feed the drivers' VCC on TopMetal2 and join VSS to the ground spine
 lassign [trimpin VCC] xp width layer

@@ -779,8 +779,30 @@ def plan_nets(extraction, currents):
             for device in npns:
                 for name in ("C", "E"):
                     if device.net(name) == net:
-                        loads.append(([device.terminals[name]], icore))
+                        loads.append(([device.terminals[name]], npn_bound(device, name)))
         return loads
+
+    # An npn13G2 whose other terminals reach the rest of the core through
+    # resistors alone carries no more than those resistors' bounds: its
+    # collector current through the collector's resistors, its base current
+    # through the base's, by Kirchhoff's current law. Any other device
+    # carries the core's supply current.
+    high = set(ids.values())
+
+    def fed_bound(net_id, device):
+        if net_id in high:
+            return None
+        if any(t.net == net_id for d in npns if d is not device for t in d.terminals.values()):
+            return None
+        bounds = [r.bound for r in resistors for t in r.terminals.values() if t.net == net_id]
+        return sum(bounds) if bounds else None
+
+    def npn_bound(device, name):
+        others = ("C", "B") if name == "E" else ("E",)
+        parts = [fed_bound(device.net(other), device) for other in others]
+        if any(part is None for part in parts):
+            return icore
+        return min(icore, sum(parts))
 
     # The beta helpers' collectors on VCC carry base currents only and are
     # not judged, so VCC is followed from its pin to every resistor on it.

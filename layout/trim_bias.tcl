@@ -69,6 +69,16 @@ proc trim_shunt {x ytop k net drive feedslot nxslot} {
     set w [dict get {1 0.5 2 1 4 2 8 4} $k]
     set l [dict get {1 26.2 2 30.3 4 33 8 34.4} $k]
     trim_res $w $l $x $ytop VCC $net
+
+    # widen the VCC head of the largest feeds
+    # The current-density check bounds a feed by the supply across its body,
+    # which for the 4 um feeds is more than a 0.5 um drop carries.
+    if {$k == 8} {
+        set xs [expr {$x + 0.5 * $w + 0.74}]
+        rect m2 [expr {$xs - 0.8}] [expr {$ytop - 1.0}] [expr {$xs + 0.8}] [expr {$ytop + 1.55}]
+        stack 2 3 [expr {$xs - 0.8}] [expr {$ytop + 0.25}] [expr {$xs + 0.8}] [expr {$ytop + 1.45}]
+        pin VCC $xs [expr {$ytop + 0.85}] 1.6
+    }
     set x [expr {$x + $feedslot + 3.0}]
     set cell [expr {$k == 1 ? "npn13G2" : "npn13G2_nx$k"}]
     npn $cell $x [expr {$ytop - 3.8}] $net $drive SHUNT $k
