@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/alotone.toml
 CORE_CONFIG := signoff/alotone_core.toml
-BENCHES := function startup sparam stability compress twotone reference quiescent disable bias_z bias_loop vb_loop trim_loop density model
+BENCHES := function startup sparam stability compress twotone reference quiescent disable bias_z bias_loop vb_loop trim_loop trim trim_im3 trim_settle density model
 
 .PHONY: tt test check check-run table ground-sweep bias-ratio crossings layout layout-png model-test model-sweeps model-coeffs model-v2 plots clean
 

@@ -128,7 +128,7 @@ The trim search is the command bench `trim` (`benches/trim_search.tcl 16.6`). It
 | `trim_pin_current` | `quiescent.itrim_max_ua` at code 15 | at most 50 µA | all |
 | `disable_current_trim` | `disable.ivcc_code15_ua`, EN low at code 15 | at most 100 µA | all |
 | `trim_settle` | `trim_settle.settle_ns` | at most 200 ns | tt |
-| `trim_glitch` | `trim_settle.glitch_db`, excursion beyond the levels before and after the change | at most 0.7 dB, one largest allowed step | tt |
+| `trim_break` | `trim_settle.glitch_above_db`, rise above both levels during the change, which a break would show | at most 0.7 dB, one largest allowed step | tt |
 
 IM3 is held at the picked code, because output IM3 at equal output power worsens by twice the steered loss. ff_cold needs the most trim and ss_cold is the binding IM3 corner, so `trim_im3` runs there alone.
 
