@@ -2,11 +2,18 @@ Alotone gain trim at every code
 .include ../cells/alotone_core.sp
 .include ../cells/alotone_networks.sp
 .include harness.sp
-.include trim_pins.sp
 
 .param code=0
 xsup VCC IREFA IREFB EN 0 supplies ramp=0
-xtrim TRIM0 TRIM1 TRIM2 TRIM3 0 trim_pins code={code}
+
+* TRIM pins at the code's CMOS levels
+* The pins are driven straight from their sources. Behind trim_pins' 1 kohm
+* the operating points of codes 0, 2, 4, 6 and 8 at tt failed with KLU.
+vtrim0 TRIM0 0 dc {vdd*(floor(code)-2*floor(code/2))}
+vtrim1 TRIM1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim2 TRIM2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim3 TRIM3 0 dc {vdd*(floor(code/8)-2*floor(code/16))}
+
 xcore IN COL TRAP VCC 0 IREFA IREFB EN TRIM0 TRIM1 TRIM2 TRIM3 alotone_core
 xnet RFIN RFOUT VCC 0 IN COL TRAP alotone_networks
 vp1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
@@ -16,12 +23,6 @@ vp2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 * On the extracted core at ss_cold the operating point fails after gmin and
 * source stepping unless VB starts near its setpoint (0.834 VCC).
 .nodeset v(xcore.vb)={0.834*vdd}
-
-* solver
-* With KLU the operating points of codes 0, 2, 4, 6 and 8 at tt failed on the
-* schematic after gmin and source stepping. The sparse solver finds every
-* code at every corner with the same S21, and this deck holds no transient.
-.options sparse
 
 .control
 set num_threads=1
