@@ -827,10 +827,14 @@ proc pinlabel {name layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     label $name c $layer
 }
-foreach net {EN IREFA IREFB VCC TRAP} {
+foreach net {EN IREFA IREFB TRAP} {
     set hw [expr {0.5 * $trunkwidth($net)}]
     pinlabel $net m4 0 [expr {$trunk($net) - $hw}] 1.0 [expr {$trunk($net) + $hw}]
 }
+
+# VCC is taken on its TopMetal2 riser, so that the VCC-side trim units'
+# collector current never crosses the 2 um Metal4 trunk of the bias cells.
+pinlabel VCC m7 -8.0 [expr {$vcctrunk - 1.0}] -2.0 [expr {$vcctrunk + 1.0}]
 pinlabel IN m6 [expr {$xref - 10}] [expr {$capbase + 8}] [expr {$xref + 10}] [expr {$capbase + 18}]
 pinlabel COL m7 [expr {$xc0 + 85}] [expr {$yc + 4.4}] [expr {$xc0 + 105}] [expr {$yc + 8.4}]
 pinlabel VSS m7 $gpx1 [expr {$ya0 - 9.8}] [expr {$gpx1 + 10}] [expr {$ya0}]
