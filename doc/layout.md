@@ -26,9 +26,33 @@ The figures below are from `signoff run signoff/alotone_core.toml` in `make chec
 
 On commit 60058ee, with the regulator drawn and CB at 12 MIMs, `signoff sim signoff/alotone.toml twotone --corner tt --samples 0 -j 1` gave IM3 of −55.72 dBc (lower product, the upper at −62.68 dBc) and OIP3 of +24.87 dBm at tt on the extraction. On commit 3e52653, with the divider and CB at 8 MIMs, the same command gave −56.96 dBc and +25.49 dBm. The other corners of the two-tone bench were not run in those two commands. In the sign-off run of commit fcc598f the two-tone bench gave −55.72 dBc at tt, −49.14 dBc at ss_cold, −52.29 dBc at ss_hot and −56.45 dBc at ff_cold (the lower product at every corner).
 
-## Gain trim, not yet drawn
+## Gain trim
 
-The cells now hold the gain trim (doc/notes/gain-trim-drivers.md): 13 fixed cascode units and 15 unit pairs, the base drivers of `cells/trim_bias.sp` with their decoupling, a smaller VB feed and 8 VB decoupling plates. The script below still draws the core before the trim, with 28 cascode units on VB, the 14 VB plates and no TRIM ports, so signoff cannot extract the drawn core (it finds no label for the ports TRIM0 to TRIM3), and every row whose cell is `alotone_core` gives no value in `signoff run` until the trim is drawn. The rows can be run on the schematic with `--schematic` meanwhile. Everything below describes that drawn core.
+The trim is drawn in two parts. `layout/alotone_core.tcl` draws the trim's cascode units, their base tracks, the VB decoupling and the paths that join the trim drivers to the rest of the core. `layout/trim_bias.tcl` draws the drivers of `cells/trim_bias.sp` with their decoupling as one block above everything else (doc/notes/trim-block-layout.md), with its lower-left corner at x 60 µm, y 268 µm. The core measures about 600 × 490 µm with the block, against 588.9 × 244.2 µm before.
+
+| Region | Contents |
+|---|---|
+| COL row (y 158 µm) | The 28 units at a 7.2 µm pitch, as before. From the left they carry VB, VBM8, VBM2, VB, VBM8, VB, VBM4, VB, VBM8, VB, VBM4, VBM8, VB, VBM1, VB, VB, VBM8, VBM4, VB, VBM8, VB, VBM4, VB, VBM8, VB, VBM2, VBM8, VB, so every group is spread symmetrically about the row's centre |
+| Base tracks (y 151 to 156.1 µm) | One Metal2 track for each of VB (1.4 µm), VBM1, VBM2, VBM4 and VBM8 (0.6 µm) under the row. Each base drops on Metal1 to its own track |
+| COL bus | A 4 µm stack from Metal1 to Metal5 for each unit, joined by continuous TopMetal1 and TopMetal2, so that the gaps between the stacks are free below TopMetal1 |
+| VCC-side row (y 175.5 µm) | 15 units, each over one gap of the COL row (gaps 1, 2, 4, 6, 8, 10, 11, 13, 15, 16, 18, 20, 22, 24 and 25), so each group is spread about the centre as on COL. Each emitter drops straight onto a 1.5 µm riser of Metal3 to Metal5 that rises through its gap from the emitter bus. The collectors join a 4 µm stack from Metal1 to TopMetal2 (VCC) |
+| VBD tracks (y 169.5 to 172.8 µm) | One 0.6 µm Metal2 track for each of VBD1 to VBD8 under the VCC-side row |
+| VB decoupling | 8 MIMs of 30 × 30 µm in 4 × 2 above the VCC-side row |
+| Trim risers (x 267.8 to 275.5 µm) | One Metal3 riser for each of the eight trim base tracks beyond the row's right end, up to a Metal4 jog under the block |
+| Left edge | VCC on a 6 µm TopMetal2 riser (x −8 to −2 µm) from its trunk to the VCC-side row and on to the block, FOOT on a 2 µm Metal5 riser (x −12 to −10 µm) from the foot switch's bus, and VB on its TopMetal1 riser at x 63.5 µm. Each reaches its pin on the block through its own jog |
+
+The VCC port is labelled on the TopMetal2 riser, so that the VCC-side units' collector current never crosses the 2 µm Metal4 trunk of the bias cells, and the TRIM0 to TRIM3 ports are Metal4 trunk ends at the block's left edge.
+
+At code 15 the VCC-side units carry 15 of 28 units' current. At the 1 dB point of ff_cold the cascode current is about 40 mA (30.3 mA at tt in the density bench), so the VCC-side path is counted for 22 mA, 1.4 mA a unit, against the limits of the SG13G2 Process Specification, Section 2.15. The current-density check follows COL at code 0 only, so this path is counted by hand.
+
+| Piece | Layer | Width or cuts | Design current | Limit |
+|---|---|---|---|---|
+| Collector stub of a unit | Metal1 | 1.85 µm | 1.4 mA | 1.85 mA |
+| Collector stack of a unit | Via1 to Via4, TopVia1, TopVia2 | as the COL units' | 1.4 mA | 38, 49 and 60 mA |
+| VCC-side bus along the row | TopMetal2 | 4 µm | 22 mA | 64 mA |
+| Join to the left riser | TopMetal2 | 4 µm | 22 mA | 64 mA |
+| Left riser to the VCC port | TopMetal2 | 6 µm | 22 mA | 96 mA |
+| Emitter riser of a unit | Metal3 to Metal5 | 1.5 µm each | 1.4 mA | 9 mA |
 
 ## Floorplan
 
@@ -42,8 +66,8 @@ The rows are described from the bottom edge upwards.
 | Branch A (x 68 to 228 µm, rows at y 126 and 142 µm) | Two rows of 13 units. Each unit is an npn13G2 with its rsil ballast to the right, both vertical. Bias A's reference pair fills the centre column of both rows, with the same ballast in the same orientation, so its centroid is the array's centre. Each row's collectors join a 2 µm Metal1 and Metal2 bus, and a Metal3 lane in every column gap joins both buses to the cascode |
 | Ground point (x 232 to 282 µm) | RB and the TopMetal2 region where branch A's ground plate, RB's return and every other ground meet. The VSS port is labelled here |
 | Branch B (x 286 to 414 µm) | One row of 16 units. Bias B's reference pair takes the two centre places, and its shared ballast rr sits beneath them in the orientation of RB |
-| Cascode (y 158 µm, x 70 to 264 µm) | 28 units at a 7.2 µm pitch (`cascode_units` in the script). Emitters on a Metal3 to Metal5 bus, collectors on a Metal1 to TopMetal2 bus |
-| Decoupling CD | 14 MIMs in 7 × 2 above the cascode, top plates on VB |
+| Cascode (y 158 µm, x 70 to 264 µm) | 28 units at a 7.2 µm pitch (`cascode_units` in the script), 13 fixed and 15 COL-side trim units (see Gain trim). Emitters on a Metal3 to Metal5 bus, collectors on a Metal1 to TopMetal2 bus |
+| Decoupling CD | 8 MIMs in 4 × 2 above the VCC-side trim row, top plates on VB |
 | Phase trim CB | 12 MIMs in 4 × 3 above branch B, top plates on branch B's emitter net |
 | Foot return | A 6 µm TopMetal2 strap along the bottom of the device row from the foot switch to x 232 to 240 µm, where it turns up and ends on the ground point |
 
@@ -54,7 +78,9 @@ The net EB (14 emitters, RB's top and the CB plates) runs on an 8 µm TopMetal1 
 | IN | TopMetal1 | joined input plates, over CinA |
 | COL | TopMetal2 | cascode collector bus, x 155 to 175 µm |
 | VSS | TopMetal2 | ground point |
-| TRAP, VCC, EN, IREFA, IREFB | Metal4 | left end of their channel trunks |
+| TRAP, EN, IREFA, IREFB | Metal4 | left end of their channel trunks |
+| VCC | TopMetal2 | riser at the left edge, beside the VCC trunk's end |
+| TRIM0 to TRIM3 | Metal4 | left ends of their trunks in the trim block |
 
 The branch A emitters that the benches probe (`xcore.xbra.e1` to `xcore.xbra.e24`) are labelled `xbra_e1` to `xbra_e24` in the top cell, row by row from the lower left. Without the labels, the 24 matched emitter nets cannot be told apart and the extraction names them after the device.
 
