@@ -132,24 +132,9 @@ The trim search is the command bench `trim` (`benches/trim_search.tcl 16.6`). It
 
 IM3 is held at the picked code, because output IM3 at equal output power worsens by twice the steered loss. ff_cold needs the most trim and ss_cold is the binding IM3 corner, so `trim_im3` runs there alone.
 
-The trim is not drawn yet, so the figures below are from the schematic (`signoff sim signoff/alotone.toml BENCH --corner CORNER --samples 0 --schematic -j 1` on commit d413663). The extracted core has not been run with the trim.
+The trim rows are judged on the extracted core like every other row of `alotone_core`, and the results table above gives them. The datasheet lists S21 at every code and every corner from the same run, with the code that the search picks. The planted fault `tests/cases/fault_trim_bits_swapped.patch` (TRIM2 and TRIM3 wired to each other's groups, in the cell and the layout script alike) must be caught by `trim_step_max`, which it takes to about 2.2 dB.
 
-| Figure (schematic) | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| S21 at code 0 | 18.77 dB | 17.93 dB | 17.23 dB | 19.98 dB |
-| Range | 7.34 dB | 7.47 dB | 7.15 dB | 7.42 dB |
-| Steps over the codes the range needs | 0.341 to 0.495 dB | 0.345 to 0.500 dB | 0.332 to 0.500 dB | 0.346 to 0.494 dB |
-| Picked code, error from 16.6 dB | 6, −0.096 dB | 4, −0.135 dB | 2, −0.044 dB | 8, +0.164 dB |
-| S11 change over the codes | 0.120 dB | 0.503 dB | 0.387 dB | 0.078 dB |
-| Least K at code 0, code 15 | 19.4, 40.5 | 19.8, 42.4 | 22.4, 41.0 | 16.0, 34.5 |
-| IM3 at the picked code | | −45.52 dBc | | −43.33 dBc |
-| Supply current change, code 15 against 0 | 0.46 % | 0.55 % | 0.32 % | 0.69 % |
-| Largest TRIM pin current | 22.4 µA | 17.3 µA | 19.4 µA | 26.0 µA |
-| VCC current with EN low at code 15 | 29.5 µA | 22.9 µA | 25.4 µA | 34.4 µA |
-| Settling after a code change | 41.2 ns | | | |
-| Glitch (below, above the levels) | 1.57 dB, 0.22 dB | | | |
-
-S11 at ss_cold and the glitch miss their rows on the schematic, and both stand in `signoff/pending` (doc/notes/trim-glitch.md). The bench `trim` took 17 s of CPU at tt, `trim_im3` 114 s at ss_cold, `trim_settle` 66 s at tt, and the quiescent and disable benches with their code 15 copies 21 s and 25 s at tt.
+During a change from 7 to 8 both units of every switching pair conduct for about 20 ns, so the gain dips by up to 1.6 dB below both of its levels before it settles (doc/notes/trim-glitch.md). A change that broke before it made would instead rise above both levels, which `trim_break` holds at 0.7 dB.
 
 ## Model
 
