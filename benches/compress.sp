@@ -38,7 +38,12 @@ bsource emf 0 v = v(amp)*sin(12.566370614359172e9*time)
 rsource emf RFIN 50
 
 * trapezoidal integration stalls on the cascode past the 1 dB point
-.options method=gear
+* With the default relative tolerance the extracted core with the wider
+* regulator feed failed at ff_cold at the drive step of 501 ns (timestep too
+* small at the enable inverter); gmin, rshunt, maxord 2 and itl4 up to 100
+* failed there too. 5e-4 ran through at ff_cold, and at ss_cold it gave the
+* same table within 0.01 dB below the 1 dB point for 14 % more CPU.
+.options method=gear reltol=5e-4
 
 .control
 set num_threads=1

@@ -13,8 +13,18 @@
 * common-emitter pair
 xbra IN BA E VSS ds_branch_a
 xbrb IN BB E VSS ds_branch_b
-xbiasa IREFA BA ENB VCC VSS bias_a
-xbiasb IREFB BB ENB VCC VSS bias_b
+xbiasa IREFA BA ENB VCCH VSS bias_a
+xbiasb IREFB BB ENB VCCH VSS bias_b
+
+* supply filter of the beta helpers
+* The helpers' collectors take VCC through a 0.7 GHz low-pass (121 ohm and
+* 1.95 pF at tt), so that the ripple which the trim's steered current leaves on VCC
+* at 2 GHz stays off the helpers' bases and the bias lines. Fed from VCC
+* directly, that path moved S11 by 0.64 dB over the codes at tt on the
+* extraction; the drop at the 1 dB point of ss_cold is about 0.1 V, which
+* leaves the helpers out of saturation.
+xrh VCC VCCH VSS rppd w=4u l=1.6u
+xch VCCH VSS cap_cmim w=36u l=36u
 
 * cascode
 xcas E COL VB VCC VBM1 VBM2 VBM4 VBM8 VBD1 VBD2 VBD4 VBD8 VSS cascode

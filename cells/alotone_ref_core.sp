@@ -10,7 +10,11 @@
 
 * common-emitter branch A alone
 xbra IN BA E VSS ds_branch_a
-xbiasa IREFA BA ENB VCC VSS bias_a
+xbiasa IREFA BA ENB VCCH VSS bias_a
+
+* helper supply filter, as in alotone_core
+xrh VCC VCCH VSS rppd w=4u l=1.6u
+xch VCCH VSS cap_cmim w=36u l=36u
 
 * cascode
 xcas E COL VB VCC VBM1 VBM2 VBM4 VBM8 VBD1 VBD2 VBD4 VBD8 VSS cascode

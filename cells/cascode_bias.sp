@@ -4,8 +4,10 @@
 
 * feed resistor
 * About 0.48 kOhm sets 0.63 mA at tt, which covers the 13 fixed cascode
-* bases at the 1 dB point and the trim drivers' reference taps.
-xrf VCC VB VSS rppd w=3u l=5.3u
+* bases at the 1 dB point and the trim drivers' reference taps. It is 4 um
+* wide so that each head has contacts for the core's supply current, by
+* which the current-density check bounds it (2.8 mA at ff_cold).
+xrf VCC VB VSS rppd w=4u l=7.15u
 
 * shunt devices
 * Two units keep each near 0.6 mA at rest, with room to sink reversed base

@@ -333,17 +333,22 @@ rect m7 [expr {$xfoot - 4.0}] 5.0 [expr {$xfoot + 4.0}] [expr {$ya0 - 6.0}]
 # Each head is carried off the cell on its full Metal2 width, because the feed
 # carries the whole regulator current.
 set xfeed [expr {[lindex $shuntx end] + 6.5}]
-set yfeed 24.725
-place [rescell rppd 3 5.3] $xfeed $yfeed
-lappend guards $xfeed [expr {$yfeed - 3.82}]
-rect m2 [expr {$xfeed - 1.43}] [expr {$yfeed + 2.705}] [expr {$xfeed + 1.43}] [expr {$yfeed + 5.775}]
-stack 2 3 [expr {$xfeed - 1.2}] [expr {$yfeed + 4.225}] [expr {$xfeed + 1.2}] [expr {$yfeed + 5.725}]
-pin VCC $xfeed [expr {$yfeed + 4.975}] 2.0
-rect m2 [expr {$xfeed - 1.43}] [expr {$yfeed - 5.775}] [expr {$xfeed + 1.43}] [expr {$yfeed - 2.705}]
-stack 2 5 [expr {$xfeed - 1.2}] [expr {$yfeed - 4.2}] [expr {$xfeed + 1.2}] [expr {$yfeed - 2.76}]
+lassign [resgeom rppd 4 7.15] d hw hh
+set yhead [expr {24.725 + 2.89}]
+set yfeed [expr {$yhead - $d}]
+place [rescell rppd 4 7.15] $xfeed $yfeed
+lappend guards $xfeed [expr {$yfeed - $hh}]
+rect m2 [expr {$xfeed - 1.93}] [expr {$yhead - 0.185}] [expr {$xfeed + 1.93}] [expr {$yhead + 2.885}]
+stack 2 3 [expr {$xfeed - 1.2}] [expr {$yhead + 1.335}] [expr {$xfeed + 1.2}] [expr {$yhead + 2.835}]
+pin VCC $xfeed [expr {$yhead + 2.085}] 2.0
+set yfoothead [expr {$yfeed - $d}]
+rect m2 [expr {$xfeed - 1.93}] [expr {$yfoothead - 2.885}] [expr {$xfeed + 1.93}] [expr {$yfoothead + 0.185}]
+stack 2 5 [expr {$xfeed - 1.2}] [expr {$yfoothead - 1.31}] [expr {$xfeed + 1.2}] [expr {$yfoothead + 0.13}]
+# the VB head lies below the VB bus, so a Metal5 strap joins it
+rect m5 [expr {$xfeed - 1.26}] [expr {$yfoothead - 1.37}] [expr {$xfeed + 1.26}] [expr {$yq + 2.0}]
 
 # place the Miller capacitor on the VB bus
-set xmiller [expr {$xfeed + 2.24 + 0.8 + 8.1}]
+set xmiller [expr {$xfeed + $hw + 0.3 + 8.1}]
 cap 15 $xmiller 21.0 DRIVE "" -4 -4
 set x [expr {$xmiller + 8.1 + 1.0}]
 
@@ -373,7 +378,7 @@ npn $cellA $x [expr {$rowtop - 3.8}] IREFA IREFA RC_A
 set x [expr {$x + 5.0}]
 set x [resrow rppd 2 3.8 1 $x $rowtop IREFA CZ_A]
 set x [expr {$x + 3.0}]
-npn npn13G2_nx4 $x [expr {$rowtop - 3.8}] VCC IREFA BL_A 4
+npn npn13G2_nx4 $x [expr {$rowtop - 3.8}] VCCH IREFA BL_A 4
 set x [expr {$x + 10.6}]
 set x [resrow rppd 0.5 20 7 $x $rowtop BL_A VSS]
 set x [resrow rppd 1 3.6 1 $x $rowtop BL_A BR_A]
@@ -389,7 +394,7 @@ set x [expr {$x + 5.0}]
 set x [resrow rppd 2 6 1 $x $rowtop IREFB CZ_B]
 set x [resrow rppd 1 6 1 $x $rowtop IREFB HB]
 set x [expr {$x + 3.0}]
-npn npn13G2_nx3 $x [expr {$rowtop - 3.8}] VCC HB BL_B 3
+npn npn13G2_nx3 $x [expr {$rowtop - 3.8}] VCCH HB BL_B 3
 set x [expr {$x + 8.8}]
 set x [resrow rppd 0.5 19.45 20 $x $rowtop BL_B VSS]
 set x [expr {$x + 3.0}]
@@ -402,6 +407,21 @@ set x [expr {$x + 3.0}]
 npn $cellA $x [expr {$rowtop - 3.8}] IREFB ENBC_B VSS
 set x [expr {$x + 5.0}]
 set x [resrow rppd 0.5 20 2 $x $rowtop ENB ENBC_B]
+
+# place the helpers' supply filter resistor with a wide VCC head
+# The current-density check bounds this resistor's current by the core's
+# supply current, so its VCC head leaves the cell on its full Metal2 width
+# and drops to the trunk 2 um wide, as the regulator feed does.
+lassign [resgeom rppd 4 1.6] d hw hh
+set xh [expr {$x + $hw}]
+set yh [expr {$rowtop - $hh}]
+place [rescell rppd 4 1.6] $xh $yh
+lappend guards $xh [expr {$yh - $hh}]
+rect m2 [expr {$xh - 1.93}] [expr {$yh + $d - 0.185}] [expr {$xh + 1.93}] [expr {$rowtop + 1.2}]
+stack 2 3 [expr {$xh - 1.5}] [expr {$rowtop + 0.1}] [expr {$xh + 1.5}] [expr {$rowtop + 1.1}]
+pin VCC $xh [expr {$rowtop + 0.6}] 2.0
+resbottom VCCH $xh $yh rppd 4 1.6
+set x [expr {$xh + $hw + 2.2}]
 set xrowend $x
 
 # ring the device row with ptap
@@ -426,8 +446,9 @@ foreach dx {-56.6 -23.6 23.6 56.6} {
     cap 30 [expr {$xm + $dx}] $ycap "" BB
 }
 set x [expr {$xm + 56.6 + 15.6 + 4.0}]
-foreach {w top} {11.2 BR_A 28 CZ_A 28 CZ_A 28 CZ_A 0 gap 28.3 CZ_B 6.7 BR_B} {
-    # keep bias A's capacitors apart from bias B's
+foreach {w top} {11.2 BR_A 28 CZ_A 28 CZ_A 28 CZ_A 0 gap 28.3 CZ_B 6.7 BR_B 0 gap 36 VCCH} {
+    # keep bias A's capacitors apart from bias B's, and the helpers' filter
+    # capacitor apart from both
     if {$top eq "gap"} {
         set x [expr {$x + 10.0}]
         continue
@@ -677,7 +698,9 @@ foreach net {VBM8 VBM4 VBM2 VBM1 VBD8 VBD4 VBD2 VBD1} {
     lappend risers $net $xr $track($net)
     set xr [expr {$xr + 1.1}]
 }
-rect m2 [expr {$xvb - 1.6}] [expr {$track(VB) - 0.3}] [expr {[tcl::mathfunc::max {*}$unitx(VB)] + 0.36}] [expr {$track(VB) + 1.1}]
+# The VB track is 1.8 um wide, for the core's supply current by which the
+# current-density check bounds the regulator feed (2.8 mA at ff_cold).
+rect m2 [expr {$xvb - 1.6}] [expr {$track(VB) - 0.3}] [expr {[tcl::mathfunc::max {*}$unitx(VB)] + 0.36}] [expr {$track(VB) + 1.5}]
 rect m2 [expr {$xvb - 1.6}] [expr {$yc - 3.7}] [expr {$xvb + 1.6}] [expr {$track(VB)}]
 
 # ring the cascode with ptap and tie the shared bar to the ground point
@@ -728,7 +751,7 @@ for {set k 1} {$k <= 4} {incr k} {
 # route every pin on Metal3 to its own Metal4 trunk in the channel
 # Bias A's and bias B's loop nets lie in separate groups with VCC between them,
 # because coupling from BR_A into bias B cost bias A 3 degrees of loop margin.
-set nets {FOOT ENS ENI ENBC_A ENBC_B EN ENB BL_A IREFA CZ_A BR_A RC_A VCC
+set nets {FOOT ENS ENI ENBC_A ENBC_B EN ENB BL_A IREFA CZ_A BR_A RC_A VCC VCCH
           HB ES BL_B IREFB CZ_B BR_B RC_B TRAP BA BB VSS}
 set local {SENSE REF TAIL DRIVE}
 foreach net [concat $nets $local] {
@@ -737,6 +760,7 @@ foreach net [concat $nets $local] {
 foreach net {VCC VSS} {
     set trunkwidth($net) 2.0
 }
+set trunkwidth(VCCH) 1.0
 
 # drop every pin to its trunk
 # The ports' trunks run on to the left edge.
@@ -751,7 +775,7 @@ foreach net {EN IREFA IREFB VCC TRAP} {
     dict set left $net -0.25
 }
 lassign [channel $routed [list [concat $nets $local]] $local [expr {$chan - 0.25}] \
-    {VCC 2.0 VSS 2.0} {} $left] trunks
+    {VCC 2.0 VSS 2.0 VCCH 1.0} {} $left] trunks
 foreach net [concat $nets $local] {
     set trunk($net) [dict get $trunks $net]
 }

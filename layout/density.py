@@ -804,8 +804,9 @@ def plan_nets(extraction, currents):
             return icore
         return min(icore, sum(parts))
 
-    # The beta helpers' collectors on VCC carry base currents only and are
-    # not judged, so VCC is followed from its pin to every resistor on it.
+    # The beta helpers' collectors, on their filtered supply VCCH, carry base
+    # currents only and are not judged, so VCC is followed from its pin to
+    # every resistor on it, the helpers' filter resistor among them.
     plans.append(whole("VCC", nets["VCC"], [port_box(extraction, "VCC")], icore,
                        loads_on(ids["VCC"], [], False)))
     bounds = {}

@@ -60,9 +60,9 @@ The rows are described from the bottom edge upwards.
 
 | Region | Contents |
 |---|---|
-| Device row (y 4 to 30 µm, x 4 to 420 µm) | The cascode base regulator (below), the enable inverter (rft, qinv, rinv, rpu), then bias A and bias B, apart from their reference pairs. Every low-current terminal rises on Metal3 |
-| Channel (y 33 to 68.5 µm) | 24 Metal4 tracks. Every pin drops to its trunk on Metal3. Trunks are 0.5 µm wide at a 1.4 µm pitch, except VCC and VSS, which are 2 µm. The regulator's local nets (SENSE, REF, TAIL and DRIVE) share tracks with nets that lie elsewhere along the channel, at least 5 µm from their ends. Bias A's loop nets and bias B's lie in two groups with the VCC trunk between them, because coupling between them cost bias A's loop 3° of margin (doc/notes/bias-loop-extracted.md). VB has no trunk |
-| Capacitor row (y 80 to 111 µm) | CT (two MIMs) beside IN, CinA under branch A, CinB under branch B, then the bias capacitors, bias A's and bias B's 10 µm apart. The IN top plates are joined on TopMetal1 |
+| Device row (y 4 to 30 µm, x 4 to 428 µm) | The cascode base regulator (below), the enable inverter (rft, qinv, rinv, rpu), then bias A and bias B, apart from their reference pairs, and at the row's right end the helpers' supply filter resistor rh, whose VCC head leaves the cell on its full Metal2 width and drops to the VCC trunk 2 µm wide. Every low-current terminal rises on Metal3 |
+| Channel (y 33 to 68.5 µm) | 24 Metal4 tracks. Every pin drops to its trunk on Metal3. Trunks are 0.5 µm wide at a 1.4 µm pitch, except VCC and VSS, which are 2 µm, and VCCH (the helpers' filtered supply), which is 1 µm. The regulator's local nets (SENSE, REF, TAIL and DRIVE) share tracks with nets that lie elsewhere along the channel, at least 5 µm from their ends. Bias A's loop nets and bias B's lie in two groups with the VCC trunk between them, because coupling between them cost bias A's loop 3° of margin (doc/notes/bias-loop-extracted.md). VB has no trunk |
+| Capacitor row (y 80 to 111 µm) | CT (two MIMs) beside IN, CinA under branch A, CinB under branch B, then the bias capacitors, bias A's and bias B's 10 µm apart, and 10 µm beyond them the helpers' filter capacitor ch (36 × 36 µm, top plate on VCCH). The IN top plates are joined on TopMetal1 |
 | Branch A (x 68 to 228 µm, rows at y 126 and 142 µm) | Two rows of 13 units. Each unit is an npn13G2 with its rsil ballast to the right, both vertical. Bias A's reference pair fills the centre column of both rows, with the same ballast in the same orientation, so its centroid is the array's centre. Each row's collectors join a 2 µm Metal1 and Metal2 bus, and a Metal3 lane in every column gap joins both buses to the cascode |
 | Ground point (x 232 to 282 µm) | RB and the TopMetal2 region where branch A's ground plate, RB's return and every other ground meet. The VSS port is labelled here |
 | Branch B (x 286 to 414 µm) | One row of 16 units. Bias B's reference pair takes the two centre places, and its shared ballast rr sits beneath them in the orientation of RB |
@@ -94,13 +94,13 @@ To the right of cm follow the loop resistor rl, the sense divider r1 and r2, the
 
 The cascode bases join a 2.1 µm Metal1 bus doubled by a 2 µm Metal2 bus, with Via1 along its whole length. VB enters it at the left end through a Metal1 to TopMetal1 stack at x 63.5 µm, where the TopMetal1 riser to the decoupling CD also starts.
 
-The pieces below carry the regulator current. The density check puts the core's whole supply current (`icore_ma`, 1.42 to 1.82 mA at the 1 dB point over the corners) through every piece of VB and VCC, from the feed to each load in turn. The limits are those of the SG13G2 Process Specification, Section 2.15.
+The pieces below carry the regulator current. The density check puts the core's whole supply current (`icore_ma`, 2.38 mA at tt and 2.82 mA at ff_cold at the 1 dB point, with the trim's drivers) through every piece of VB and VCC, from the feed to each load in turn. The limits are those of the SG13G2 Process Specification, Section 2.15.
 
 | Piece | Layer | Width or cuts | Limit |
 |---|---|---|---|
 | VCC trunk from the port to the feed | Metal4 | 2 µm | 4 mA |
 | Drop to the feed's upper head | Via3, Metal3, Via2 | 16 cuts, 2 µm, 15 cuts | 6.4, 4 and 6 mA |
-| Each head of rf, inside the generated rppd cell | contacts, Via1 | 8, 7 | 2.4 and 2.8 mA |
+| Each head of rf (4 × 7.15 µm), inside the generated rppd cell | contacts, Via1 | 11, 9 | 3.3 and 3.6 mA |
 | Lower head of rf to the VB bus | Via2 to Via4 | 15 a level | 6 mA |
 | VB bus | Metal5 | 9.5 µm | 19 mA |
 | Shunt collector stub | Metal1 | 3.2 µm | 3.2 mA |
@@ -111,9 +111,9 @@ The pieces below carry the regulator current. The density check puts the core's 
 | Foot return strap | TopMetal2 | 6 µm along the row, 8 µm up to the ground point | 96 mA |
 | VB riser | Metal5 | 3 µm | 6 mA |
 | Stack onto the cascode base bus | Via1 to Via4, TopVia1 | 35 to 40 a level, 12 | 14 mA |
-| Cascode base bus | Metal1 and Metal2 | 2.1 and 2 µm | 6.1 mA |
+| VB track under the cascode row | Metal2 | 1.8 µm | 3.6 mA |
 
-The cuts are counted in the GDS written by `make layout`. Under each 3.2 µm stub lies the collector bar of the kit's npn13G2 cell, 1.85 µm of Metal1 (1.85 mA). The check sends the whole `icore_ma` into one shunt collector at a time, which at ff_cold is 1.82 mA, so that bar alone would be at 0.98 of its limit.
+The cuts are counted in the GDS written by `make layout`. Under each 3.2 µm stub lies the collector bar of the kit's npn13G2 cell, 1.85 µm of Metal1 (1.85 mA). The check sends the whole `icore_ma` into one shunt collector at a time, 2.82 mA at ff_cold, which the 3.2 µm stub carries at 0.88 of its limit; the bar alone would be over it.
 
 The regulator on the extracted core gave the figures below. The tt column is from `signoff sim signoff/alotone.toml compress quiescent disable startup vb_loop --corner tt --samples 0 -j 1` on commit 60058ee. The other corners are from the compress bench at ss_cold and ss_hot on the same commit, and from the compress, disable and startup benches at ff_cold and the disable and startup benches at ss_cold and ss_hot on commit b8d1b9e, which draws the same core. The phase margins at every corner are from the vb_loop bench on commit 5bd6a0b, whose operating point starts at the regulator's setpoint (doc/notes/vb-loop-operating-point.md). The quiescent power is budgeted at tt only, and the cells marked "not run" were not simulated.
 
@@ -216,7 +216,7 @@ $PYTHON_EXE layout/density.py --gds build/layout/alotone_core.gds --currents cur
 
 The check finds every net by its label (`COL`, `E`, `VSS`, `VCC`, `VB`, `xbrb_eb` and `xbra_e1` to `xbra_e24`) and every device from the instances in the GDS. A cascode unit is an npn13G2 with its emitter on E and its collector on COL, a branch A unit has its collector on E and its emitter on an `xbra_e` net, and a branch B unit has its collector on E and its emitter on `xbrb_eb`. Each net's metal is cut into horizontal bands, meshed, and solved for the currents that enter at the device terminals and the port labels, with the sheet and via resistances given above (Metal1 0.110 Ω/sq). The current through each wire is judged at its chord across the current, and each via cluster's current is divided by its cuts. Current is shared equally among the units of a branch and of the cascode.
 
-VCC and the VB source path carry the core's supply current `icore_ma` from their feed to each load in turn, unless the resistor's body at 2 V allows less, so every piece of them is judged at that current. The VB source path is VB, every net one resistor away from it, and the foot net (FOOT) of the shunt units, whose collectors are on VB. With the regulator, the nets one resistor away from VB are the inner nodes of r1 and rl, because each rppd segment is its own device in the GDS. On FOOT the current enters at the shunt emitters and leaves at the foot switch's collectors and at the divider and tail resistors, and the foot switch's emitters return it into VSS. The beta helpers' collectors on VCC carry only base currents and are not judged. The contacts of every resistor head on a judged net are checked at 0.3 mA a contact.
+VCC and the VB source path carry the core's supply current `icore_ma` from their feed to each load in turn, unless the resistor's body at 2 V allows less, so every piece of them is judged at that current. The VB source path is VB, every net one resistor away from it, and the foot net (FOOT) of the shunt units, whose collectors are on VB. With the regulator, the nets one resistor away from VB are the inner nodes of r1 and rl, because each rppd segment is its own device in the GDS. On FOOT the current enters at the shunt emitters and leaves at the foot switch's collectors and at the divider and tail resistors, and the foot switch's emitters return it into VSS. The beta helpers' collectors on VCCH carry only base currents and are not judged, and the filter resistor rh between VCC and VCCH is judged like every other resistor on VCC, at the core's supply current. The contacts of every resistor head on a judged net are checked at 0.3 mA a contact.
 
 The 2 V bound is conservative for the regulator's resistors. It puts 0.59 mA into a 0.24 µm Metal2 join of an rppd segment on FOOT, where the divider and the tail carry tens of microamps, and that join is the worst piece of the core at every corner.
 

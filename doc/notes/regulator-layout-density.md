@@ -19,3 +19,11 @@ At ff_cold, branch B carries 7.4 mA at the 1 dB point. RB (rsil, 7.57 × 3.37 µ
 ## Second fix
 
 RB is drawn 10.5 × 5.14 µm, with 31 contacts and 25 Via1 cuts a head. Its stacks keep their 6.5 µm width, but the lower one moved and now holds 57 TopVia1 and 6 TopVia2 cuts instead of 59 and 7, so the wiring in series with RB is 0.79 Ω instead of 0.77 Ω. RB itself is 4.28 Ω (4.30 Ω before), which keeps branch B's emitter at 5.07 Ω. The density bench then gave no violation at any of the four corners on commit 60058ee.
+
+## Third failure
+
+With the gain trim's drivers the core draws 2.81 mA at the 1 dB point of ff_cold outside COL (`icore_ma`), against 2.38 mA at tt. `signoff sim signoff/alotone.toml density --corner ff_cold --samples 0 -j 1` on the drawn trim gave five violations: both heads of the regulator feed (rppd 3 × 5.3 µm, 8 contacts for 2.4 mA) and their Via1 clusters (7 cuts, 2.8 mA), and the 1.4 µm Metal2 VB track under the cascode row (2.8 mA). The check bounds the feed by the core's supply current, because 2 V across its 481 Ω would drive more.
+
+## Third fix
+
+The feed is drawn 4 × 7.15 µm, 481 Ω as before in the kit's model at tt, with its VCC head where it was and a Metal5 strap from its VB head to the VB bus. The VB track is 1.8 µm wide. DRC and LVS stay clean (`signoff run signoff/alotone_core.toml --only drc,lvs`).
