@@ -26,24 +26,26 @@ xsenseb SENSEB 0 0 rsil w=10.5u l=5.14u
 * 2.0 GHz source stepped every 50 ns
 * The EMF steps give -30 to +2 dBm available from 50 ohm, in 1 dB steps from -12 dBm,
 * then 50 ns of overdrive at +8 dBm and 100 ns back at -30 dBm for the recovery.
-vamp amp 0 pwl(0 0.02 50n 0.02 51n 0.0316979 100n 0.0316979 101n 0.0502377
-+ 150n 0.0502377 151n 0.0709627 200n 0.0709627 201n 0.100237 250n 0.100237 251n 0.126191
-+ 300n 0.126191 301n 0.158866 350n 0.158866 351n 0.17825 400n 0.17825 401n 0.2 450n 0.2
-+ 451n 0.224404 500n 0.224404 501n 0.251785 550n 0.251785 551n 0.282508 600n 0.282508
-+ 601n 0.316979 650n 0.316979 651n 0.355656 700n 0.355656 701n 0.399052 750n 0.399052
-+ 751n 0.447744 800n 0.447744 801n 0.502377 850n 0.502377 851n 0.563677 900n 0.563677
-+ 901n 0.632456 950n 0.632456 951n 0.709627 1000n 0.709627 1001n 0.796214 1050n 0.796214
-+ 1051n 1.588650 1100n 1.588650 1101n 0.02 1200n 0.02)
+* Each step is a tanh edge, 0.55 ns from 10 to 90 %, centred 0.5 ns after the 50 ns mark.
+* A smooth source sets no breakpoints: at the corners of a PWL source the
+* extracted core failed to converge at ff_cold (timestep too small at the
+* saturated enable inverter at 501 ns, and at 901 ns with a 9.7 ps step). A
+* relative tolerance of 5e-4 ran through there but failed at ss_hot in the
+* overdrive.
+.func edge(t0) {0.5*(1 + tanh((time - t0)/0.25n))}
+bamp amp 0 v = 0.02
++ +0.0116979*edge(50.5n) +0.0185398*edge(100.5n) +0.020725*edge(150.5n)
++ +0.0292743*edge(200.5n) +0.025954*edge(250.5n) +0.032675*edge(300.5n)
++ +0.019384*edge(350.5n) +0.02175*edge(400.5n) +0.024404*edge(450.5n)
++ +0.027381*edge(500.5n) +0.030723*edge(550.5n) +0.034471*edge(600.5n)
++ +0.038677*edge(650.5n) +0.043396*edge(700.5n) +0.048692*edge(750.5n)
++ +0.054633*edge(800.5n) +0.0613*edge(850.5n) +0.068779*edge(900.5n) +0.077171*edge(950.5n)
++ +0.086587*edge(1000.5n) +0.792436*edge(1050.5n) -1.56865*edge(1100.5n)
 bsource emf 0 v = v(amp)*sin(12.566370614359172e9*time)
 rsource emf RFIN 50
 
 * trapezoidal integration stalls on the cascode past the 1 dB point
-* With the default relative tolerance the extracted core with the wider
-* regulator feed failed at ff_cold at the drive step of 501 ns (timestep too
-* small at the enable inverter); gmin, rshunt, maxord 2 and itl4 up to 100
-* failed there too. 5e-4 ran through at ff_cold, and at ss_cold it gave the
-* same table within 0.01 dB below the 1 dB point for 14 % more CPU.
-.options method=gear reltol=5e-4
+.options method=gear
 
 .control
 set num_threads=1

@@ -33,13 +33,18 @@ set wr_singlescale
 set wr_vecnames
 save RFOUT RFOUTR
 
+* The largest step is 4.9 ps rather than 5 ps, so that no step ends a
+* rounding error short of a breakpoint (the supplies' corners at 1 ns and
+* 11 ns, and the stop time): two mismatch samples of the extracted core at
+* tt failed there with 5 ps (timestep too small at a saturated switch), and
+* passed with 4.9 ps, which moved IM3 by 0.01 dB in a third sample.
 * first run at the small-signal guess
 set tt_ain = 0.056
 set tt_ainr = 0.056
 alterparam ain = $tt_ain
 alterparam ainr = $tt_ainr
 reset
-tran 5p 150n 0 5p
+tran 5p 150n 0 4.9p
 let out = v(RFOUT)
 let outr = v(RFOUTR)
 let tend = time[length(time)-1]
@@ -58,7 +63,7 @@ echo "reference: ain corrected to $tt_ain V, reference build to $tt_ainr V"
 alterparam ain = $tt_ain
 alterparam ainr = $tt_ainr
 reset
-tran 5p 150n 0 5p
+tran 5p 150n 0 4.9p
 let out = v(RFOUT)
 let outr = v(RFOUTR)
 let tend = time[length(time)-1]

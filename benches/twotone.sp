@@ -40,11 +40,16 @@ let tt_k2 = tt_centre + 1
 set tt_lo_bin = "$&tt_k1"
 set tt_hi_bin = "$&tt_k2"
 
+* The largest step is 4.9 ps rather than 5 ps, so that no step ends a
+* rounding error short of a breakpoint (the supplies' corners at 1 ns and
+* 11 ns, and the stop time): two mismatch samples of the extracted core at
+* tt failed there with 5 ps (timestep too small at a saturated switch), and
+* passed with 4.9 ps, which moved IM3 by 0.01 dB in a third sample.
 * first run at the small-signal guess
 set tt_ain = 0.056
 alterparam ain = $tt_ain
 reset
-tran 5p 150n 0 5p
+tran 5p 150n 0 4.9p
 let out = v(RFOUT)
 let tend = time[length(time)-1]
 let lin-tstart = tend - 100n
@@ -62,7 +67,7 @@ set tt_ain = "$&tt_new"
 echo "twotone: ain corrected to $tt_ain V"
 alterparam ain = $tt_ain
 reset
-tran 5p 150n 0 5p
+tran 5p 150n 0 4.9p
 let out = v(RFOUT)
 let emf = v(emf)
 let tend = time[length(time)-1]
