@@ -238,32 +238,32 @@ R20 to R24 were found in a reading of the Magic script, the built GDS, the cells
      - Sizing the cascode for ICMAX at +8 dBm would need about 36 units, which leaves the gain trim too little range.
      - major
      - ICMAX is held at the 1 dB point for every unit, branch A's included, and only Vcb and the recovery at the overdrive. The cascode has 28 units from the simulated peak at ff_cold.
-     - Rows ``cascode_unit_current`` and ``branch_a_unit_current`` at every corner. The trim-range row belongs to the gain trim.
-     - run fcc598f: as R22. At +8 dBm a cascode unit peaks at 4.78 mA (ff_cold), which no row holds (doc/safe_operation.md). The trim range waits for the gain trim, which is not built.
+     - Rows ``cascode_unit_current`` and ``branch_a_unit_current`` at every corner, and ``trim_range`` at tt.
+     - run 2b8641c: cascode unit at most 3.25 mA and branch A unit at most 3.18 mA (ff_cold). With 15 of the 28 units steerable in groups of 1, 2, 4 and 8, the trim range is 7.35 dB at tt. At +8 dBm a cascode unit peaks above 3.5 mA, which no row holds (doc/safe_operation.md).
    * - R27
      - Trim base nets switched by clamps cannot meet sag, settling and current together.
      - major
-     - Each trim base net is driven by a source that sources and sinks, switched through a high-ohm path, make before break.
-     - The trim rows and the disable bench at the highest code.
-     - Waiting for the gain trim, which is not built.
+     - Each trim base net is held by an npn13G2 shunt regulator of its own, fed from VCC, whose reference the TRIM pin switches through 60 kΩ (COL side) or 10 kΩ (VCC side), so that a code change makes before it breaks. Each net's decoupling scales with its units, and the drivers' current counts in the quiescent and disable rows at codes 0 and 15 (cells/trim_bias.sp, doc/notes/gain-trim-drivers.md).
+     - The trim rows on the extraction: ``trim_range``, ``trim_step_max``, ``trim_step_min``, ``trim_error``, ``trim_s11_change``, ``trim_k_low``, ``trim_k_high``, ``trim_supply_change``, ``trim_pin_current``, ``disable_current_trim``, ``trim_settle``, ``trim_break``, ``trim_loop_phase_margin`` and ``trim_im3``, and the planted fault ``tests/cases/fault_trim_bits_swapped.patch``.
+     - run 2b8641c: steps 0.328 to 0.524 dB, gain error at the picked code at most 0.134 dB, S11 change at most 0.231 dB (tt), supply change at most 0.68 %, TRIM pin current at most 25.7 µA and VCC current with EN low at code 15 at most 34.1 µA (ff_cold), settling 59.4 ns and rise above both levels 0.18 dB at tt, driver loop margin at least 69.1°, IM3 at the picked code −48.05 dBc (ss_cold) and −51.22 dBc (ff_cold). During a carry from 7 to 8 the gain dips by up to 1.6 dB for about 20 ns, which no row holds (doc/notes/trim-glitch.md).
    * - R28
      - A fifth-order term cannot hold the model within ±1 dB over the whole drive sweep.
      - major
      - A higher-order fit in \|x\|² from a sweep of four to six drive levels, outside CI.
-     - The drive sweep against transistor two-tones on both sides.
-     - Waiting for the model's second version, which is not built.
+     - The drive sweep against transistor two-tones on both sides (``make model-v2`` and ``make model-sweeps``, outside CI).
+     - ``make model-sweeps`` on commit 443d33c: within 1 dB of the transistors on both sides at all eleven levels from −23 to +4 dBm per tone at tt. ``make model-v2`` on commit 134e957: at ss_cold and ff_cold up to 1.13 and 1.45 dB off at their own fit levels (doc/datasheet.md, section Model). Both ran before the gain trim and the helpers' supply filter were drawn, and have not been run again on the present core.
    * - R29
      - ``make check`` took 20.6 minutes and 105.6 CPU-minutes on 8 cores before the later work adds its rows.
      - major
      - The plan's CPU table. The repairs add one command bench (``density``, one compress run and about 9 s of geometry a corner), the VB loop bench and the overdrive in the compress run.
      - The wall and CPU time of the closing ``make check``, recorded by GNU time in ``build/signoff/check.time`` and printed in the README.
-     - run fcc598f: ``make check`` took 22.6 minutes and 144.5 CPU-minutes on 8 cores, and the whole ``.ci/run`` on a clean clone 22.7 minutes. The closing run before it, on commit fc1cccb, with the model bench's decks run one after another and its compress run carrying the overdrive, took 37.0 minutes and 176.0 CPU-minutes.
+     - run fcc598f: ``make check`` took 22.6 minutes and 144.5 CPU-minutes on 8 cores, and the whole ``.ci/run`` on a clean clone 22.7 minutes. The closing run before it, on commit fc1cccb, with the model bench's decks run one after another and its compress run carrying the overdrive, took 37.0 minutes and 176.0 CPU-minutes. run 2b8641c, with the gain trim: ``make check`` took 67.1 minutes and 449.4 CPU-minutes on 8 cores, and the whole ``.ci/run`` on a clean clone 67.2 minutes, over the 30 minutes; listed in ``signoff/pending`` as ``ci_time``.
    * - R30
      - A follower cannot hold VB from a 1.8 V supply: at ss_cold its base would need about 2.27 V.
      - major
      - An npn13G2 shunt regulator fed by rppd from VCC, with an error amplifier comparing a tap of VB with a tap of VCC, so VB tracks 0.834 VCC as the divider did (doc/notes/vb-shunt-regulator.md).
      - compress bench at every corner (``cascode_base_sag``, VB at the 1 dB point and at +8 dBm), vb_loop bench (``vb_loop_phase_margin``, at least 45°), quiescent power at tt.
-     - run fcc598f: VB at the 1 dB point 1.496 V (tt), 1.417 V (ss_cold), 1.434 V (ss_hot) and 1.563 V (ff_cold), 0.83 to 0.84 of each corner's VCC. Phase margin 68.3° (tt), 74.3° (ss_cold), 79.7° (ss_hot), 59.8° (ff_cold).
+     - run fcc598f: VB at the 1 dB point 1.496 V (tt), 1.417 V (ss_cold), 1.434 V (ss_hot) and 1.563 V (ff_cold), 0.83 to 0.84 of each corner's VCC. Phase margin 68.3° (tt), 74.3° (ss_cold), 79.7° (ss_hot), 59.8° (ff_cold). run 2b8641c, with the gain trim and its drivers: phase margin 65.3° (tt), 74.5° (ss_cold), 73.2° (ss_hot), 60.1° (ff_cold), sag at most 6.7 mV (ff_cold), quiescent power 33.58 mW at tt, and the trim drivers' shunt regulators at least 69.1° (``trim_loop_phase_margin``).
 
 Found in design
 ---------------
