@@ -19,6 +19,9 @@ itestb 0 IREFB dc 0 ac 0
 * A large capacitor from each cell's reference bases to ground holds them at AC
 * ground, which sets the mirror's transconductance to zero without moving the
 * operating point. It is switched in by alter for the second pair of runs.
+* It also grounds the helper's emitter through rf, so the nulled impedance is
+* not that of the broken loop, and the ratio reads more margin than the return
+* ratio at the helper's base gives.
 cnulla xcore.xbiasa.br 0 1e-18
 cnullb xcore.xbiasb.br 0 1e-18
 

@@ -17,7 +17,7 @@ xqrc IREF IREF RC VSS npn13G2 Nx=1
 
 * compensation at the reference node
 * Rz places a zero near the pole that CinA forms with the helper in the
-* amplifier, so the loop crosses over near 250 MHz with about 50 degrees.
+* amplifier, so the loop crosses over near 250 MHz.
 xrz IREF CZ VSS rppd w=2u l=3.8u
 xcc1 CZ VSS cap_cmim w=28u l=28u
 xcc2 CZ VSS cap_cmim w=28u l=28u

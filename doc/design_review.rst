@@ -302,3 +302,9 @@ Found in design
      - The disable bench puts 1 TΩ from every node to ground (doc/notes/disable-floating-base.md).
      - The bias B fault in the faults group, and the disable rows at every corner.
      - run fcc598f: the bias B fault was caught by ``model_oip3_target`` at every corner (+14.59 to +18.34 dBm), and the disable rows have a value at every corner.
+   * - N5
+     - The bias_loop null also grounds bias A's helper emitter through rf, so its ratio overstates the margin.
+     - major
+     - None yet.
+     - Return ratio at the helper's base, not run.
+     - Below 45° at ff_cold and ss_cold (``bias_a_return_ratio`` pending).

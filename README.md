@@ -78,7 +78,11 @@ Figures from `signoff run signoff/alotone.toml` on commit 2b8641c, verdict SIGNO
 | trim_break | at most 0.7 | 0.178 dB | 0.178 dB (tt) | tt | met | extracted |
 | oip3_stretch | at least 23 | 25.7962 dBm | 25.7962 dBm (tt) | tt | stretch, met | extracted |
 | s11_stretch | at most -10 | -24.6712 dB | -14.6569 dB (ff_cold) | tt, ss_cold, ss_hot, ff_cold | stretch, met | extracted |
+<!-- results end -->
 
+The row `bias_a_phase_margin` is read from an impedance ratio at IREFA whose null holds bias cell A's reference bases at AC ground. That also returns the helper's emitter to AC ground through the filter resistor rf, so the nulled impedance is not that of the broken loop, and the figure overstates the loop's margin. By the return ratio at the helper's base the loop is stable at every corner, but its margin is below 45° at ff_cold and ss_cold, so the row is not met there. No bench of the project measures that return ratio, and the miss stands in `signoff/pending` as `bias_a_return_ratio`. `bias_b_phase_margin` holds bias cell B's reference bases at AC ground in the same way, which grounds its helper's emitter through its own rf, and its return ratio has not been run.
+
+<!-- figures begin -->
 The drawn core in `signoff run signoff/alotone_core.toml` on the same commit, verdict SIGNOFF PASS:
 
 | Check | Result |
@@ -112,7 +116,7 @@ Key figures at tt from the same runs, and the cost of the whole `make check`:
 | Core wiring capacitance | 4884 fF |
 | make check, wall time | 67.1 min |
 | make check, CPU time | 449.4 CPU-minutes |
-<!-- results end -->
+<!-- figures end -->
 
 `make check` on commit 2b8641c, behind the tables above, took 67.1 minutes on 8 cores and 449.4 CPU-minutes (GNU time, `build/signoff/check.time`), and ended with SIGNOFF PASS for the core and for the amplifier. The whole `.ci/run` on a clean clone took 67.2 minutes. That is over the 30 minutes that design review R29 sets, and it stands in `signoff/pending` as `ci_time`. The amplifier's rows took 2794 s and its four planted faults 1160 s of that run. The extracted core with the gain trim is larger, and one two-tone bench on it (two runs of 150 ns) took 199 to 486 s from its first file to its last in this run, with the machine loaded, so the 30 mismatch samples alone cost well over 100 CPU-minutes. The planted bias B fault rebuilds the layout and runs the model bench again at every corner. On commit fcc598f, before the trim, `make check` took 22.6 minutes and 144.5 CPU-minutes. The benches use ngspice's KLU solver.
 
@@ -122,13 +126,13 @@ The core is drawn by one Magic script, `layout/alotone_core.tcl`, from the kit's
 
 The extraction carries no wire resistance, and signoff judges no current density, so the project checks both itself. The command bench `density` (`layout/density.tcl` and `layout/density.py`) simulates the compress sweep on the extracted core at each corner, takes the DC currents at the output 1 dB point, and solves the current in every wire and via of the high-current nets of the built GDS (COL, E, VSS, VCC, branch B's emitter net, each branch A emitter link, and the VB regulator's path). The row `current_density` holds the number of wires and via clusters over the kit's limits at 0, and the planted fault `tests/cases/fault_layout_narrow_strap.patch` (one branch A emitter link drawn at minimum width) must be caught by it. The rows `cascode_unit_current` and `branch_a_unit_current` hold every unit under the kit's ICMAX at the 1 dB point, and `overdrive_vcb` and `overdrive_recovery` hold the cascode at +8 dBm available (doc/safe_operation.md).
 
-The ground return matters. `make ground-sweep` puts inductance in series with VSS on the extracted core (doc/ground_sweep.md). At 50 pH IM3 at tt rises from −55.7 to −52.9 dBc and OIP3 falls from +24.9 to +23.5 dBm, so the package and board must keep the core's ground within a few tens of picohenries. `make bias-ratio` moves IREFB by ±20 % with IREFA fixed (doc/bias_ratio.md), and IM3 at tt stays within 0.6 dB.
+The ground return matters. `make ground-sweep` puts inductance in series with the core's VSS on the extracted core, with the networks, the source and the load on the ideal ground, and judges gain and IM3 only (doc/ground_sweep.md). At 50 pH IM3 at tt rises from −55.7 to −52.9 dBc and OIP3 falls from +24.9 to +23.5 dBm, so for linearity the inductance under the core alone must stay within a few tens of picohenries. The stability rows hold with the core, the networks, the source and the load on one ground. Even a small inductance common to the core and the networks, against the ground of the source and the load, makes the amplifier only conditionally stable above the band, so a reactive source or load there can make it oscillate. No bench of the project runs that case. `make bias-ratio` moves IREFB by ±20 % with IREFA fixed (doc/bias_ratio.md), and IM3 at tt stays within 0.6 dB.
 
 The crossings of process, supply and temperature outside the configured corners are in doc/crossings.md, run on the core before the tape-out repairs and not since. Bias line A misses its 20 MHz row at the crossing of fast transistors with slow passives, and stands in `signoff/pending`. That row is judged on bias cell A's schematic, which the repairs did not change.
 
 ## Gain trim
 
-The gain trim holds each part at one gain over process, supply and temperature. Thirteen fixed cascode units sit beside binary groups of 1, 2, 4 and 8 unit pairs, and TRIM0 (LSB) to TRIM3 steer each group's signal current from COL into VCC. Code n steers n of the 28 units, so the ideal gain falls by 20·log10(1 − n/28). The TRIM pins are static CMOS levels, and every bench that does not test the trim ties them low (code 0).
+The gain trim takes out the gain spread of process and sets the gain at the temperature and supply where the code is chosen. At a fixed code the gain still moves with temperature and supply by more than the 0.35 dB of `trim_error`. In the trim bench of run 2b8641c, slow transistors at 1.71 V give 16.49 dB at −40 °C at code 3, the code that the search picks there, and 15.81 dB at 85 °C at the same code. Thirteen fixed cascode units sit beside binary groups of 1, 2, 4 and 8 unit pairs, and TRIM0 (LSB) to TRIM3 steer each group's signal current from COL into VCC. Code n steers n of the 28 units, so the ideal gain falls by 20·log10(1 − n/28). The TRIM pins are static CMOS levels, and every bench that does not test the trim ties them low (code 0).
 
 The trim search is the command bench `trim` (`benches/trim_search.tcl 16.6`). It simulates S21 and S11 at 2.0 GHz at all 16 codes, and Rollett K and abs(Δ) from 0.1 to 10 GHz at codes 0 and 15, in one ngspice run of `benches/trim_codes.sp` on the configured core. It then picks the code whose S21 lies nearest the 16.6 dB target. The deck prints `s21_code<n>_db`, `s21_code<n>_deg` and `s11_code<n>_db` for every code, and the model's TRIM input is fitted from the same deck. The steps are judged from code 0 to the first code at least 3.5 dB below it, and a step that is not a fall reads zero or less. The bench `trim_im3` repeats the search and runs the two-tone deck at the picked code. `trim_settle` switches the code from 7 to 8 and back with 1 ns edges under a −25 dBm tone, and `meas/trim_settle.tcl` takes the settling time and the glitch from the output amplitude.
 

@@ -30,7 +30,7 @@ The first eleven ports are those of the top cell `alotone`. IN, COL and TRAP are
 | RFIN | input | RF input, AC-coupled | 50 Ω source. The rated two-tone drive gives −3 dBm per tone at RFOUT |
 | RFOUT | output | RF output, AC-coupled | 50 Ω load |
 | VCC | supply | supply of the core and of the collector choke | 1.8 V, 1.71 to 1.89 V |
-| VSS | ground | ground return of the core and the networks | keep its inductance to a few tens of pH (see Ground inductance) |
+| VSS | ground | ground return of the core and the networks | the stability rows hold with the core, the networks, the source and the load on one ground (see Ground inductance) |
 | IREFA | input | reference current of bias cell A, sets branch A at 12 × IREFA | 1.2 mA at 27 °C, PTAT, into the pin |
 | IREFB | input | reference current of bias cell B, sets branch B at 7 × IREFB | 0.15 mA at 27 °C, PTAT, into the pin |
 | EN | input | enable, active high | VCC for on, 0 V for off |
@@ -89,7 +89,7 @@ If your inductors have a different Q, you must simulate again. The trap's Q sets
 
 ## Gain trim
 
-The gain trim holds each part at one gain across process, supply and temperature. Beside the 13 fixed cascode units sit 15 unit pairs in groups of 1, 2, 4 and 8, one group for each of TRIM0 to TRIM3. Each pair has one unit with its collector on COL and one with its collector on VCC, and both emitters on the cascode's emitter node. A low TRIM bit turns its group's COL-side units on, and a high bit turns the VCC-side units on instead. Code n therefore sends n of the 28 conducting units' signal current into VCC, and the gain falls by about 20·log10(1 − n/28). The input stage, its cancellation and the input match do not see the code, and every code draws the same supply current, because 28 units always conduct.
+The gain trim takes out the gain spread of process and sets the gain at the temperature and supply where the code is chosen. At a fixed code the gain still moves with temperature and supply by more than the trim's 0.35 dB error. In the table below, slow transistors at 1.71 V give 16.49 dB at −40 °C (ss_cold) at code 3, the code that the search picks there, and 15.81 dB at 85 °C (ss_hot) at the same code. Beside the 13 fixed cascode units sit 15 unit pairs in groups of 1, 2, 4 and 8, one group for each of TRIM0 to TRIM3. Each pair has one unit with its collector on COL and one with its collector on VCC, and both emitters on the cascode's emitter node. A low TRIM bit turns its group's COL-side units on, and a high bit turns the VCC-side units on instead. Code n therefore sends n of the 28 conducting units' signal current into VCC, and the gain falls by about 20·log10(1 − n/28). The input stage, its cancellation and the input match do not see the code, and every code draws the same supply current, because 28 units always conduct.
 
 Each of the 16 base nets is held by a shunt regulator of its own in `cells/trim_bias.sp`, which compares the net with VB (on) or with a tap about 0.2 V below VB (off). The TRIM pin switches that tap through a delayed npn13G2 switch, so that the unit turning on moves before its partner turns off. A change of code therefore makes before it breaks. While both units of a switching pair conduct, the gain dips below both of its levels for a few tens of nanoseconds, most for the carry from 7 to 8.
 
@@ -117,7 +117,7 @@ S21 at 2.0 GHz at every trim code from the trim bench of the same run (extracted
 | Error from the 16.6 dB target | +0.13 dB | -0.11 dB | -0.09 dB | +0.13 dB |
 <!-- trim end -->
 
-To choose a code in your radio, measure the gain at code 0 in production or at power-up with a loop-back path, and apply the code whose gain is closest to your target. The steps are 0.3 to 0.7 dB over the first ten codes, so the nearest code lies within about 0.35 dB of any target inside the range. A target of 16.6 dB is reached at every corner (the search above). Above code 10 the steps grow, and the output IM3 at equal output power rises by about twice the steered loss, because the input must rise to make up for it. Set the code while the amplifier is on, or before EN rises, and leave it static. The settling figure of the results table applies to a change of code in operation.
+To choose a code in your radio, measure the gain at code 0 with a loop-back path and apply the code whose gain is closest to your target. The steps are 0.3 to 0.7 dB over the first ten codes, so the nearest code lies within about 0.35 dB of any target inside the range. A target of 16.6 dB is reached at every corner (the search above). A code chosen once, in production, holds the gain within that error only at the temperature and supply where it was chosen. To stay within it, choose the code again when the temperature or the supply moves. Above code 10 the steps grow, and the output IM3 at equal output power rises by about twice the steered loss, because the input must rise to make up for it. Set the code while the amplifier is on, or before EN rises. The settling figure of the results table applies to a change of code in operation.
 
 ## Results
 
@@ -182,7 +182,11 @@ Figures from `signoff run signoff/alotone.toml` on commit 2b8641c, verdict SIGNO
 | trim_break | at most 0.7 | 0.178 dB | 0.178 dB (tt) | tt | met | extracted |
 | oip3_stretch | at least 23 | 25.7962 dBm | 25.7962 dBm (tt) | tt | stretch, met | extracted |
 | s11_stretch | at most -10 | -24.6712 dB | -14.6569 dB (ff_cold) | tt, ss_cold, ss_hot, ff_cold | stretch, met | extracted |
+<!-- results end -->
 
+The row `bias_a_phase_margin` is read from an impedance ratio at IREFA whose null holds bias cell A's reference bases at AC ground. That also returns the helper's emitter to AC ground through the filter resistor rf, so the nulled impedance is not that of the broken loop, and the figure overstates the loop's margin. By the return ratio at the helper's base the loop is stable at every corner, but its margin is below 45° at ff_cold and ss_cold, so the row is not met there. No bench of the project measures that return ratio, and the miss stands in `signoff/pending` as `bias_a_return_ratio`. `bias_b_phase_margin` holds bias cell B's reference bases at AC ground in the same way, which grounds its helper's emitter through its own rf, and its return ratio has not been run.
+
+<!-- figures begin -->
 The drawn core in `signoff run signoff/alotone_core.toml` on the same commit, verdict SIGNOFF PASS:
 
 | Check | Result |
@@ -216,7 +220,7 @@ Key figures at tt from the same runs, and the cost of the whole `make check`:
 | Core wiring capacitance | 4884 fF |
 | make check, wall time | 67.1 min |
 | make check, CPU time | 449.4 CPU-minutes |
-<!-- results end -->
+<!-- figures end -->
 
 Rows on `alotone_core` are simulated on the extraction of the drawn core with the external networks around it. The bias-line rows stay on the schematics of the bias cells, because inside the core CinA and the trap sit in parallel with the bias line and an impedance measured there would read about 10 Ω whatever the bias cell does. The reference row compares the extracted amplifier with the reference build without branch B, which stays a schematic. Rows that are missed, and parts not yet built, are listed in `signoff/pending`.
 
@@ -256,7 +260,7 @@ doc/bias_ratio.md moves IREFB from 0.8 to 1.2 times its nominal value with IREFA
 
 ### Ground inductance
 
-doc/ground_sweep.md puts inductance in series with the core's VSS at tt on the extracted core (commit ac36def).
+doc/ground_sweep.md puts inductance in series with the core's VSS at tt on the extracted core (commit ac36def), with the networks, the source and the load on the ideal ground, and judges gain and IM3 only.
 
 | Ground inductance | S21 | IM3 | OIP3 |
 |---|---|---|---|
@@ -264,7 +268,7 @@ doc/ground_sweep.md puts inductance in series with the core's VSS at tt on the e
 | 50 pH | 18.17 dB | −52.94 dBc | +23.48 dBm |
 | 200 pH | 16.19 dB | −50.40 dBc | +22.19 dBm |
 
-Already at 50 pH the OIP3 stretch figure of +23 dBm is nearly used up, so your package and board must keep the core's ground within a few tens of picohenries.
+Already at 50 pH the OIP3 stretch figure of +23 dBm is nearly used up, so for linearity the inductance under the core alone must stay within a few tens of picohenries. The stability rows hold with the core, the networks, the source and the load on one ground, and the sweep did not run them. Even a small inductance common to the core and the networks, against the ground on which the source and the load return, makes the amplifier only conditionally stable above the band, so a reactive source or load there can make it oscillate. No bench of the project runs that case, so simulate your package's ground with your source and load above the band.
 
 ### Layout
 
