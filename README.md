@@ -118,7 +118,7 @@ Key figures at tt from the same runs, and the cost of the whole `make check`:
 | make check, CPU time | 449.4 CPU-minutes |
 <!-- figures end -->
 
-`make check` on commit 2b8641c, behind the tables above, took 67.1 minutes on 8 cores and 449.4 CPU-minutes (GNU time, `build/signoff/check.time`), and ended with SIGNOFF PASS for the core and for the amplifier. The whole `.ci/run` on a clean clone took 67.2 minutes. That is over the 30 minutes that design review R29 sets, and it stands in `signoff/pending` as `ci_time`. The amplifier's rows took 2794 s and its four planted faults 1160 s of that run. The extracted core with the gain trim is larger, and one two-tone bench on it (two runs of 150 ns) took 199 to 486 s from its first file to its last in this run, with the machine loaded, so the 30 mismatch samples alone cost well over 100 CPU-minutes. The planted bias B fault rebuilds the layout and runs the model bench again at every corner. On commit e55436b, which changes only documents, comments and the density bench's time-out, `make check` on a clean clone took 83.9 minutes and 557.6 CPU-minutes and ended with SIGNOFF PASS for both (spec 52 of 52 in 2952 s, faults 4 of 4 in 2015 s). On commit eb4edf9 the density bench's compress sweep, beside the model and reference benches, ran past its 20 minutes at tt and ss_cold, so it now has 40. On commit fcc598f, before the trim, `make check` took 22.6 minutes and 144.5 CPU-minutes. The benches use ngspice's KLU solver.
+`make check` on commit 2b8641c, behind the tables above, took 67.1 minutes on 8 cores and 449.4 CPU-minutes (GNU time, `build/signoff/check.time`), and ended with SIGNOFF PASS for the core and for the amplifier. The whole `.ci/run` on a clean clone took 67.2 minutes. That is over the 30 minutes that design review R29 sets, and it stands in `signoff/pending` as `ci_time`. The amplifier's rows took 2794 s and its four planted faults 1160 s of that run. The extracted core with the gain trim is larger, and one two-tone bench on it (two runs of 150 ns) took 199 to 486 s from its first file to its last in this run, with the machine loaded, so the 30 mismatch samples alone cost well over 100 CPU-minutes. The planted bias B fault rebuilds the layout and runs the model bench again at every corner. On commit e55436b, which differs from 2b8641c in documents, comments, the rows' descriptions, the table generator, the generated model coefficients and the density bench's time-out, `make check` on a clean clone took 83.9 minutes and 557.6 CPU-minutes and ended with SIGNOFF PASS for both (spec 52 of 52 in 2952 s, faults 4 of 4 in 2015 s). On commit eb4edf9 the density bench's compress sweep, beside the model and reference benches, ran past its 20 minutes at tt and ss_cold, so it now has 40. On commit fcc598f, before the trim, `make check` took 22.6 minutes and 144.5 CPU-minutes. The benches use ngspice's KLU solver.
 
 ## Layout
 
