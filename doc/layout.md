@@ -1,6 +1,6 @@
 # Alotone core layout
 
-The core `alotone_core` is drawn as one top cell by the Magic script `layout/alotone_core.tcl`. It holds both common-emitter branches, both bias cells, the cascode with its base regulator and enable, and the trap capacitor CT. The external networks stay schematic. The core measures 588.9 × 244.2 µm (143,815 µm²).
+The core `alotone_core` is drawn as one top cell by the Magic script `layout/alotone_core.tcl`. It holds both common-emitter branches, both bias cells, the cascode with its base regulator and enable, the gain trim and the trap capacitor CT. The external networks stay schematic. The GDS that `make layout` writes has an outline of 650.8 × 486.3 µm, and the layout scripts have not changed since commit 2b8641c. In `signoff run signoff/alotone_core.toml` in `make check` on commit 2b8641c, the run that the README's results tables name, the core had an area of 316458 µm² and 4884 fF of extracted wiring capacitance.
 
 ![Core layout](layout.png)
 
@@ -14,7 +14,7 @@ You build the GDS with `make layout`, which writes `build/layout/alotone_core.gd
 
 `signoff run signoff/alotone_core.toml` then checks the drawn core. `make layout-png` redraws the picture above with `scripts/layout_png.py`.
 
-The figures below are from `signoff run signoff/alotone_core.toml` in `make check` on a clean clone of commit fcc598f (SIGNOFF PASS). The same run on commit 60058ee, which draws the same core, gave the same figures.
+The figures below are from `signoff run signoff/alotone_core.toml` in `make check` on a clean clone of commit fcc598f (SIGNOFF PASS), on the core before the gain trim. The same run on commit 60058ee, which draws the same core, gave the same figures. The README's results tables give the checks of the present core.
 
 | Check | Result |
 |---|---|
@@ -28,7 +28,7 @@ On commit 60058ee, with the regulator drawn and CB at 12 MIMs, `signoff sim sign
 
 ## Gain trim
 
-The trim is drawn in two parts. `layout/alotone_core.tcl` draws the trim's cascode units, their base tracks, the VB decoupling and the paths that join the trim drivers to the rest of the core. `layout/trim_bias.tcl` draws the drivers of `cells/trim_bias.sp` with their decoupling as one block above everything else (doc/notes/trim-block-layout.md), with its lower-left corner at x 60 µm, y 268 µm. The core measures about 600 × 490 µm with the block, against 588.9 × 244.2 µm before.
+The trim is drawn in two parts. `layout/alotone_core.tcl` draws the trim's cascode units, their base tracks, the VB decoupling and the paths that join the trim drivers to the rest of the core. `layout/trim_bias.tcl` draws the drivers of `cells/trim_bias.sp` with their decoupling as one block above everything else (doc/notes/trim-block-layout.md), with its lower-left corner at x 60 µm, y 268 µm. The outline at the top of this guide includes the block. Before the trim the core measured 588.9 × 244.2 µm.
 
 | Region | Contents |
 |---|---|
