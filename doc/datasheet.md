@@ -276,7 +276,7 @@ Already at 50 pH the OIP3 stretch figure of +23 dBm is nearly used up, so for li
 
 *The drawn core, made by `make layout-png` from build/layout/alotone_core.gds.*
 
-The core is drawn by one Magic script, `layout/alotone_core.tcl`, which sources `layout/trim_bias.tcl` for the gain trim's drivers. With the trim, the GDS that `make layout` writes has an outline of 650.8 × 486.3 µm, and that is the room to reserve for the core on your die. The layout scripts have not changed since commit 2b8641c. In `signoff run signoff/alotone_core.toml` in `make check` on commit 2b8641c, the run of the tables above, the core passed DRC with the kit's KLayout deck and LVS in netgen, with an area of 316458 µm² and 4884 fF of extracted wiring capacitance. The mirror reference units sit at the centroid of their branch arrays. doc/layout.md gives the floorplan.
+The core is drawn by one Magic script, `layout/alotone_core.tcl`, which sources `layout/trim_bias.tcl` for the gain trim's drivers. With the trim, the GDS that `make layout` wrote on commit 1800f86, whose files under layout/ are those of commit 2b8641c, has an outline of 650.8 × 486.3 µm, and that is the room to reserve for the core on your die. In `signoff run signoff/alotone_core.toml` in `make check` on commit 2b8641c, the run of the tables above, the core passed DRC with the kit's KLayout deck and LVS in netgen, with an area of 316458 µm² and 4884 fF of extracted wiring capacitance. The mirror reference units sit at the centroid of their branch arrays. doc/layout.md gives the floorplan.
 
 | Port | Layer | Place |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Alotone core layout
 
-The core `alotone_core` is drawn as one top cell by the Magic script `layout/alotone_core.tcl`. It holds both common-emitter branches, both bias cells, the cascode with its base regulator and enable, the gain trim and the trap capacitor CT. The external networks stay schematic. The GDS that `make layout` writes has an outline of 650.8 × 486.3 µm, and the layout scripts have not changed since commit 2b8641c. In `signoff run signoff/alotone_core.toml` in `make check` on commit 2b8641c, the run that the README's results tables name, the core had an area of 316458 µm² and 4884 fF of extracted wiring capacitance.
+The core `alotone_core` is drawn as one top cell by the Magic script `layout/alotone_core.tcl`. It holds both common-emitter branches, both bias cells, the cascode with its base regulator and enable, the gain trim and the trap capacitor CT. The external networks stay schematic. The GDS that `make layout` wrote on commit 1800f86, whose files under layout/ are those of commit 2b8641c, has an outline of 650.8 × 486.3 µm. In `signoff run signoff/alotone_core.toml` in `make check` on commit 2b8641c, the run that the README's results tables name, the core had an area of 316458 µm² and 4884 fF of extracted wiring capacitance.
 
 ![Core layout](layout.png)
 
